@@ -1,0 +1,131 @@
+"""The m8 bench's n1x8_id_ua against eight times one finger of the kit's model.
+
+Nothing here skips: a missing tool, layout or figure fails.
+"""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from toss.spicefig import figure, parse_figures, signoff_summary
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CONFIG = "signoff/devices.toml"
+CORNER = "tt_025C_1v80"
+CELLS = ["NM8_1X8", "NM8_2X4", "PM8_1X8", "PM8_2X4"]
+FINGERS = 8
+
+# Bounds on bench / (8 x one finger) - 1, measured at tt_025C_1v80 (signoff sim,
+# 2026-12-19): the schematic netlist gives +0.00 % (1483 uA against 8 x 185.374 uA);
+# the extracted drain-end drawing gives -10.4 % (1329.1 uA), lost in the extracted
+# wiring (about 430 ohm from each met1 strap to each finger, most of it licon1 on
+# diffusion). Wiring only lowers the current, so the bound is one-sided: up to 15 %
+# lower catches a halved current (-50 %) and leaves 4.6 % for the wiring to change;
+# at most 1 % higher catches a doubled current or one finger too many (+12.5 %).
+# The sign is checked on the finger's own run, since the bench prints magnitudes.
+LOWEST = -0.15
+HIGHEST = 0.01
+
+FINGER_DECK = """\
+* one sky130_fd_pr__nfet_01v8 finger, W=0.42 L=0.15, at vgs = vds = 1.8 V
+.lib {lib} tt
+.temp 25
+Vd d 0 1.8
+Vg g 0 1.8
+XM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+.control
+op
+let finger_id_ua = -1e6 * i(Vd)
+print finger_id_ua
+.endc
+.end
+"""
+
+
+def run(cmd: list[str], cwd: Path, timeout_s: int) -> subprocess.CompletedProcess:
+    """Run cmd; fail the test if the tool is missing or times out."""
+    if shutil.which(cmd[0]) is None:
+        pytest.fail(f"{cmd[0]} is not on PATH")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        return subprocess.run(cmd, cwd=cwd, env=env, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{' '.join(cmd)} ran past {timeout_s} s")
+
+
+@pytest.fixture(scope="module")
+def layout_built():
+    """Fail, never skip, when the layouts or the configuration are missing."""
+    missing = [c for c in CELLS if not (ROOT / "build/gds" / f"{c}.gds").is_file()]
+    if missing:
+        pytest.fail(f"build/gds has no {', '.join(missing)}: run `make layout` first")
+    if not (ROOT / CONFIG).is_file():
+        pytest.fail(f"{CONFIG} is missing")
+
+
+def finger_id_ua(folder: Path) -> float:
+    """One finger's drain current in uA from the kit's tt model, one thread."""
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    lib = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not lib.is_file():
+        pytest.fail(f"no kit library at {lib}: set PDK_ROOT")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "finger.sp").write_text(FINGER_DECK.format(lib=lib))
+    done = run(["ngspice", "-b", "finger.sp"], folder, 120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return figure(done.stdout, "finger_id_ua")
+
+
+def bench_n1x8_id_ua(folder: Path) -> float:
+    """n1x8_id_ua as signoff prints it for the m8 bench on the extracted netlist."""
+    cmd = ["signoff", "sim", CONFIG, "m8", "--corner", CORNER, "--out", str(folder)]
+    done = run(cmd, ROOT, 1800)
+    # 1 is also a missed row (judged by `signoff run`); figures must still be there.
+    assert done.returncode in (0, 1), done.stdout + done.stderr
+    return figure(signoff_summary(done.stdout, "m8", CORNER), "n1x8_id_ua")
+
+
+def test_n1x8_is_eight_fingers(layout_built, tmp_path):
+    finger = finger_id_ua(tmp_path)
+    assert finger > 0, "the finger's current flows out of its drain: sign swapped"
+    bench = bench_n1x8_id_ua(tmp_path / "signoff")
+    expected = FINGERS * finger
+    assert bench > 0
+    assert LOWEST < bench / expected - 1 < HIGHEST, (
+        f"n1x8_id_ua = {bench} uA, 8 x finger = {expected} uA")
+
+
+def test_parse_figures_reads_lines():
+    text = "Note: header\nn1x8_id_ua = 1.4829927468e+03\n  x.y=-2\n"
+    assert parse_figures(text) == {"n1x8_id_ua": 1482.9927468, "x.y": -2.0}
+
+
+@pytest.mark.parametrize("line", ["n1x8_id_ua = ", "n1x8_id_ua = abc",
+                                  "n1x8_id_ua = 1.2.3", "n1x8_id_ua = nan"])
+def test_parse_figures_garbled_raises(line):
+    with pytest.raises(ValueError):
+        parse_figures(line)
+
+
+def test_figure_missing_raises():
+    with pytest.raises(ValueError):
+        figure("n2x4_id_ua = 1483\n", "n1x8_id_ua")
+
+
+def test_signoff_summary_reads_one_bench():
+    out = "m8 tt_025C_1v80: n1x8_id_ua=1483, n_mismatch_pct=9.3e-13\nrow ...\n"
+    lines = signoff_summary(out, "m8", "tt_025C_1v80")
+    assert parse_figures(lines) == {"n1x8_id_ua": 1483.0, "n_mismatch_pct": 9.3e-13}
+
+
+def test_signoff_summary_failed_run_has_no_figure():
+    out = 'm8 tt_025C_1v80: ngspice: Too few parameters, see run.log\n'
+    with pytest.raises(ValueError):
+        figure(signoff_summary(out, "m8", "tt_025C_1v80"), "n1x8_id_ua")
+    with pytest.raises(ValueError):
+        signoff_summary("nothing\n", "m8", "tt_025C_1v80")

@@ -1,0 +1,26 @@
+"""Build script: python -m toss.build CELL OUT.gds writes one cell's GDS from its generator."""
+
+import sys
+
+from toss import template
+from toss.cells import proofs
+from toss.export.gds import export
+
+GENERATORS = {name: proofs.build for name in proofs.PROOFS}
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: python -m toss.build CELL OUT.gds")
+    cell, out = argv[1], argv[2]
+    if cell not in GENERATORS:
+        sys.exit(f"toss.build: no generator for cell {cell}; known: {' '.join(sorted(GENERATORS))}")
+    try:
+        t = template.load()
+    except template.TemplateError as e:
+        sys.exit(f"toss.build: spec/template.toml: {e}")
+    export(GENERATORS[cell](t, cell), out)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,1 @@
+"""Writers of laygo2 designs."""

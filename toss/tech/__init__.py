@@ -1,0 +1,1 @@
+"""The laygo2 technology of toss-array for sky130."""

@@ -1,0 +1,147 @@
+"""Finger templates for sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8.
+
+One template draws a device of nf fingers with shared diffusion (SD-DS): nf + 1 S/D columns at the
+finger pitch, each with licon1 and li1; nf gates between them, joined by a poly strap above the
+diffusion that carries a licon1 over every gate, with npc and an li1 strap; the implant; and for the
+pfet the nwell. Column 0 is at x = 0 and the diffusion's lower edge at y = 0 (nm). Pins, all li1:
+SD0 ... SDnf (the S/D columns) and G (the gate strap). Metal is the placement's job (toss/devices).
+"""
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from toss.template import MIN_LENGTH_UM, MIN_WIDTH_UM, TemplateError
+
+KINDS = {"n": ("nsdm", False), "p": ("psdm", True)}  # implant, nwell
+
+
+def _rect(x0, y0, x1, y1, layer):
+    return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"])
+
+
+class FingerGeometry:
+    """Coordinates (nm) of one finger device, from the template and the device's nf, W and L."""
+
+    def __init__(self, t, nf, w_nm, l_nm):
+        if nf < 1:
+            raise TemplateError(f"finger: nf must be at least 1, not {nf}")
+        if w_nm < round(MIN_WIDTH_UM * 1000) or l_nm < round(MIN_LENGTH_UM * 1000):
+            raise TemplateError(f"finger: W = {w_nm} nm, L = {l_nm} nm is below the kit's minimum")
+        self.t, self.nf, self.w, self.l = t, nf, w_nm, l_nm
+        self.pitch = t.nm("finger.pitch_um")
+        self.lc = t.nm("licon.size_um")
+        contacted = l_nm + 2 * t.nm("licon.gate_spacing_um") + self.lc
+        if self.pitch < contacted:
+            raise TemplateError(f"finger.pitch_um: {self.pitch} nm is below the contacted pitch {contacted} nm "
+                                f"for L = {l_nm} nm")
+        self.diff_x0 = -(self.lc // 2 + t.nm("diff.licon_end_encl_um"))
+        self.diff_x1 = nf * self.pitch - self.diff_x0
+        overhang = self.pitch // 2 - l_nm // 2 - self.diff_x0
+        if overhang < t.nm("diff.poly_overhang_um"):
+            raise TemplateError(f"diff.poly_overhang_um: the end diffusion reaches only {overhang} nm past the gate")
+        self.sd_licon_y = self._licon_stack()
+        self.gate_licon_y0 = w_nm + max(t.nm("licon.poly_diff_spacing_um"),
+                                        t.nm("implants.diff_encl_um") + t.nm("licon.psdm_spacing_um"))
+        self.strap_y0 = self.gate_licon_y0 - t.nm("licon.poly_encl_um")
+        self.strap_y1 = self.gate_licon_y0 + self.lc + t.nm("licon.poly_encl_um")
+
+    def _licon_stack(self):
+        """Lower edges of the licon1 squares of one S/D column, centred on the diffusion."""
+        enc, lc, w = self.t.nm("diff.licon_encl_um"), self.lc, self.w
+        sp = max(self.t.nm("licon.spacing_um"), self.t.nm("mcon.spacing_um"))  # mcons stack on the licons
+        n = (w - 2 * enc + sp) // (lc + sp)
+        if n < 1:
+            raise TemplateError(f"device.width_um: W = {w} nm holds no licon1")
+        y0 = (w - (n * lc + (n - 1) * sp)) // 2
+        y0 -= y0 % 5
+        return [y0 + i * (lc + sp) for i in range(n)]
+
+    def column_x(self, c):
+        return c * self.pitch
+
+    def gate_x(self, g):
+        return g * self.pitch + self.pitch // 2
+
+    def sd_li_span(self):
+        """y span of an S/D column's li1: the diffusion, or the licons with li.5's end enclosure."""
+        e = self.t.nm("li1.licon_end_encl_um")
+        return min(0, self.sd_licon_y[0] - e), max(self.w, self.sd_licon_y[-1] + self.lc + e)
+
+    def gate_li_x(self):
+        e = self.t.nm("li1.licon_end_encl_um")
+        return self.gate_x(0) - self.lc // 2 - e, self.gate_x(self.nf - 1) + self.lc // 2 + e
+
+    def bbox(self):
+        return np.array([[self.diff_x0, -self.t.nm("poly.endcap_um")], [self.diff_x1, self.strap_y1]])
+
+
+def _sd_columns(g, el, pins):
+    lc, half = g.lc, g.lc // 2
+    ly0, ly1 = g.sd_li_span()
+    for c in range(g.nf + 1):
+        x = g.column_x(c)
+        for i, y in enumerate(g.sd_licon_y):
+            el[f"sd{c}_licon{i}"] = _rect(x - half, y, x + half, y + lc, "licon1")
+        el[f"sd{c}_li1"] = _rect(x - half, ly0, x + half, ly1, "li1")
+        pins[f"SD{c}"] = Pin(xy=[[x - half, ly0], [x + half, ly1]], layer=["li1", "drawing"], netname=f"SD{c}")
+
+
+def _gates(g, el, pins):
+    t, lc, half = g.t, g.lc, g.lc // 2
+    endcap = t.nm("poly.endcap_um")
+    for k in range(g.nf):
+        x = g.gate_x(k)
+        el[f"gate{k}_poly"] = _rect(x - g.l // 2, -endcap, x + g.l - g.l // 2, g.strap_y0, "poly")
+        el[f"gate{k}_licon"] = _rect(x - half, g.gate_licon_y0, x + half, g.gate_licon_y0 + lc, "licon1")
+    pe, npc = t.nm("licon.poly_end_encl_um"), t.nm("licon.npc_encl_um")
+    x0, x1 = g.gate_x(0) - half, g.gate_x(g.nf - 1) + half
+    el["strap_poly"] = _rect(x0 - pe, g.strap_y0, x1 + pe, g.strap_y1, "poly")
+    el["strap_npc"] = _rect(x0 - npc, g.gate_licon_y0 - npc, x1 + npc, g.gate_licon_y0 + lc + npc, "npc")
+    lx0, lx1 = g.gate_li_x()
+    el["strap_li1"] = _rect(lx0, g.gate_licon_y0, lx1, g.gate_licon_y0 + lc, "li1")
+    pins["G"] = Pin(xy=[[lx0, g.gate_licon_y0], [lx1, g.gate_licon_y0 + lc]], layer=["li1", "drawing"], netname="G")
+
+
+def _well_and_implant(g, kind, el):
+    t = g.t
+    implant, in_nwell = KINDS[kind]
+    e = t.nm("implants.diff_encl_um")
+    el["diff"] = _rect(g.diff_x0, 0, g.diff_x1, g.w, "diff")
+    el["implant"] = _rect(g.diff_x0 - e, -e, g.diff_x1 + e, g.w + e, implant)
+    if in_nwell:
+        e = t.nm("wells.pdiff_encl_um")
+        top = max(g.w + e, -e + t.nm("wells.width_um"))
+        el["nwell"] = _rect(g.diff_x0 - e, -e, g.diff_x1 + e, top, "nwell")
+
+
+def elements(t, kind, nf, w_nm, l_nm):
+    """(geometry, native elements, pins) of one finger device."""
+    if kind not in KINDS:
+        raise TemplateError(f"finger: kind must be 'n' or 'p', not {kind!r}")
+    g = FingerGeometry(t, nf, w_nm, l_nm)
+    el, pins = {}, {}
+    _well_and_implant(g, kind, el)
+    _sd_columns(g, el, pins)
+    _gates(g, el, pins)
+    return g, el, pins
+
+
+def template(t, kind):
+    """The laygo2 UserDefinedTemplate of a finger device of `kind` ('n' or 'p'); params nf, w_nm, l_nm."""
+    cellname = {"n": "nfet_01v8_fingers", "p": "pfet_01v8_fingers"}[kind]
+
+    def bbox(params):
+        return FingerGeometry(t, params["nf"], params["w_nm"], params["l_nm"]).bbox()
+
+    def pins(params):
+        return elements(t, kind, params["nf"], params["w_nm"], params["l_nm"])[2]
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        g, el, pn = elements(t, kind, params["nf"], params["w_nm"], params["l_nm"])
+        size = g.bbox()[1] - g.bbox()[0]
+        return VirtualInstance(name=name, libname="toss", cellname=cellname, xy=np.array([0, 0]),
+                               native_elements=el, shape=shape, pitch=pitch, unit_size=size,
+                               pins=pn, transform=transform, params=params)
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=cellname)

@@ -1,0 +1,194 @@
+"""Loader of spec/template.toml: every geometry number of toss-array, checked before any generator runs.
+
+Each entry is `key = { value = ..., why = "..." }`. A missing or unknown key, a wrong type, an empty
+reason, a length off the manufacturing grid, a value past the kit's limit or a width that is not whole
+sites stops the load with a TemplateError that names the key.
+"""
+
+import math
+import tomllib
+from pathlib import Path
+
+DEFAULT_PATH = Path(__file__).resolve().parent.parent / "spec" / "template.toml"
+
+# The kit's limits that no template may pass: unmarked minimums of nfet_01v8 and pfet_01v8.
+MIN_WIDTH_UM = 0.42
+MIN_LENGTH_UM = 0.15
+
+# key: kind. "len" is a length in um on the manufacturing grid, "sites" a length of whole sites,
+# "area" an area in um2, "count" a whole number, "name" a string.
+SCHEMA = {
+    "grid.manufacturing_um": "len",
+    "site.name": "name",
+    "site.width_um": "len",
+    "site.height_um": "len",
+    "rails.width_um": "len",
+    "implant.band_um": "len",
+    "nwell.row_bottom_um": "len",
+    "placement.column_um": "sites",
+    "grids.li1_pitch_um": "len",
+    "grids.met1_pitch_um": "len",
+    "grids.met2_pitch_um": "len",
+    "device.width_um": "len",
+    "device.length_um": "len",
+    "finger.pitch_um": "sites",
+    "finger.strap_width_um": "len",
+    "finger.strap_gap_um": "len",
+    "finger.tap_columns": "count",
+    "diff.licon_encl_um": "len",
+    "diff.licon_end_encl_um": "len",
+    "diff.poly_overhang_um": "len",
+    "diff.tap_spacing_um": "len",
+    "poly.endcap_um": "len",
+    "poly.diff_spacing_um": "len",
+    "licon.size_um": "len",
+    "licon.spacing_um": "len",
+    "licon.gate_spacing_um": "len",
+    "licon.poly_encl_um": "len",
+    "licon.poly_end_encl_um": "len",
+    "licon.poly_diff_spacing_um": "len",
+    "licon.psdm_spacing_um": "len",
+    "licon.npc_encl_um": "len",
+    "licon.tap_encl_um": "len",
+    "li1.width_um": "len",
+    "li1.spacing_um": "len",
+    "li1.licon_end_encl_um": "len",
+    "mcon.size_um": "len",
+    "mcon.spacing_um": "len",
+    "mcon.met1_encl_um": "len",
+    "mcon.met1_end_encl_um": "len",
+    "met1.width_um": "len",
+    "met1.spacing_um": "len",
+    "met1.min_area_um2": "area",
+    "implants.diff_encl_um": "len",
+    "implants.width_um": "len",
+    "wells.pdiff_encl_um": "len",
+    "wells.ntap_encl_um": "len",
+    "wells.ndiff_spacing_um": "len",
+    "wells.width_um": "len",
+    "tap.distance_um": "len",
+}
+
+LIMITS_UM = {"device.width_um": MIN_WIDTH_UM, "device.length_um": MIN_LENGTH_UM}
+
+
+class TemplateError(ValueError):
+    """A template entry that cannot be used; the message starts with the key."""
+
+
+class Template:
+    """The checked template. Lengths come out in um (`um`) or integer nm for laygo2 (`nm`)."""
+
+    def __init__(self, values):
+        self._values = values
+
+    def um(self, key):
+        return self._get(key, ("len", "sites", "area"))
+
+    def nm(self, key):
+        return round(self._get(key, ("len", "sites")) * 1000)
+
+    def count(self, key):
+        return self._get(key, ("count",))
+
+    def name(self, key):
+        return self._get(key, ("name",))
+
+    def _get(self, key, kinds):
+        if key not in self._values:
+            raise TemplateError(f"{key}: not a key of the template")
+        if SCHEMA[key] not in kinds:
+            raise TemplateError(f"{key}: is a {SCHEMA[key]}, not one of {kinds}")
+        return self._values[key]
+
+
+def load(path=DEFAULT_PATH):
+    """Read, check and return the template at `path`."""
+    path = Path(path)
+    try:
+        with path.open("rb") as f:
+            raw = tomllib.load(f)
+    except FileNotFoundError:
+        raise TemplateError(f"template: no file {path}") from None
+    except tomllib.TOMLDecodeError as e:
+        raise TemplateError(f"template: {path} is not TOML: {e}") from None
+    entries = _flatten(raw)
+    for key in sorted(set(entries) - set(SCHEMA)):
+        raise TemplateError(f"{key}: unknown key")
+    values = {key: _value(key, entries.get(key)) for key in SCHEMA}
+    _check_grid(values)
+    _check_limits(values)
+    _check_relations(values)
+    return Template(values)
+
+
+def _flatten(raw):
+    entries = {}
+    for section, table in raw.items():
+        if not isinstance(table, dict):
+            raise TemplateError(f"{section}: a section must be a table")
+        for name, entry in table.items():
+            entries[f"{section}.{name}"] = entry
+    return entries
+
+
+def _value(key, entry):
+    if entry is None:
+        raise TemplateError(f"{key}: missing")
+    if not isinstance(entry, dict) or set(entry) != {"value", "why"}:
+        raise TemplateError(f"{key}: must be {{ value = ..., why = \"...\" }}")
+    if not isinstance(entry["why"], str) or not entry["why"].strip():
+        raise TemplateError(f"{key}: the reason (why) is empty")
+    value, kind = entry["value"], SCHEMA[key]
+    if kind == "name":
+        if not isinstance(value, str) or not value:
+            raise TemplateError(f"{key}: must be a non-empty string, not {value!r}")
+        return value
+    if kind == "count":
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise TemplateError(f"{key}: must be a whole number >= 0, not {value!r}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TemplateError(f"{key}: must be a number, not {value!r}")
+    if value <= 0:
+        raise TemplateError(f"{key}: must be positive, not {value}")
+    return float(value)
+
+
+def _whole(value, step):
+    """True if value is a whole number of step (within a thousandth of a step)."""
+    n = value / step
+    return abs(n - round(n)) < 1e-3
+
+
+def _check_grid(values):
+    grid = values["grid.manufacturing_um"]
+    for key, kind in SCHEMA.items():
+        if kind in ("len", "sites") and not _whole(values[key], grid):
+            raise TemplateError(f"{key}: {values[key]} um is off the {grid} um manufacturing grid")
+    site = values["site.width_um"]
+    for key, kind in SCHEMA.items():
+        if kind == "sites" and not _whole(values[key], site):
+            raise TemplateError(f"{key}: {values[key]} um is not a whole number of {site} um sites")
+
+
+def _check_limits(values):
+    for key, least in LIMITS_UM.items():
+        if values[key] < least - 1e-9:
+            raise TemplateError(f"{key}: {values[key]} um is below the kit's minimum of {least} um")
+
+
+def _check_relations(values):
+    """The relations that the reasons claim."""
+    v = values
+    if not _whole(v["site.height_um"] / v["grids.met1_pitch_um"], 1) or \
+            round(v["site.height_um"] / v["grids.met1_pitch_um"]) != 8:
+        raise TemplateError("site.height_um: must be 8 met1 pitches (grids.met1_pitch_um)")
+    if abs(v["site.width_um"] - v["grids.met2_pitch_um"]) > 1e-9:
+        raise TemplateError("site.width_um: must equal one met2 pitch (grids.met2_pitch_um)")
+    contacted = v["device.length_um"] + 2 * v["licon.gate_spacing_um"] + v["licon.size_um"]
+    if v["finger.pitch_um"] < contacted - 1e-9:
+        raise TemplateError(f"finger.pitch_um: {v['finger.pitch_um']} um is below the contacted pitch "
+                            f"of {contacted:.3f} um")
+    if abs(v["finger.pitch_um"] - v["placement.column_um"]) > 1e-9:
+        raise TemplateError("finger.pitch_um: must equal placement.column_um (one finger per column)")
