@@ -16,7 +16,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GENERATOR := spec/template.toml $(wildcard toss/*.py toss/*/*.py)
 
-.PHONY: all layout signoff test pytest tools venv clean
+.PHONY: all layout signoff test pytest tools venv probes clean
 all: signoff
 
 tools:
@@ -50,6 +50,10 @@ pytest: layout
 	$(PY) -m pytest -q
 
 test: pytest signoff
+
+# The review-case probes (schematic level, outside CI): make probes RUN=2026-12-19
+probes: tools
+	$(PYTHON) benches/probes/run_probes.py --run $(RUN)
 
 clean:
 	rm -rf build

@@ -1,0 +1,22 @@
+* cc_offset: offset of the PUFCC-like pair (cc_cell.sp) by bisection on Ioff
+* One evaluation: power-up, eq falls at t_rel, read q against vdd/2 at t_read.
+* run.inc, written by run_probes.py into the run folder, holds the models, corner, vdd and seed.
+
+.include run.inc
+
+.param t_ramp=1n t_rel=2n t_edge=50p
+.param t_read={t_rel + 3n} t_stop={t_rel + 3n + 10p}
+.param bracket_na=20000 max_doublings=3 bisect_steps=16
+.csparam vdd=vdd t_read=t_read t_stop=t_stop bracket_na=bracket_na
+.csparam max_doublings=max_doublings bisect_steps=bisect_steps
+.param t_step=5p t_max=5p
+.csparam t_step=t_step t_max=t_max
+
+.include cc_cell.sp
+
+.control
+set readnode = q
+set injectors = ( ioff )
+.endc
+.include bisect.ctl
+.end

@@ -1,0 +1,223 @@
+"""Run the review-case probes in ngspice batch mode and print their figures.
+
+Each ngspice run gets its own folder under build/probes/<run>/ holding a copy of
+its deck, the shared control and cell files, a run.inc with the models, corner,
+vdd and seed, a .spiceinit with `set num_threads=1`, and its log. At most two
+ngspice processes run at once. Seeds are fixed (1 to SAMPLES). A folder whose
+inputs are unchanged and whose run.log exists is not run again.
+
+    python benches/probes/run_probes.py --run 2026-12-19
+"""
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+SHARED = ["bisect.ctl", "cc_cell.sp"]
+SAMPLES = 20
+WORKERS = 2
+RUN_TIMEOUT_S = 600  # a guard against a hung process, not a loop bound
+# corner name -> (model section with mismatch off, with mismatch on, temp C, vdd V)
+CORNERS = {
+    "tt_025C_1v80": ("tt", "tt_mm", 25, 1.80),
+    "ss_100C_1v60": ("ss", "ss_mm", 100, 1.60),
+}
+K_SIGMAS = (3, 0.3, 0.03, 0.003)  # as in cc_resolve.sp
+SAMPLED = {"bf_planned.sp": ("tt_025C_1v80", "ss_100C_1v60"),
+           "bf_mirrored.sp": ("tt_025C_1v80",), "cc_offset.sp": ("tt_025C_1v80",)}
+
+
+def kit_lib() -> Path:
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not lib.is_file():
+        raise SystemExit(f"no kit library at {lib}: set PDK_ROOT")
+    return lib
+
+
+def run_inc(corner: str, mismatch: bool, seed: int, extra: str) -> str:
+    section_off, section_mm, temp_c, vdd_v = CORNERS[corner]
+    section = section_mm if mismatch else section_off
+    return (f"* {corner}, mismatch {'on' if mismatch else 'off'}, seed {seed}\n"
+            f".lib {kit_lib()} {section}\n.temp {temp_c}\n.param vdd={vdd_v}\n"
+            f".option seed={seed}\n{extra}")
+
+
+def unchanged(folder: Path, deck: str, inc: str) -> bool:
+    """True when folder already ran these very inputs."""
+    names = [deck, *SHARED]
+    if not all((folder / n).is_file() for n in [*names, "run.inc", "run.log"]):
+        return False
+    same = all((folder / n).read_bytes() == (HERE / n).read_bytes() for n in names)
+    return same and (folder / "run.inc").read_text() == inc
+
+
+def run_one(folder: Path, deck: str, inc: str) -> str:
+    """One ngspice batch run in its own folder; returns its log."""
+    if unchanged(folder, deck, inc):
+        return (folder / "run.log").read_text()
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in [deck, *SHARED]:
+        shutil.copy(HERE / name, folder / name)
+    (folder / "run.inc").write_text(inc)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # /usr/bin/time writes the run's own user and system CPU seconds to cpu_s
+    cmd = ["/usr/bin/time", "-f", "%U %S", "-o", "cpu_s", "ngspice", "-b", deck]
+    done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    if done.returncode != 0:
+        (folder / "failed.log").write_text(done.stdout + done.stderr)
+        raise RuntimeError(f"ngspice failed in {folder}, see failed.log")
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    return done.stdout + done.stderr
+
+
+def cpu_seconds(base: Path) -> float:
+    """Sum of the CPU seconds of every run under base that recorded them."""
+    return sum(sum(map(float, f.read_text().split())) for f in base.glob("*/cpu_s"))
+
+
+def offset_na(log: str):
+    """The offset printed by bisect.ctl, or None when it found no rising flip.
+
+    Refuses a log with a failed measure or an error, with no evaluation step, or with a step
+    whose response is not 0 or 1: ngspice goes on after those, and the search would be wrong."""
+    bad = re.search(r"^.*(failed|error).*$", log, re.M | re.I)
+    if bad:
+        raise RuntimeError(f"ngspice reported: {bad.group(0).strip()}")
+    steps = re.findall(r"^step i_na = (\S+) resp = (.*)$", log, re.M)
+    if not steps or len(steps) != len(re.findall(r"^step ", log, re.M)):
+        raise RuntimeError("no evaluation step, or a step line that does not parse")
+    if any(resp.strip() not in ("0", "1") for _, resp in steps):
+        raise RuntimeError("an evaluation step has no 0/1 response")
+    found = re.search(r"^offset_na = (\S+)$", log, re.M)
+    if found is None:
+        raise RuntimeError("no offset_na line in the log")
+    if found.group(1) == "none":
+        return None
+    value = float(found.group(1))
+    if not math.isfinite(value):
+        raise ValueError(f"offset_na is not finite: {found.group(1)}")
+    return value
+
+
+def offset_jobs(base: Path, deck: str, sampled: tuple):
+    """(folder, deck, run.inc) for the mismatch-off corners and the sampled corners."""
+    stem = deck.removesuffix(".sp")
+    jobs = [(base / f"{stem}_{c}_mmoff", deck, run_inc(c, False, 1, "")) for c in CORNERS]
+    for corner in sampled:
+        for seed in range(1, SAMPLES + 1):
+            jobs.append((base / f"{stem}_{corner}_mm_s{seed:02d}", deck,
+                         run_inc(corner, True, seed, "")))
+    return jobs
+
+
+def run_jobs(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        logs = list(pool.map(lambda job: run_one(*job), jobs))
+    offsets = {job[0].name: offset_na(log) for job, log in zip(jobs, logs)}
+    unfound = [name for name, value in offsets.items() if value is None]
+    if unfound:
+        raise RuntimeError(f"no offset found (no rising flip in the bracket): {', '.join(unfound)}")
+    return offsets
+
+
+def sample_stats(stem: str, corner: str, offsets: dict) -> dict:
+    samples = [offsets[f"{stem}_{corner}_mm_s{s:02d}"] for s in range(1, SAMPLES + 1)]
+    return {f"samples_{corner}_na": samples,
+            f"sigma_{corner}_na": statistics.stdev(samples),
+            f"mean_{corner}_na": statistics.fmean(samples)}
+
+
+def summarise(stem: str, offsets: dict, sampled: tuple) -> dict:
+    out = {}
+    for corner in sampled:
+        out.update(sample_stats(stem, corner, offsets))
+    sigma = out["sigma_tt_025C_1v80_na"]
+    for corner in CORNERS:
+        sys_na = offsets[f"{stem}_{corner}_mmoff"]
+        out[f"systematic_{corner}_na"] = sys_na
+        out[f"ratio_{corner}"] = abs(sys_na) / sigma
+    return out
+
+
+def delay_figures(log: str) -> dict:
+    figures = {}
+    for k, name, value in re.findall(r"^figure k_sigma = (\S+) (\w+) = (\S+)", log, re.M):
+        figures.setdefault(k, {})[name] = float(value)
+    return figures
+
+
+def resolve_case(base: Path, sigma_na: float) -> dict:
+    jobs = [(base / f"cc_resolve_{c}_mmoff", "cc_resolve.sp",
+             run_inc(c, False, 1, f".param sigma_na={sigma_na:.6g}\n")) for c in CORNERS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        logs = list(pool.map(lambda job: run_one(*job), jobs))
+    out = {}
+    for corner, log in zip(CORNERS, logs):
+        fig = delay_figures(log)
+        d_hi, d_mid, d_lo = (fig[str(k)]["delay_ps"] for k in K_SIGMAS[:3])
+        tau = (d_lo - d_hi) / math.log(100)
+        out[corner] = {"delay_3sigma_ps": d_hi, "delay_0.3sigma_ps": d_mid,
+                       "delay_0.03sigma_ps": d_lo, "difference_ps": d_lo - d_hi,
+                       "tau_fit_ps": tau, "mid_predicted_ps": (d_hi + d_lo) / 2,
+                       "by_k_sigma": fig}
+    return out
+
+
+def fmt(x, spec=".0f"):
+    return "none" if x is None else format(x, spec)
+
+
+def print_case1(results: dict):
+    print("case 1: butterfly offsets (nA), 20 samples per sigma; ratios and shift in sigma_tt")
+    print(f"{'form':12} {'sys tt':>8} {'sys ss':>8} {'sig tt':>7} {'mean tt':>8} {'sig ss':>7} "
+          f"{'mean ss':>8} {'ratio tt':>9} {'ratio ss':>9} {'shift':>6}")
+    for stem in ("bf_planned", "bf_mirrored"):
+        r = results[stem]
+        sys_tt, sys_ss = r["systematic_tt_025C_1v80_na"], r["systematic_ss_100C_1v60_na"]
+        shift = (sys_ss - sys_tt) / r["sigma_tt_025C_1v80_na"]
+        print(f"{stem:12} {fmt(sys_tt):>8} {fmt(sys_ss):>8} {fmt(r['sigma_tt_025C_1v80_na']):>7} "
+              f"{fmt(r['mean_tt_025C_1v80_na']):>8} {fmt(r.get('sigma_ss_100C_1v60_na')):>7} "
+              f"{fmt(r.get('mean_ss_100C_1v60_na')):>8} {fmt(r['ratio_tt_025C_1v80'], '.3f'):>9} "
+              f"{fmt(r['ratio_ss_100C_1v60'], '.3f'):>9} {fmt(shift, '.2f'):>6}")
+
+
+def print_case2(results: dict):
+    sigma = results["cc_offset"]["sigma_tt_025C_1v80_na"]
+    print(f"case 2: PUFCC-like pair, sigma_tt = {sigma:.0f} nA from 20 tt_mm samples")
+    print(f"{'corner':14} {'k_sigma':>8} {'ioff_na':>9} {'delay_ps':>9} {'dq_rel_mv':>10} {'tau_wave_ps':>12}")
+    for corner, r in results["cc_resolve"].items():
+        for k in K_SIGMAS:
+            f = r["by_k_sigma"][str(k)]
+            print(f"{corner:14} {k:8} {k * sigma:9.1f} {f['delay_ps']:9.1f} {f['dq_rel_mv']:10.2f} "
+                  f"{fmt(f.get('tau_wave_ps'), '.1f'):>12}")
+    print(f"{'corner':14} {'d(0.03) - d(3) ps':>18} {'tau fit ps':>11} {'d(0.3) pred ps':>15}")
+    for corner, r in results["cc_resolve"].items():
+        print(f"{corner:14} {r['difference_ps']:18.1f} {r['tau_fit_ps']:11.1f} {r['mid_predicted_ps']:15.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", required=True, help="run name, e.g. the date 2026-12-19")
+    base = ROOT / "build/probes" / parser.parse_args().run
+    results = {}
+    for deck, sampled in SAMPLED.items():
+        stem = deck.removesuffix(".sp")
+        results[stem] = summarise(stem, run_jobs(offset_jobs(base, deck, sampled)), sampled)
+    results["cc_resolve"] = resolve_case(base, results["cc_offset"]["sigma_tt_025C_1v80_na"])
+    results["ngspice_cpu_s_recorded"] = cpu_seconds(base)
+    (base / "results.json").write_text(json.dumps(results, indent=1))
+    print_case1(results)
+    print_case2(results)
+    print(f"ngspice cpu time in the runs' cpu_s files: {results['ngspice_cpu_s_recorded']:.0f} s; runs in {base}")
+
+
+if __name__ == "__main__":
+    main()

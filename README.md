@@ -34,6 +34,13 @@ with gdstk, writing each design as one flat top cell with its ports labelled on 
 - `toss/cells/proofs.py`: the m=8 proofs NM8_1X8, NM8_2X4, PM8_1X8, PM8_2X4.
 - `xschem/`: their schematics; `benches/m8.sp`: the bench of rows nm8_equal and pm8_equal.
 
+## Documents
+
+- "Release 1, part 1: the m=8 proofs" (reports/devices.md): what signoff ran and gave.
+- "Cases from the second review of the plan" (doc/design_review.rst): schematic-level probes of two
+  review cases, `make probes RUN=name` (outside CI).
+- "Cells still to be built: what their descriptions already require" (doc/cells.rst).
+
 ## State
 
 `signoff/pending` lists everything of the specification that is not met or not built; CI prints it,
