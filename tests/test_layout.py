@@ -86,3 +86,11 @@ def test_grids_follow_the_template():
     assert list(placement(T)[3, 0]) == [1380, 0]
     assert list(routing(T)["met1"][2, 1]) == [920, 340]
     assert list(routing(T)["met2"][1, 0]) == [460, 0]
+
+
+def test_a_tap_column_too_near_the_diffusion_fails(tmp_path):
+    text = template.DEFAULT_PATH.read_text().replace("tap_columns = { value = 2,", "tap_columns = { value = 1,")
+    path = tmp_path / "template.toml"
+    path.write_text(text)
+    with pytest.raises(TemplateError, match="^finger.tap_columns:"):
+        proofs.build(template.load(path), "NM8_1X8")

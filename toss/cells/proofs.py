@@ -13,6 +13,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from toss.devices.placements import one_by_n, put, two_by_n
+from toss.template import TemplateError
 
 # cell: (kind, placement, fingers per row)
 PROOFS = {
@@ -41,12 +42,16 @@ def _tap(dsn, t, kind, g, rows, dev):
     lc, mc = t.nm("licon.size_um"), t.nm("mcon.size_um")
     sp = max(t.nm("licon.spacing_um"), t.nm("mcon.spacing_um"))  # mcons stack on the licons
     enc = t.nm("licon.tap_encl_um")
+    e = t.nm("implants.diff_encl_um")
+    tap_x0 = xt - lc // 2 - enc
+    if tap_x0 - g.diff_x1 < t.nm("diff.tap_spacing_um") or tap_x0 - e < g.diff_x1 + e:
+        raise TemplateError("finger.tap_columns: the tap column is too near the diffusion "
+                            "(diff.tap_spacing_um, or the two implants overlap)")
     y0, y1 = _span(rows, g)
     n = (y1 - y0 - 2 * enc + sp) // (lc + sp)
     ly0 = y0 + (y1 - y0 - (n * lc + (n - 1) * sp)) // 2
-    ly0 -= ly0 % 5
-    put(dsn, "tap", _rect(xt - lc // 2 - enc, y0, xt + lc // 2 + enc, y1, "tap"))
-    e = t.nm("implants.diff_encl_um")
+    ly0 -= ly0 % t.nm("grid.manufacturing_um")
+    put(dsn, "tap", _rect(tap_x0, y0, xt + lc // 2 + enc, y1, "tap"))
     put(dsn, "tap_implant",
         _rect(xt - lc // 2 - enc - e, y0 - e, xt + lc // 2 + enc + e, y1 + e, TAP_IMPLANT[kind]))
     for i in range(n):

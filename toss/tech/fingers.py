@@ -54,7 +54,7 @@ class FingerGeometry:
         if n < 1:
             raise TemplateError(f"device.width_um: W = {w} nm holds no licon1")
         y0 = (w - (n * lc + (n - 1) * sp)) // 2
-        y0 -= y0 % 5
+        y0 -= y0 % self.t.nm("grid.manufacturing_um")
         return [y0 + i * (lc + sp) for i in range(n)]
 
     def column_x(self, c):
