@@ -41,8 +41,10 @@ extracted NM8_1X8 gives 1329.1 uA, 10.4 % lower (the extracted wiring). The test
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, pinned with `taskset -c 0,1`: 52 s wall, 65 s user and
-8 s system CPU (2026-12-19).
+`.ci/run` on a clean clone with an empty HOME, pinned with `taskset -c 0,1`, 2026-12-19: 52 s wall
+(65 s user, 8 s system CPU) on commit f0ed89d, and 57 s wall (70 s user, 8 s system) on the commit
+that added the tap-column check, with the probe tests. Both ended SIGNOFF OPEN, only the ABBA items
+open. The lock check is N/A in a clone, which has no ../shared/lock beside it.
 
 ## Not done here
 
