@@ -21,8 +21,9 @@ PUFCC_X1 (cross-coupled pair)
 
 The equalise switch holds Q = QB until release at every corner, with the force bench's injection
 applied: ``eq_diff_mv`` is bounded at each corner, not only at tt. The probe's transmission gate of
-4 x 0.42/0.15 a side held the pair at tt_025C_1v80 but left it 160 mV apart at ss_100C_1v60 with
-10 nA injected (case 2, schematic probe), so the switch is sized on the slow corner.
+4 x 0.42/0.15 a side held the pair at tt_025C_1v80 (0.09 mV apart with 11 nA injected) but left it
+159.5 mV apart at ss_100C_1v60 with the same 11 nA (case 2, schematic probe, run 2026-12-19-c), so the
+switch is sized on the slow corner.
 
 Liberty of PUF cells
 --------------------

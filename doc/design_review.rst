@@ -37,8 +37,10 @@ The figures below are from two full runs of the driver on 2026-12-19: the run na
 the run named 2026-12-19-b (``make probes RUN=2026-12-19-b``, 570 s of ngspice CPU time) after the
 bisection was changed to end without an offset when the response falls with Ioff, and the driver to
 refuse a log with a failed measure, an error or a step without a response, and to stop when any run
-finds no rising flip. Both runs gave the same figures to the digits shown; run 2026-12-19-b found a
-rising flip in every run. The bisection and its log reader are tested on a linear bench with a known
+finds no rising flip. A third run, 2026-12-19-c (508 s of ngspice CPU time), followed a change that
+makes the delay bench's log reader refuse a failed measure, an error or a missing figure as well. All
+three runs gave the same figures to the digits shown; runs 2026-12-19-b and -c found a rising flip in
+every run. The bisection and its log reader are tested on a linear bench with a known
 flip point (tests/test_probe_bisect.py).
 
 Case 1: the butterfly's form and injection

@@ -222,3 +222,27 @@ def test_offset_na_reads_values():
     assert offset_na(STEP + "offset_na = 3.720703e+01\n") == pytest.approx(37.20703)
     assert offset_na(STEP + "offset_na = -3.720703e+01\n") == pytest.approx(-37.20703)
     assert offset_na(STEP + "offset_na = none\n") is None
+
+
+delay_figures = load_run_probes().delay_figures
+
+
+def resolve_log(skip=None, failed=False):
+    lines = [f"figure k_sigma = {k} {name} = 12.5" for k in (3, 0.3, 0.03, 0.003)
+             for name in ("delay_ps", "dq_rel_mv") if (k, name) != skip]
+    if failed:
+        lines.insert(1, "meas tran delay_s failed!")
+    return "\n".join(lines) + "\n"
+
+
+def test_delay_figures_reads_a_whole_log():
+    assert delay_figures(resolve_log())["0.03"] == {"delay_ps": 12.5, "dq_rel_mv": 12.5}
+
+
+def test_delay_figures_refuses_a_missing_figure_or_a_failed_measure():
+    with pytest.raises(RuntimeError):
+        delay_figures(resolve_log(skip=(0.003, "delay_ps")))
+    with pytest.raises(RuntimeError):
+        delay_figures(resolve_log(failed=True))
+    with pytest.raises(ValueError):
+        delay_figures(resolve_log().replace("= 12.5", "= nan", 1))

@@ -87,7 +87,6 @@ repeat $&n_max
     end
   end
 end
-let bracket_used_na = hi_na - lo_na
 if found = 1
   let offset_na = (lo_na + hi_na) / 2
   let resolution_na = hi_na - lo_na

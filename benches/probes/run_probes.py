@@ -36,7 +36,9 @@ SAMPLED = {"bf_planned.sp": ("tt_025C_1v80", "ss_100C_1v60"),
 
 
 def kit_lib() -> Path:
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set")
+    lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not lib.is_file():
         raise SystemExit(f"no kit library at {lib}: set PDK_ROOT")
     return lib
@@ -83,14 +85,19 @@ def cpu_seconds(base: Path) -> float:
     return sum(sum(map(float, f.read_text().split())) for f in base.glob("*/cpu_s"))
 
 
+def refuse_failures(log: str):
+    """Raise on a failed measure or an error: ngspice goes on after both, with stale or no values."""
+    bad = re.search(r"^.*(failed|error).*$", log, re.M | re.I)
+    if bad:
+        raise RuntimeError(f"ngspice reported: {bad.group(0).strip()}")
+
+
 def offset_na(log: str):
     """The offset printed by bisect.ctl, or None when it found no rising flip.
 
     Refuses a log with a failed measure or an error, with no evaluation step, or with a step
-    whose response is not 0 or 1: ngspice goes on after those, and the search would be wrong."""
-    bad = re.search(r"^.*(failed|error).*$", log, re.M | re.I)
-    if bad:
-        raise RuntimeError(f"ngspice reported: {bad.group(0).strip()}")
+    whose response is not 0 or 1: the search would be wrong."""
+    refuse_failures(log)
     steps = re.findall(r"^step i_na = (\S+) resp = (.*)$", log, re.M)
     if not steps or len(steps) != len(re.findall(r"^step ", log, re.M)):
         raise RuntimeError("no evaluation step, or a step line that does not parse")
@@ -148,9 +155,17 @@ def summarise(stem: str, offsets: dict, sampled: tuple) -> dict:
 
 
 def delay_figures(log: str) -> dict:
+    """{k_sigma: {figure: value}} from cc_resolve.sp's log; every k_sigma needs delay_ps and dq_rel_mv."""
+    refuse_failures(log)
     figures = {}
-    for k, name, value in re.findall(r"^figure k_sigma = (\S+) (\w+) = (\S+)", log, re.M):
-        figures.setdefault(k, {})[name] = float(value)
+    for k, name, value in re.findall(r"^figure k_sigma = (\S+) (\w+) = (.*)$", log, re.M):
+        number = float(value)
+        if not math.isfinite(number):
+            raise ValueError(f"k_sigma {k}: {name} is not finite: {value}")
+        figures.setdefault(k, {})[name] = number
+    for k in K_SIGMAS:
+        if not {"delay_ps", "dq_rel_mv"} <= set(figures.get(str(k), {})):
+            raise RuntimeError(f"k_sigma {k}: delay_ps or dq_rel_mv missing from the log")
     return figures
 
 

@@ -26,7 +26,8 @@ The limit of both rows is 1 %.
 
 Each finger is W = 0.42 um, L = 0.15 um, at a pitch of 0.46 um (one site). The first drawing ended its
 rows in source columns (S-D-...-S); there the rows failed: n_mismatch_pct 1.05 % at tt and 1.31 % at
-ff, p_mismatch_pct 1.25 % to 1.82 % (signoff run of the same day). Magic's extraction puts about 430
+ff, p_mismatch_pct 1.25 % to 1.82 % (signoff run of the same day on that drawing, which was never
+committed). Magic's extraction puts about 430
 ohm between each met1 strap and each finger, most of it licon1 on diffusion, so a source column shared
 by two fingers drops twice the voltage of an end column that serves one; 2x4 has four such end columns
 and 1x8 two. The rows now end in drain columns (D-S-...-D): every source column serves two fingers in
