@@ -1,23 +1,26 @@
-# toss-array: `make` builds the layout and netlists and signs them off; `make test` runs the tests
-# and every signoff configuration (CI calls it).
+# ==============================================================================
+# Makefile
+# Layout, netlists, tests and sign-off of toss-array
+# ==============================================================================
 
 CELLS_DEVICES := NM8_1X8 NM8_2X4 PM8_1X8 PM8_2X4
-CELLS := $(CELLS_DEVICES)
-CONFIGS := signoff/devices.toml
+CELLS         := $(CELLS_DEVICES)
+CONFIGS       := signoff/devices.toml
 
-PYTHON ?= python3
-VENV := .venv
-PY := $(VENV)/bin/python
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-# The tools that signoff and the netlister call; a missing one stops make with its name.
-TOOLS := magic netgen xschem ngspice klayout signoff
+TOOLS    := magic netgen xschem ngspice klayout signoff
 
-GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS       := $(CELLS:%=build/gds/%.gds)
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 GENERATOR := spec/template.toml $(wildcard toss/*.py toss/*/*.py)
 
 .PHONY: all layout signoff test pytest tools venv probes clean
 all: signoff
+
+# ---- Tools and Python ---------------------------------------------------------
 
 tools:
 	@for t in $(TOOLS); do command -v $$t >/dev/null 2>&1 || \
@@ -32,26 +35,37 @@ $(VENV)/.installed: pyproject.toml
 	  print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 	touch $@
 
+# ---- Layout and schematic netlists --------------------------------------------
+
 layout: tools $(GDS) $(NETLISTS)
 
 build/gds/%.gds: $(GENERATOR) | $(VENV)/.installed
 	$(PY) -m toss.build $* $@
 
-# xschem needs $HOME/.xschem (CI runs with an empty HOME) and, when several run at once, undo in memory.
+# xschem fails without $HOME/.xschem (CI runs with an empty HOME) and, when several start at once,
+# without undo in memory. The kit's xschemrc opens a TCP listener for bespice, so the port is
+# cleared: the project runs no server.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set undo_type memory' -o $(dir $@) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set lvs_netlist 1; set undo_type memory; set bespice_listen_port {}' -o $(dir $@) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "toss: xschem wrote no .subckt $* in $@" >&2; rm -f $@; exit 1; }
 
+# ---- Sign-off and tests -------------------------------------------------------
+
 signoff: layout
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	@for c in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run $$c; rc=$$?; \
+	  echo "toss: signoff run $$c took $$(( $$(date +%s) - start )) s wall"; \
+	  [ $$rc -eq 0 ] || exit 1; done
 
 pytest: layout
 	$(PY) -m pytest -q
 
 test: pytest signoff
 
-# The review-case probes (schematic level, outside CI): make probes RUN=2026-12-19
+# ---- Review-case probes, outside CI -------------------------------------------
+
 probes: tools
 	$(PYTHON) benches/probes/run_probes.py --run $(RUN)
 

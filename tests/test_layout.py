@@ -1,4 +1,9 @@
-"""The generators without the kit's tools: gates, labels, grids and the GDS writer."""
+# ==============================================================================
+# test_layout.py
+# Generators, grids and GDS writer without the kit's tools
+# ==============================================================================
+
+import re
 
 import gdstk
 import numpy as np
@@ -89,7 +94,9 @@ def test_grids_follow_the_template():
 
 
 def test_a_tap_column_too_near_the_diffusion_fails(tmp_path):
-    text = template.DEFAULT_PATH.read_text().replace("tap_columns = { value = 2,", "tap_columns = { value = 1,")
+    text, n = re.subn(r"^(tap_columns *= *\{ *value *= *)2,", r"\g<1>1,", template.DEFAULT_PATH.read_text(),
+                      flags=re.M)
+    assert n == 1
     path = tmp_path / "template.toml"
     path.write_text(text)
     with pytest.raises(TemplateError, match="^finger.tap_columns:"):

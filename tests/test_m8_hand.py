@@ -1,7 +1,7 @@
-"""The m8 bench's n1x8_id_ua against eight times one finger of the kit's model.
-
-Nothing here skips: a missing tool, layout or figure fails.
-"""
+# ==============================================================================
+# test_m8_hand.py
+# m8 bench n1x8_id_ua against eight kit fingers
+# ==============================================================================
 
 import os
 import shutil
@@ -10,46 +10,33 @@ from pathlib import Path
 
 import pytest
 
+from tests.cases import filled
 from toss.spicefig import figure, parse_figures, signoff_summary
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CONFIG = "signoff/devices.toml"
-CORNER = "tt_025C_1v80"
-CELLS = ["NM8_1X8", "NM8_2X4", "PM8_1X8", "PM8_2X4"]
+CONFIG  = "signoff/devices.toml"
+CORNER  = "tt_025C_1v80"
+CELLS   = ["NM8_1X8", "NM8_2X4", "PM8_1X8", "PM8_2X4"]
 FINGERS = 8
 
-# Bounds on bench / (8 x one finger) - 1, measured at tt_025C_1v80 (signoff sim,
-# 2026-12-19): the schematic netlist gives +0.00 % (1483 uA against 8 x 185.374 uA);
-# the extracted drain-end drawing gives -10.4 % (1329.1 uA), lost in the extracted
-# wiring (about 430 ohm from each met1 strap to each finger, most of it licon1 on
-# diffusion). Wiring only lowers the current, so the bound is one-sided: up to 15 %
-# lower catches a halved current (-50 %) and leaves 4.6 % for the wiring to change;
-# at most 1 % higher catches a doubled current or one finger too many (+12.5 %).
-# The sign is checked on the finger's own run, since the bench prints magnitudes.
-LOWEST = -0.15
+# bounds on bench / (8 x finger) - 1
+# Measured with signoff sim at tt_025C_1v80 on 2026-12-19, the schematic netlist gives +0.00 %
+# (1483 uA against 8 x 185.374 uA) and the extracted drain-end drawing -10.4 % (1329.1 uA). The
+# loss is in the extracted wiring, about 430 ohm from each met1 strap to each finger, most of it
+# licon1 on diffusion. Wiring can only lower the current, which is why the bounds are one-sided.
+# The lower bound catches a halved current (-50 %) and leaves 4.6 % for the wiring to change.
+# The upper bound catches a doubled current or one finger too many (+12.5 %).
+LOWEST  = -0.15
 HIGHEST = 0.01
 
-FINGER_DECK = """\
-* one sky130_fd_pr__nfet_01v8 finger, W=0.42 L=0.15, at vgs = vds = 1.8 V
-.lib {lib} tt
-.temp 25
-Vd d 0 1.8
-Vg g 0 1.8
-XM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-.control
-op
-let finger_id_ua = -1e6 * i(Vd)
-print finger_id_ua
-.endc
-.end
-"""
 
+# ---- Finger against bench ----------------------------------------------------
 
 def run(cmd: list[str], cwd: Path, timeout_s: int) -> subprocess.CompletedProcess:
-    """Run cmd; fail the test if the tool is missing or times out."""
     if shutil.which(cmd[0]) is None:
         pytest.fail(f"{cmd[0]} is not on PATH")
+
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         return subprocess.run(cmd, cwd=cwd, env=env, capture_output=True,
@@ -69,36 +56,50 @@ def layout_built():
 
 
 def finger_id_ua(folder: Path) -> float:
-    """One finger's drain current in uA from the kit's tt model, one thread."""
+    """Drain current in uA of one finger, from the kit's tt model."""
     pdk_root = os.environ.get("PDK_ROOT", "")
     lib = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not lib.is_file():
         pytest.fail(f"no kit library at {lib}: set PDK_ROOT")
+
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "finger.sp").write_text(FINGER_DECK.format(lib=lib))
+    (folder / "finger.sp").write_text(filled("nfet_finger.sp", KIT_LIB=lib))
     done = run(["ngspice", "-b", "finger.sp"], folder, 120)
     assert done.returncode == 0, done.stdout + done.stderr
     return figure(done.stdout, "finger_id_ua")
 
 
 def bench_n1x8_id_ua(folder: Path) -> float:
-    """n1x8_id_ua as signoff prints it for the m8 bench on the extracted netlist."""
+    """n1x8_id_ua in uA as signoff prints it for the m8 bench on the extracted netlist."""
     cmd = ["signoff", "sim", CONFIG, "m8", "--corner", CORNER, "--out", str(folder)]
     done = run(cmd, ROOT, 1800)
-    # 1 is also a missed row (judged by `signoff run`); figures must still be there.
+    # Exit 1 is also a missed row, which signoff run judges. The figures must still be printed.
     assert done.returncode in (0, 1), done.stdout + done.stderr
     return figure(signoff_summary(done.stdout, "m8", CORNER), "n1x8_id_ua")
 
 
 def test_n1x8_is_eight_fingers(layout_built, tmp_path):
+    # The bench prints magnitudes, so the sign is checked on the finger's own run.
     finger = finger_id_ua(tmp_path)
     assert finger > 0, "the finger's current flows out of its drain: sign swapped"
+
     bench = bench_n1x8_id_ua(tmp_path / "signoff")
     expected = FINGERS * finger
     assert bench > 0
     assert LOWEST < bench / expected - 1 < HIGHEST, (
         f"n1x8_id_ua = {bench} uA, 8 x finger = {expected} uA")
 
+
+def test_finger_deck_placeholders_all_filled():
+    text = filled("nfet_finger.sp", KIT_LIB="/kit/sky130.lib.spice")
+    assert ".lib /kit/sky130.lib.spice tt\n" in text and "@" not in text
+    with pytest.raises(KeyError, match="unfilled"):
+        filled("nfet_finger.sp")
+    with pytest.raises(KeyError, match="unknown"):
+        filled("nfet_finger.sp", KIT_LIB="x", CORNER="tt")
+
+
+# ---- Figure readers ----------------------------------------------------------
 
 def test_parse_figures_reads_lines():
     text = "Note: header\nn1x8_id_ua = 1.4829927468e+03\n  x.y=-2\n"

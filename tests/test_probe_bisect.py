@@ -1,12 +1,7 @@
-"""bisect.ctl and offset_na() of the review-case probes, on a bench with a known flip.
-
-The bench needs no kit models: Rload from out to ground carries I0 and the
-injection Ioff, so v(out) = r_ohm x (I0 + Ioff) crosses vdd/2 at Ioff = flip_na
-(or r_ohm x (I0 - Ioff) for a response that falls with Ioff). It sets its
-inputs the way benches/probes/cc_offset.sp does and includes the very
-bisect.ctl, copied into its run folder. One ngspice process per folder, one
-thread each. Nothing here skips: a missing ngspice fails.
-"""
+# ==============================================================================
+# test_probe_bisect.py
+# bisect.ctl and the probe log readers on a linear bench
+# ==============================================================================
 
 import importlib.util
 import re
@@ -16,20 +11,20 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-PROBES = ROOT / "benches/probes"
-VDD_V = 1.8
-R_OHM = 10e6  # 10 mV per nA at out
-BRACKET_NA = 100
-MAX_DOUBLINGS = 2
-BISECT_STEPS = 10
-MAX_EVALUATIONS = 2 * (MAX_DOUBLINGS + 1) + BISECT_STEPS
-RUN_TIMEOUT_S = 60  # a guard against a hung process, not a loop bound
+from tests.cases import filled
 
-# Cases that fail on the present code: each asserts what is seen now, so CI stays green, and
-# names itself here as (test id, what is wrong). None at present: the misses first found here
-# (a falling response, failed measures, missing inputs, a reused response, nan) were mended in
-# bisect.ctl and run_probes.offset_na, and their tests now require the failure.
+ROOT   = Path(__file__).resolve().parents[1]
+PROBES = ROOT / "benches/probes"
+
+VDD_V           = 1.8
+R_OHM           = 10e6  # 10 mV per nA at out
+BRACKET_NA      = 100
+MAX_DOUBLINGS   = 2
+BISECT_STEPS    = 10
+MAX_EVALUATIONS = 2 * (MAX_DOUBLINGS + 1) + BISECT_STEPS
+RUN_TIMEOUT_S   = 60    # a guard against a hung process, not a loop bound
+
+# tests that assert a known wrong result, as (test id, what is wrong)
 KNOWN_MISSES = []
 
 
@@ -40,35 +35,21 @@ def load_run_probes():
     return module
 
 
-offset_na = load_run_probes().offset_na
+run_probes    = load_run_probes()
+offset_na     = run_probes.offset_na
+delay_figures = run_probes.delay_figures
 
+
+# ---- Linear bench ------------------------------------------------------------
 
 def bench(flip_na: float, falling: bool = False) -> str:
-    """The deck text: the read-out flips at Ioff = flip_na."""
+    """Deck whose read-out flips at Ioff = flip_na."""
     half_vdd_na = VDD_V / 2 / R_OHM * 1e9
     i0_na = half_vdd_na + flip_na if falling else half_vdd_na - flip_na
-    ioff_nodes = "out 0" if falling else "0 out"
-    return f"""\
-* linear bench: v(out) = {R_OHM:g} ohm x (I0 {'-' if falling else '+'} Ioff), flips at Ioff = {flip_na} nA
-.param vdd={VDD_V}
-.param t_read=5n t_stop=10n
-.param bracket_na={BRACKET_NA} max_doublings={MAX_DOUBLINGS} bisect_steps={BISECT_STEPS}
-.csparam vdd=vdd t_read=t_read t_stop=t_stop bracket_na=bracket_na
-.csparam max_doublings=max_doublings bisect_steps=bisect_steps
-.param t_step=1n t_max=1n
-.csparam t_step=t_step t_max=t_max
-
-Rload out 0 {R_OHM:g}
-I0 0 out dc {i0_na:.6f}n
-Ioff {ioff_nodes} dc 0
-
-.control
-set readnode = out
-set injectors = ( ioff )
-.endc
-.include bisect.ctl
-.end
-"""
+    ioff_from, ioff_to = ("out", "0") if falling else ("0", "out")
+    return filled("linear_bisect.sp", VDD_V=VDD_V, BRACKET_NA=BRACKET_NA,
+                  MAX_DOUBLINGS=MAX_DOUBLINGS, BISECT_STEPS=BISECT_STEPS, R_OHM=f"{R_OHM:g}",
+                  I0_NA=f"{i0_na:.6f}", IOFF_FROM=ioff_from, IOFF_TO=ioff_to)
 
 
 def altered(text: str, old: str, new: str) -> str:
@@ -77,9 +58,10 @@ def altered(text: str, old: str, new: str) -> str:
 
 
 def run_deck(folder: Path, text: str) -> tuple[int, str]:
-    """ngspice -b on text in its own folder with bisect.ctl; (return code, log)."""
+    """(return code, log) of ngspice -b on text, next to a copy of bisect.ctl."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
+
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(PROBES / "bisect.ctl", folder / "bisect.ctl")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -96,14 +78,14 @@ def run_ok(folder: Path, text: str) -> str:
 
 
 def printed(log: str, name: str) -> float:
-    """The one value bisect.ctl printed for name."""
+    """The one value that bisect.ctl printed for name."""
     values = re.findall(rf"^{name} = (\S+)$", log, re.M)
     assert len(values) == 1, f"{name}: {values} in\n{log}"
     return float(values[0])
 
 
 def steps_na(log: str) -> list[float]:
-    """The injection of every evaluation, from its `step i_na = ...` line."""
+    """Injection in nA of every evaluation."""
     values = re.findall(r"^step i_na = (\S+) resp =", log, re.M)
     assert len(values) == len(re.findall(r"^step ", log, re.M)), f"a step line unparsed in\n{log}"
     return [float(x) for x in values]
@@ -114,6 +96,20 @@ def assert_found(log: str, flip_na: float, bracket_na: float):
     assert resolution_na == pytest.approx(2 * bracket_na / 2 ** BISECT_STEPS, rel=1e-6)
     assert abs(offset_na(log) - flip_na) <= resolution_na / 2 + 1e-4, log
 
+
+def test_case_deck_placeholders_all_filled():
+    text = bench(37.3)
+    assert "@" not in text
+    assert "Rload out 0 1e+07\n" in text and "I0 0 out dc 52.700000n\n" in text
+    with pytest.raises(KeyError, match="unfilled .'IOFF_TO'."):
+        filled("linear_bisect.sp", VDD_V=1.8, BRACKET_NA=1, MAX_DOUBLINGS=1, BISECT_STEPS=1,
+               R_OHM=1, I0_NA=1, IOFF_FROM="0")
+    with pytest.raises(KeyError, match="unknown .'VDD'."):
+        filled("linear_bisect.sp", VDD=1.8, VDD_V=1.8, BRACKET_NA=1, MAX_DOUBLINGS=1,
+               BISECT_STEPS=1, R_OHM=1, I0_NA=1, IOFF_FROM="0", IOFF_TO="out")
+
+
+# ---- bisect.ctl on the linear bench ------------------------------------------
 
 @pytest.mark.parametrize("flip_na", [37.3, -37.3])
 def test_inside_the_bracket(tmp_path, flip_na):
@@ -154,7 +150,7 @@ def test_rising_response_is_found(tmp_path):
 
 
 def test_falling_response_fails(tmp_path):
-    """DR6: a response that does not rise with Ioff gives no offset, and the driver refuses it."""
+    """DR6: a response that falls with Ioff gives no offset."""
     log = run_ok(tmp_path, bench(37.3, falling=True))
     assert "bisect: the response falls with Ioff" in log
     assert offset_na(log) is None
@@ -170,6 +166,8 @@ def test_evaluations_are_bounded(tmp_path, flip_na, count):
     assert len(steps_na(log)) == count <= MAX_EVALUATIONS
 
 
+# ---- Inputs and runs that must be refused ------------------------------------
+
 FAULTS = {
     "read_after_stop": (".param t_read=5n t_stop=10n", ".param t_read=20n t_stop=10n"),
     "readnode_absent": ("set readnode = out", "set readnode = nosuch"),
@@ -181,14 +179,14 @@ FAULTS = {
 
 @pytest.mark.parametrize("fault", FAULTS)
 def test_missing_input_fails(tmp_path, fault):
-    """ngspice goes on after each of these; offset_na() must refuse the log."""
+    """ngspice goes on after each of these, so offset_na must refuse the log."""
     _, log = run_deck(tmp_path, altered(bench(37.3), *FAULTS[fault]))
     with pytest.raises((RuntimeError, ValueError)):
         offset_na(log)
 
 
 def test_a_failed_evaluation_is_not_reused(tmp_path):
-    """One tran ends early (stop when v(out) is near 1.0 V, i.e. Ioff near 47.3 nA)."""
+    # one tran stops early, when v(out) nears 1.0 V (Ioff near 47.3 nA)
     text = altered(bench(37.3), "Ioff 0 out dc 0\n",
                    "Ioff 0 out dc 0\nBnear near 0 V = (v(out) - 1.0) * (v(out) - 1.0)\n")
     text = altered(text, "set readnode = out\n", "stop when v(near) < 0.001\nset readnode = out\n")
@@ -197,6 +195,8 @@ def test_a_failed_evaluation_is_not_reused(tmp_path):
     with pytest.raises(RuntimeError, match="failed"):
         offset_na(log)
 
+
+# ---- offset_na on written logs -----------------------------------------------
 
 STEP = "step i_na = 0 resp = 1\n"
 
@@ -224,8 +224,7 @@ def test_offset_na_reads_values():
     assert offset_na(STEP + "offset_na = none\n") is None
 
 
-delay_figures = load_run_probes().delay_figures
-
+# ---- delay_figures on written logs -------------------------------------------
 
 def resolve_log(skip=None, failed=False):
     lines = [f"figure k_sigma = {k} {name} = 12.5" for k in (3, 0.3, 0.03, 0.003)

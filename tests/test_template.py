@@ -1,4 +1,7 @@
-"""The template loader: the template loads, and each kind of bad entry stops it with an error naming the key."""
+# ==============================================================================
+# test_template.py
+# Template loader and the errors that name the key
+# ==============================================================================
 
 import re
 
@@ -18,12 +21,15 @@ def edited(tmp_path, section, key, value=None, drop=False):
     nxt = re.search(r"^\[", TEXT[start:], re.M)
     end = start + nxt.start() if nxt else len(TEXT)
     block = TEXT[start:end]
-    line = re.search(rf"^{re.escape(key)} = \{{ value = ([^,]+),.*$\n", block, re.M)
+
+    # key and value padded to the columns
+    line = re.search(rf"^{re.escape(key)} *= *\{{ *value *= *([^,]+),.*$\n", block, re.M)
     assert line, key
     if drop:
         new = block[:line.start()] + block[line.end():]
     else:
         new = block[:line.start(1)] + value + block[line.end(1):]
+
     path = tmp_path / "template.toml"
     path.write_text(TEXT[:start] + new + TEXT[end:])
     return path

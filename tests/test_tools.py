@@ -1,4 +1,7 @@
-"""A missing EDA tool stops make with a message that names it."""
+# ==============================================================================
+# test_tools.py
+# A missing EDA tool stops make with its name
+# ==============================================================================
 
 import os
 import shutil

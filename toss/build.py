@@ -1,4 +1,7 @@
-"""Build script: python -m toss.build CELL OUT.gds writes one cell's GDS from its generator."""
+# ==============================================================================
+# build.py
+# Writes the GDS of one cell from its generator
+# ==============================================================================
 
 import sys
 
@@ -15,10 +18,12 @@ def main(argv):
     cell, out = argv[1], argv[2]
     if cell not in GENERATORS:
         sys.exit(f"toss.build: no generator for cell {cell}; known: {' '.join(sorted(GENERATORS))}")
+
     try:
         t = template.load()
     except template.TemplateError as e:
         sys.exit(f"toss.build: spec/template.toml: {e}")
+
     export(GENERATORS[cell](t, cell), out)
 
 

@@ -1,30 +1,29 @@
-"""Read the figures that a SPICE bench prints as `name = number` lines."""
+# ==============================================================================
+# spicefig.py
+# Figures that SPICE benches print as name = number
+# ==============================================================================
 
 import math
 import re
 
-# A line that starts like `name =`: a SPICE vector name, then an equals sign.
+# SPICE vector name, then an equals sign
 _FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=(.*)$")
 
 
 def parse_figures(text: str) -> dict[str, float]:
-    """Return {name: value} for every `name = number` line of text.
-
-    Lines that do not start like `name =` are skipped. One that does but
-    holds no finite number raises ValueError. A name printed twice keeps
-    its last value.
-    """
+    """{name: value} of the `name = number` lines, others skipped. ValueError if one holds no finite number."""
     figures = {}
     for line in text.splitlines():
         match = _FIGURE_LINE.match(line)
         if match:
             name, rest = match.groups()
+            # a name printed twice keeps its last value
             figures[name] = _number(name, rest)
     return figures
 
 
 def figure(text: str, name: str) -> float:
-    """Return the one figure called name; ValueError if it is not printed."""
+    """The one figure called name, or ValueError if it is not printed."""
     figures = parse_figures(text)
     if name not in figures:
         raise ValueError(f"no line `{name} = number` in the output")
@@ -32,10 +31,7 @@ def figure(text: str, name: str) -> float:
 
 
 def signoff_summary(stdout: str, bench: str, corner: str) -> str:
-    """Turn signoff sim's `BENCH CORNER: a=1, b=2` line into `name = number` lines.
-
-    Raises ValueError if signoff printed no such line.
-    """
+    """signoff sim's `BENCH CORNER: a=1, b=2` line as `name = number` lines."""
     prefix = f"{bench} {corner}: "
     for line in stdout.splitlines():
         if line.startswith(prefix):

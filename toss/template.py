@@ -1,9 +1,7 @@
-"""Loader of spec/template.toml: every geometry number of toss-array, checked before any generator runs.
-
-Each entry is `key = { value = ..., why = "..." }`. A missing or unknown key, a wrong type, an empty
-reason, a length off the manufacturing grid, a value past the kit's limit or a width that is not whole
-sites stops the load with a TemplateError that names the key.
-"""
+# ==============================================================================
+# template.py
+# Loader and checks of spec/template.toml
+# ==============================================================================
 
 import math
 import tomllib
@@ -11,73 +9,80 @@ from pathlib import Path
 
 DEFAULT_PATH = Path(__file__).resolve().parent.parent / "spec" / "template.toml"
 
-# The kit's limits that no template may pass: unmarked minimums of nfet_01v8 and pfet_01v8.
-MIN_WIDTH_UM = 0.42
+# ---- Schema ------------------------------------------------------------------
+
+# kit minimums, unmarked nfet_01v8 and pfet_01v8
+MIN_WIDTH_UM  = 0.42
 MIN_LENGTH_UM = 0.15
 
-# key: kind. "len" is a length in um on the manufacturing grid, "sites" a length of whole sites,
-# "area" an area in um2, "count" a whole number, "name" a string.
+# Kinds: "len" is um on the manufacturing grid, "sites" um in whole sites, "area" um2,
+# "count" a whole number and "name" a string.
 SCHEMA = {
-    "grid.manufacturing_um": "len",
-    "site.name": "name",
-    "site.width_um": "len",
-    "site.height_um": "len",
-    "rails.width_um": "len",
-    "implant.band_um": "len",
-    "nwell.row_bottom_um": "len",
-    "placement.column_um": "sites",
-    "grids.li1_pitch_um": "len",
-    "grids.met1_pitch_um": "len",
-    "grids.met2_pitch_um": "len",
-    "device.width_um": "len",
-    "device.length_um": "len",
-    "finger.pitch_um": "sites",
-    "finger.strap_width_um": "len",
-    "finger.strap_gap_um": "len",
-    "finger.tap_columns": "count",
-    "diff.licon_encl_um": "len",
-    "diff.licon_end_encl_um": "len",
-    "diff.poly_overhang_um": "len",
-    "diff.tap_spacing_um": "len",
-    "poly.endcap_um": "len",
-    "poly.diff_spacing_um": "len",
-    "licon.size_um": "len",
-    "licon.spacing_um": "len",
-    "licon.gate_spacing_um": "len",
-    "licon.poly_encl_um": "len",
-    "licon.poly_end_encl_um": "len",
+    "grid.manufacturing_um":      "len",
+    "site.name":                  "name",
+    "site.width_um":              "len",
+    "site.height_um":             "len",
+    "rails.width_um":             "len",
+    "implant.band_um":            "len",
+    "nwell.row_bottom_um":        "len",
+    "placement.column_um":        "sites",
+    "grids.li1_pitch_um":         "len",
+    "grids.met1_pitch_um":        "len",
+    "grids.met2_pitch_um":        "len",
+    "device.width_um":            "len",
+    "device.length_um":           "len",
+    "finger.pitch_um":            "sites",
+    "finger.strap_width_um":      "len",
+    "finger.strap_gap_um":        "len",
+    "finger.tap_columns":         "count",
+    "diff.licon_encl_um":         "len",
+    "diff.licon_end_encl_um":     "len",
+    "diff.poly_overhang_um":      "len",
+    "diff.tap_spacing_um":        "len",
+    "poly.endcap_um":             "len",
+    "poly.diff_spacing_um":       "len",
+    "licon.size_um":              "len",
+    "licon.spacing_um":           "len",
+    "licon.gate_spacing_um":      "len",
+    "licon.poly_encl_um":         "len",
+    "licon.poly_end_encl_um":     "len",
     "licon.poly_diff_spacing_um": "len",
-    "licon.psdm_spacing_um": "len",
-    "licon.npc_encl_um": "len",
-    "licon.tap_encl_um": "len",
-    "li1.width_um": "len",
-    "li1.spacing_um": "len",
-    "li1.licon_end_encl_um": "len",
-    "mcon.size_um": "len",
-    "mcon.spacing_um": "len",
-    "mcon.met1_encl_um": "len",
-    "mcon.met1_end_encl_um": "len",
-    "met1.width_um": "len",
-    "met1.spacing_um": "len",
-    "met1.min_area_um2": "area",
-    "implants.diff_encl_um": "len",
-    "implants.width_um": "len",
-    "wells.pdiff_encl_um": "len",
-    "wells.ntap_encl_um": "len",
-    "wells.ndiff_spacing_um": "len",
-    "wells.width_um": "len",
-    "tap.distance_um": "len",
+    "licon.psdm_spacing_um":      "len",
+    "licon.npc_encl_um":          "len",
+    "licon.tap_encl_um":          "len",
+    "li1.width_um":               "len",
+    "li1.spacing_um":             "len",
+    "li1.licon_end_encl_um":      "len",
+    "mcon.size_um":               "len",
+    "mcon.spacing_um":            "len",
+    "mcon.met1_encl_um":          "len",
+    "mcon.met1_end_encl_um":      "len",
+    "met1.width_um":              "len",
+    "met1.spacing_um":            "len",
+    "met1.min_area_um2":          "area",
+    "implants.diff_encl_um":      "len",
+    "implants.width_um":          "len",
+    "wells.pdiff_encl_um":        "len",
+    "wells.ntap_encl_um":         "len",
+    "wells.ndiff_spacing_um":     "len",
+    "wells.width_um":             "len",
+    "tap.distance_um":            "len",
 }
 
-LIMITS_UM = {"device.width_um": MIN_WIDTH_UM, "device.length_um": MIN_LENGTH_UM}
+LIMITS_UM = {
+    "device.width_um":  MIN_WIDTH_UM,
+    "device.length_um": MIN_LENGTH_UM,
+}
+
+# ---- Checked template --------------------------------------------------------
 
 
 class TemplateError(ValueError):
-    """A template entry that cannot be used; the message starts with the key."""
+    """A template entry that cannot be used. The message starts with the key."""
 
 
 class Template:
-    """The checked template. Lengths come out in um (`um`) or integer nm for laygo2 (`nm`)."""
+    """Checked values, in um (`um`) or in integer nm for laygo2 (`nm`)."""
 
     def __init__(self, values):
         self._values = values
@@ -101,9 +106,10 @@ class Template:
             raise TemplateError(f"{key}: is a {SCHEMA[key]}, not one of {kinds}")
         return self._values[key]
 
+# ---- Loading -----------------------------------------------------------------
+
 
 def load(path=DEFAULT_PATH):
-    """Read, check and return the template at `path`."""
     path = Path(path)
     try:
         with path.open("rb") as f:
@@ -112,10 +118,12 @@ def load(path=DEFAULT_PATH):
         raise TemplateError(f"template: no file {path}") from None
     except tomllib.TOMLDecodeError as e:
         raise TemplateError(f"template: {path} is not TOML: {e}") from None
+
     entries = _flatten(raw)
     for key in sorted(set(entries) - set(SCHEMA)):
         raise TemplateError(f"{key}: unknown key")
     values = {key: _value(key, entries.get(key)) for key in SCHEMA}
+
     _check_grid(values)
     _check_limits(values)
     _check_relations(values)
@@ -133,12 +141,15 @@ def _flatten(raw):
 
 
 def _value(key, entry):
+    # entry form
     if entry is None:
         raise TemplateError(f"{key}: missing")
     if not isinstance(entry, dict) or set(entry) != {"value", "why"}:
         raise TemplateError(f"{key}: must be {{ value = ..., why = \"...\" }}")
     if not isinstance(entry["why"], str) or not entry["why"].strip():
         raise TemplateError(f"{key}: the reason (why) is empty")
+
+    # value by kind
     value, kind = entry["value"], SCHEMA[key]
     if kind == "name":
         if not isinstance(value, str) or not value:
@@ -154,9 +165,11 @@ def _value(key, entry):
         raise TemplateError(f"{key}: must be positive, not {value}")
     return float(value)
 
+# ---- Checks ------------------------------------------------------------------
+
 
 def _whole(value, step):
-    """True if value is a whole number of step (within a thousandth of a step)."""
+    """True if value is a whole number of step, within a thousandth of a step."""
     n = value / step
     return abs(n - round(n)) < 1e-3
 
@@ -166,6 +179,7 @@ def _check_grid(values):
     for key, kind in SCHEMA.items():
         if kind in ("len", "sites") and not _whole(values[key], grid):
             raise TemplateError(f"{key}: {values[key]} um is off the {grid} um manufacturing grid")
+
     site = values["site.width_um"]
     for key, kind in SCHEMA.items():
         if kind == "sites" and not _whole(values[key], site):
@@ -179,13 +193,17 @@ def _check_limits(values):
 
 
 def _check_relations(values):
-    """The relations that the reasons claim."""
+    """Relations that the reasons in the template claim."""
     v = values
+
+    # site against the routing pitches
     if not _whole(v["site.height_um"] / v["grids.met1_pitch_um"], 1) or \
             round(v["site.height_um"] / v["grids.met1_pitch_um"]) != 8:
         raise TemplateError("site.height_um: must be 8 met1 pitches (grids.met1_pitch_um)")
     if abs(v["site.width_um"] - v["grids.met2_pitch_um"]) > 1e-9:
         raise TemplateError("site.width_um: must equal one met2 pitch (grids.met2_pitch_um)")
+
+    # contacted finger pitch
     contacted = v["device.length_um"] + 2 * v["licon.gate_spacing_um"] + v["licon.size_um"]
     if v["finger.pitch_um"] < contacted - 1e-9:
         raise TemplateError(f"finger.pitch_um: {v['finger.pitch_um']} um is below the contacted pitch "

@@ -1,6 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2
-* NM8_1X8: one sky130_fd_pr__nfet_01v8, W=0.42 L=0.15, m=8.
-* The layout draws it as one row of 8 fingers; NM8_2X4 is the same circuit.
+* ==============================================================================
+* NM8_1X8.sch
+* One m=8 nfet, drawn as one row of eight
+* ==============================================================================
 }
 G {}
 K {}

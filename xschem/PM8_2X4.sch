@@ -1,6 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2
-* PM8_2X4: one sky130_fd_pr__pfet_01v8, W=0.42 L=0.15, m=8.
-* The layout draws it as two rows of 4 fingers; PM8_1X8 is the same circuit.
+* ==============================================================================
+* PM8_2X4.sch
+* One m=8 pfet, drawn as two rows of four
+* ==============================================================================
 }
 G {}
 K {}

@@ -1,16 +1,13 @@
-* bf_planned: the planned PUFBF_X1, two non-inverting transparent latches in a loop
-* Each latch is drawn as its transparent path with preset and clear:
-*   x = NOT d                          (inverter)
-*   q = NOT((x AND pb) OR c)           (AOI21; pb is the active-low preset, c the clear)
-* so q = (d OR NOT pb) AND NOT c. Latch 1 (d1 = q2) is preset, latch 2 (d2 = q1) is cleared:
-* q1 = 1, q2 = 0. On release q1 falls through the two series nfets (x1, pb1) while
-* q2 rises through the two series pfets (x2, c2); the loop settles to q1 = q2 = 0 or 1.
-* Every transistor is 2 fingers of 0.42/0.15 (two instances, so each finger draws its own mismatch).
-* Injection (as planned): equal currents Ioff from VPWR into q1 and into q2; read q1 (1 = outcome 11).
-* run.inc, written by run_probes.py into the run folder, holds the models, corner, vdd and seed.
+* planned butterfly offset
+* ==============================================================================
+* bf_planned.sp
+* Planned PUFBF_X1, two non-inverting latches in a loop
+* ==============================================================================
 
+* kit, corner, vdd and seed (run.inc from run_probes.py)
 .include run.inc
 
+* timing and bisection
 .param t_ramp=1n t_rel=2n t_edge=50p
 .param t_read={t_rel + 3n} t_stop={t_rel + 3n + 10p}
 .param bracket_na=20000 max_doublings=3 bisect_steps=16
@@ -19,6 +16,8 @@
 .param t_step=5p t_max=5p
 .csparam t_step=t_step t_max=t_max
 
+* two-finger devices, 0.42/0.15
+* Each finger is an instance of its own, so that it draws its own mismatch.
 .subckt nf2 d g s b
 XA d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XB d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -28,10 +27,14 @@ XA d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XB d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
 
-* latch_noninv: pins d q pb c vpwr vgnd
+* non-inverting latch, q = (d OR NOT pb) AND NOT c
+* The transparent path is drawn with an active-low preset pb and a clear c.
 .subckt latch_noninv d q pb c vpwr vgnd
+* input inverter, x = NOT d
 XNI x d vgnd vgnd nf2
 XPI x d vpwr vpwr pf2
+
+* AOI21, q = NOT((x AND pb) OR c)
 XNA q x m vgnd nf2
 XNB m pb vgnd vgnd nf2
 XNC q c vgnd vgnd nf2
@@ -40,16 +43,20 @@ XPB n pb vpwr vpwr pf2
 XPC q c n vpwr pf2
 .ends
 
-* first power-up: VPWR ramps from 0; excite (pb1 low, c2 high) holds until t_rel
+* first power-up, latch 1 preset and latch 2 cleared until t_rel
+* The loop starts at q1 = 1, q2 = 0. On release q1 falls through two series nfets (x1, pb1)
+* while q2 rises through two series pfets (x2, c2), and the loop settles to q1 = q2 = 0 or 1.
 Vpwr vpwr 0 pwl(0 0 {t_ramp} {vdd})
 Vpb1 pb1 0 pwl(0 0 {t_rel} 0 {t_rel + t_edge} {vdd})
 Vc2 c2 0 pwl(0 0 {t_ramp} {vdd} {t_rel} {vdd} {t_rel + t_edge} 0)
 XL1 q2 q1 pb1 0 vpwr 0 latch_noninv
 XL2 q1 q2 vpwr c2 vpwr 0 latch_noninv
 
+* equal injections from VPWR into q1 and q2
 Ioff1 vpwr q1 dc 0
 Ioff2 vpwr q2 dc 0
 
+* read q1 (1 for outcome 11)
 .control
 set readnode = q1
 set injectors = ( ioff1 ioff2 )

@@ -1,9 +1,13 @@
-* cc_offset: offset of the PUFCC-like pair (cc_cell.sp) by bisection on Ioff
-* One evaluation: power-up, eq falls at t_rel, read q against vdd/2 at t_read.
-* run.inc, written by run_probes.py into the run folder, holds the models, corner, vdd and seed.
+* PUFCC-like pair offset
+* ==============================================================================
+* cc_offset.sp
+* Offset of the PUFCC-like pair by bisection on Ioff
+* ==============================================================================
 
+* kit, corner, vdd and seed (run.inc from run_probes.py)
 .include run.inc
 
+* timing and bisection
 .param t_ramp=1n t_rel=2n t_edge=50p
 .param t_read={t_rel + 3n} t_stop={t_rel + 3n + 10p}
 .param bracket_na=20000 max_doublings=3 bisect_steps=16
@@ -14,6 +18,7 @@
 
 .include cc_cell.sp
 
+* read q after eq falls
 .control
 set readnode = q
 set injectors = ( ioff )

@@ -1,13 +1,8 @@
-"""Run the review-case probes in ngspice batch mode and print their figures.
+# ==============================================================================
+# run_probes.py
+# Review-case probes in ngspice, with their figures
+# ==============================================================================
 
-Each ngspice run gets its own folder under build/probes/<run>/ holding a copy of
-its deck, the shared control and cell files, a run.inc with the models, corner,
-vdd and seed, a .spiceinit with `set num_threads=1`, and its log. At most two
-ngspice processes run at once. Seeds are fixed (1 to SAMPLES). A folder whose
-inputs are unchanged and whose run.log exists is not run again.
-
-    python benches/probes/run_probes.py --run 2026-12-19
-"""
 import argparse
 import json
 import math
@@ -19,21 +14,33 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[1]
-SHARED = ["bisect.ctl", "cc_cell.sp"]
-SAMPLES = 20
-WORKERS = 2
+DESCRIPTION = "Run the review-case probes in ngspice batch mode and print their figures."
+
+HERE          = Path(__file__).resolve().parent
+ROOT          = HERE.parents[1]
+SHARED        = ["bisect.ctl", "cc_cell.sp"]
+SAMPLES       = 20   # seeds 1 to SAMPLES
+WORKERS       = 2    # ngspice processes at once
 RUN_TIMEOUT_S = 600  # a guard against a hung process, not a loop bound
-# corner name -> (model section with mismatch off, with mismatch on, temp C, vdd V)
+
+# corner: model sections with mismatch off and on, temp C, vdd V
 CORNERS = {
-    "tt_025C_1v80": ("tt", "tt_mm", 25, 1.80),
+    "tt_025C_1v80": ("tt", "tt_mm",  25, 1.80),
     "ss_100C_1v60": ("ss", "ss_mm", 100, 1.60),
 }
-K_SIGMAS = (3, 0.3, 0.03, 0.003)  # as in cc_resolve.sp
-SAMPLED = {"bf_planned.sp": ("tt_025C_1v80", "ss_100C_1v60"),
-           "bf_mirrored.sp": ("tt_025C_1v80",), "cc_offset.sp": ("tt_025C_1v80",)}
 
+# must match the foreach of cc_resolve.sp
+K_SIGMAS = (3, 0.3, 0.03, 0.003)
+
+# decks and their corners with mismatch samples
+SAMPLED = {
+    "bf_planned.sp":  ("tt_025C_1v80", "ss_100C_1v60"),
+    "bf_mirrored.sp": ("tt_025C_1v80",),
+    "cc_offset.sp":   ("tt_025C_1v80",),
+}
+
+
+# ---- Runs --------------------------------------------------------------------
 
 def kit_lib() -> Path:
     if not os.environ.get("PDK_ROOT"):
@@ -53,7 +60,7 @@ def run_inc(corner: str, mismatch: bool, seed: int, extra: str) -> str:
 
 
 def unchanged(folder: Path, deck: str, inc: str) -> bool:
-    """True when folder already ran these very inputs."""
+    """True when folder already holds a finished run of these very inputs."""
     names = [deck, *SHARED]
     if not all((folder / n).is_file() for n in [*names, "run.inc", "run.log"]):
         return False
@@ -62,17 +69,20 @@ def unchanged(folder: Path, deck: str, inc: str) -> bool:
 
 
 def run_one(folder: Path, deck: str, inc: str) -> str:
-    """One ngspice batch run in its own folder; returns its log."""
+    """Log of one ngspice batch run in its own folder."""
     if unchanged(folder, deck, inc):
         return (folder / "run.log").read_text()
+
     folder.mkdir(parents=True, exist_ok=True)
     for name in [deck, *SHARED]:
         shutil.copy(HERE / name, folder / name)
     (folder / "run.inc").write_text(inc)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    # /usr/bin/time writes the run's own user and system CPU seconds to cpu_s
+
+    # /usr/bin/time writes the run's own user and system CPU seconds to cpu_s.
     cmd = ["/usr/bin/time", "-f", "%U %S", "-o", "cpu_s", "ngspice", "-b", deck]
     done = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+
     if done.returncode != 0:
         (folder / "failed.log").write_text(done.stdout + done.stderr)
         raise RuntimeError(f"ngspice failed in {folder}, see failed.log")
@@ -81,28 +91,28 @@ def run_one(folder: Path, deck: str, inc: str) -> str:
 
 
 def cpu_seconds(base: Path) -> float:
-    """Sum of the CPU seconds of every run under base that recorded them."""
     return sum(sum(map(float, f.read_text().split())) for f in base.glob("*/cpu_s"))
 
 
+# ---- Logs --------------------------------------------------------------------
+
 def refuse_failures(log: str):
-    """Raise on a failed measure or an error: ngspice goes on after both, with stale or no values."""
+    """Raise on a failed measure or an error, after which ngspice goes on with stale values."""
     bad = re.search(r"^.*(failed|error).*$", log, re.M | re.I)
     if bad:
         raise RuntimeError(f"ngspice reported: {bad.group(0).strip()}")
 
 
 def offset_na(log: str):
-    """The offset printed by bisect.ctl, or None when it found no rising flip.
-
-    Refuses a log with a failed measure or an error, with no evaluation step, or with a step
-    whose response is not 0 or 1: the search would be wrong."""
+    """Offset in nA from a bisect.ctl log, or None when it found no rising flip."""
     refuse_failures(log)
+
     steps = re.findall(r"^step i_na = (\S+) resp = (.*)$", log, re.M)
     if not steps or len(steps) != len(re.findall(r"^step ", log, re.M)):
         raise RuntimeError("no evaluation step, or a step line that does not parse")
     if any(resp.strip() not in ("0", "1") for _, resp in steps):
         raise RuntimeError("an evaluation step has no 0/1 response")
+
     found = re.search(r"^offset_na = (\S+)$", log, re.M)
     if found is None:
         raise RuntimeError("no offset_na line in the log")
@@ -113,6 +123,8 @@ def offset_na(log: str):
         raise ValueError(f"offset_na is not finite: {found.group(1)}")
     return value
 
+
+# ---- Offsets, cases 1 and 2 --------------------------------------------------
 
 def offset_jobs(base: Path, deck: str, sampled: tuple):
     """(folder, deck, run.inc) for the mismatch-off corners and the sampled corners."""
@@ -154,8 +166,10 @@ def summarise(stem: str, offsets: dict, sampled: tuple) -> dict:
     return out
 
 
+# ---- Delays, case 2 ----------------------------------------------------------
+
 def delay_figures(log: str) -> dict:
-    """{k_sigma: {figure: value}} from cc_resolve.sp's log; every k_sigma needs delay_ps and dq_rel_mv."""
+    """{k_sigma: {figure: value}} from a cc_resolve.sp log."""
     refuse_failures(log)
     figures = {}
     for k, name, value in re.findall(r"^figure k_sigma = (\S+) (\w+) = (.*)$", log, re.M):
@@ -163,6 +177,7 @@ def delay_figures(log: str) -> dict:
         if not math.isfinite(number):
             raise ValueError(f"k_sigma {k}: {name} is not finite: {value}")
         figures.setdefault(k, {})[name] = number
+
     for k in K_SIGMAS:
         if not {"delay_ps", "dq_rel_mv"} <= set(figures.get(str(k), {})):
             raise RuntimeError(f"k_sigma {k}: delay_ps or dq_rel_mv missing from the log")
@@ -185,6 +200,8 @@ def resolve_case(base: Path, sigma_na: float) -> dict:
                        "by_k_sigma": fig}
     return out
 
+
+# ---- Printout ----------------------------------------------------------------
 
 def fmt(x, spec=".0f"):
     return "none" if x is None else format(x, spec)
@@ -219,9 +236,10 @@ def print_case2(results: dict):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("--run", required=True, help="run name, e.g. the date 2026-12-19")
     base = ROOT / "build/probes" / parser.parse_args().run
+
     results = {}
     for deck, sampled in SAMPLED.items():
         stem = deck.removesuffix(".sp")
@@ -229,6 +247,7 @@ def main():
     results["cc_resolve"] = resolve_case(base, results["cc_offset"]["sigma_tt_025C_1v80_na"])
     results["ngspice_cpu_s_recorded"] = cpu_seconds(base)
     (base / "results.json").write_text(json.dumps(results, indent=1))
+
     print_case1(results)
     print_case2(results)
     print(f"ngspice cpu time in the runs' cpu_s files: {results['ngspice_cpu_s_recorded']:.0f} s; runs in {base}")

@@ -1,12 +1,7 @@
-"""Placements of one device: 1xN (one row of N fingers) and 2xN (two rows of N, strapped into one).
-
-A row is a finger template (toss/tech/fingers.py) with its met1: the even S/D columns run down to the
-outer strap under the diffusion; the odd columns run up to the inner strap, which lies over the gate
-strap; the gate leaves through an mcon at column 0. `ends` names the terminal of the even columns,
-the ends of the row: "S" (S-D-...-S) or "D" (D-S-...-D). In 2xN the second row is the first mirrored
-about the gate strap, so the two rows share the poly, li1 and met1 of the gate and the inner strap,
-and the last even column joins the two outer straps. Coordinates are nm.
-"""
+# ==============================================================================
+# placements.py
+# Placements of one device, 1xN and 2xN
+# ==============================================================================
 
 from dataclasses import dataclass, field
 
@@ -23,7 +18,7 @@ def _rect(x0, y0, x1, y1, layer):
 
 @dataclass
 class Device:
-    """What a placement drew: per terminal, the met1 rectangles where it may be labelled or joined."""
+    """met1 rectangles of each terminal, where it can be labelled or joined."""
 
     terminals: dict = field(default_factory=dict)
     nwell: list = field(default_factory=list)
@@ -33,25 +28,33 @@ class Device:
 
 
 def put(dsn, name, obj):
-    """Append `obj` to the design under `name` (laygo2 keys a design's elements by name)."""
+    """Append `obj` to the design under `name`, since laygo2 keys the elements of a design by name."""
     obj.name = name
     dsn.append(obj)
     return obj
 
 
+# The even S/D columns end the row and carry the terminal `ends` ("S" for S-D-...-S, "D" for D-S-...-D).
 OTHER = {"S": "D", "D": "S"}
 
 
+# ---- Row metal ---------------------------------------------------------------
+
+
 class Row:
-    """One row's met1 geometry, mirrored about y = 0 when `flip` (before the shift `y0`)."""
+    """met1 geometry of one row in nm, mirrored about y = 0 when `flip` (before the shift `y0`)."""
 
     def __init__(self, t, g, y0, flip):
         self.t, self.g, self.y0, self.sign = t, g, y0, -1 if flip else 1
+
+        # S/D columns
         self.half_m1 = t.nm("mcon.size_um") // 2 + t.nm("mcon.met1_encl_um")
         self.end = t.nm("mcon.met1_end_encl_um")
         m_lo = g.sd_licon_y[0]
         m_hi = g.sd_licon_y[-1] + t.nm("mcon.size_um")
         self.col_lo, self.col_hi = m_lo - self.end, m_hi + self.end
+
+        # outer strap under the diffusion, inner strap over the gate strap
         sw, gap = t.nm("finger.strap_width_um"), t.nm("finger.strap_gap_um")
         self.outer = (self.col_lo - gap - sw, self.col_lo - gap)
         gy0 = g.gate_licon_y0 + t.nm("mcon.size_um") // 2
@@ -67,6 +70,8 @@ class Row:
 def _sd_metal(dsn, row, dev, name, ends):
     t, g = row.t, row.g
     mc = t.nm("mcon.size_um")
+
+    # mcons and met1 columns
     for c in range(g.nf + 1):
         x = g.column_x(c)
         for i, y in enumerate(g.sd_licon_y):
@@ -76,6 +81,8 @@ def _sd_metal(dsn, row, dev, name, ends):
         else:
             col = row.rect(x - row.half_m1, row.col_lo, x + row.half_m1, row.inner[1], "met1")
         put(dsn, f"{name}_sd{c}_met1", col)
+
+    # straps
     even = [c for c in range(g.nf + 1) if c % 2 == 0]
     odd = [c for c in range(g.nf + 1) if c % 2 == 1]
     outer = row.rect(g.column_x(even[0]) - row.half_m1, row.outer[0],
@@ -89,13 +96,16 @@ def _sd_metal(dsn, row, dev, name, ends):
 
 
 def _gate_metal(dsn, row, dev, name):
-    """li1 from the gate strap to column 0, an mcon there, and a met1 pad of the kit's minimum area."""
     t, g = row.t, row.g
     mc, lc = t.nm("mcon.size_um"), t.nm("licon.size_um")
     y0 = g.gate_licon_y0
+
+    # gate li1 and mcon at column 0
     lx0, _ = g.gate_li_x()
     put(dsn, f"{name}_g_li1", row.rect(-lc // 2, y0, lx0, y0 + lc, "li1"))
     put(dsn, f"{name}_g_mcon", row.rect(-mc // 2, y0, mc // 2, y0 + mc, "mcon"))
+
+    # met1 pad of minimum area (met1.6)
     height = mc + 2 * row.end
     right = row.half_m1
     need = t.um("met1.min_area_um2") * 1e6 / height
@@ -105,8 +115,11 @@ def _gate_metal(dsn, row, dev, name):
     dev.add("G", pad)
 
 
+# ---- Placements --------------------------------------------------------------
+
+
 def add_row(dsn, t, kind, nf, w_nm, l_nm, ends, y0=0, flip=False, name="row"):
-    """Place one row of `nf` fingers with its met1; returns (geometry, Row, Device)."""
+    """Place one row of `nf` fingers with its met1, and return (geometry, Row, Device)."""
     tmpl = fingers.template(t, kind)
     inst = tmpl.generate(name=name, params={"nf": nf, "w_nm": w_nm, "l_nm": l_nm},
                          transform="MX" if flip else "R0")
@@ -115,6 +128,7 @@ def add_row(dsn, t, kind, nf, w_nm, l_nm, ends, y0=0, flip=False, name="row"):
         raise ValueError(f"{name}: row origin y = {y0} nm is off the manufacturing grid")
     inst.xy = placement(t)[0, y0 // mfg]
     dsn.append(inst)
+
     g = fingers.FingerGeometry(t, nf, w_nm, l_nm)
     row, dev = Row(t, g, y0, flip), Device()
     _sd_metal(dsn, row, dev, name, ends)
@@ -123,21 +137,25 @@ def add_row(dsn, t, kind, nf, w_nm, l_nm, ends, y0=0, flip=False, name="row"):
 
 
 def one_by_n(dsn, t, kind, nf, w_nm, l_nm, ends="S"):
-    """One device of nf fingers in one row."""
     g, row, dev = add_row(dsn, t, kind, nf, w_nm, l_nm, ends, name="r0")
     return g, [row], dev
 
 
 def two_by_n(dsn, t, kind, nf, w_nm, l_nm, ends="S"):
-    """One device of 2 x nf fingers: row 1 mirrored onto row 0's gate strap; outer straps joined at the end."""
+    """One device of 2 x nf fingers in two rows."""
     if nf % 2:
         raise ValueError(f"2xN: nf = {nf} must be even, so that both ends of a row are the same terminal")
     g, row0, dev = add_row(dsn, t, kind, nf, w_nm, l_nm, ends, name="r0")
+
+    # Row 1 is row 0 mirrored about the gate strap, so the two rows share the gate poly, li1 and met1
+    # and the inner strap.
     y1 = g.strap_y0 + g.strap_y1
     _, row1, dev1 = add_row(dsn, t, kind, nf, w_nm, l_nm, ends, y0=y1, flip=True, name="r1")
     for net, rects in dev1.terminals.items():
         for r in rects:
             dev.add(net, r)
+
+    # last even column joins the outer straps
     x = g.column_x(nf)
     join = _rect(x - row0.half_m1, row0.y(row0.outer[0]), x + row0.half_m1, row1.y(row1.outer[0]), "met1")
     put(dsn, "outer_join", join)

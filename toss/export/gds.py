@@ -1,10 +1,10 @@
-"""laygo2 designs to GDS with gdstk.
+# ==============================================================================
+# gds.py
+# laygo2 designs to GDS with gdstk
+# ==============================================================================
 
-laygo2 0.6.9 writes GDS through gdspy, which toss-array does not use; this module stands in for it.
-A design is written flat, as one top cell: its rectangles, the native elements of its virtual
-instances (moved and mirrored as placed), and each pin as a drawn shape, a pin shape and a label
-of the pin's net on the kit's label purpose, so that the ports are labelled in the top cell.
-"""
+# This writer stands in for the GDS export of laygo2, because laygo2 0.6.9 writes GDS through gdspy,
+# which toss-array does not use.
 
 from pathlib import Path
 
@@ -15,7 +15,8 @@ from laygo2.util.transform import Mt
 
 from toss.tech.layers import gds_layer
 
-NM_UM = 1e-3  # laygo2 integers are nm; GDS user unit um, database unit 1 nm.
+# laygo2 nm to GDS um, database unit 1 nm
+NM_UM = 1e-3
 
 
 def _box(xy, offset=np.array([0, 0]), transform="R0"):
@@ -32,6 +33,7 @@ def _rect(cell, xy, layer, offset=np.array([0, 0]), transform="R0"):
 
 
 def _pin(cell, pin):
+    """Drawn shape, pin shape and net label (label purpose), so that the port is labelled in the top cell."""
     name, purpose = pin.layer[0], pin.layer[1]
     p0, p1 = _rect(cell, pin.xy, [name, "drawing"])
     _rect(cell, pin.xy, [name, "pin"])
@@ -41,6 +43,7 @@ def _pin(cell, pin):
 
 
 def _virtual_instance(cell, vi):
+    """Native elements, moved and mirrored as the instance is placed."""
     if vi.shape is not None and tuple(np.asarray(vi.shape)) != (1, 1):
         raise ValueError(f"{vi.name}: arrayed virtual instances are not exported")
     for el in vi.native_elements.values():
@@ -52,9 +55,11 @@ def _virtual_instance(cell, vi):
 
 
 def export(dsn, path):
-    """Write `dsn` as the flat top cell `dsn.name` of a new GDS file at `path`."""
+    """Write `dsn` flat, as the one top cell `dsn.name`, to a new GDS file at `path`."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell(dsn.name)
+
+    # rectangles, virtual instances and pins
     for obj in dsn.elements.values():
         if isinstance(obj, VirtualInstance):
             _virtual_instance(cell, obj)
@@ -65,6 +70,7 @@ def export(dsn, path):
             _rect(cell, np.sort(np.asarray(obj.xy), axis=0) + ext, obj.layer)
         else:
             raise ValueError(f"{dsn.name}: object {type(obj).__name__} is not exported")
+
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(path))
     return path

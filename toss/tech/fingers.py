@@ -1,11 +1,7 @@
-"""Finger templates for sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8.
-
-One template draws a device of nf fingers with shared diffusion (SD-DS): nf + 1 S/D columns at the
-finger pitch, each with licon1 and li1; nf gates between them, joined by a poly strap above the
-diffusion that carries a licon1 over every gate, with npc and an li1 strap; the implant; and for the
-pfet the nwell. Column 0 is at x = 0 and the diffusion's lower edge at y = 0 (nm). Pins, all li1:
-SD0 ... SDnf (the S/D columns) and G (the gate strap). Metal is the placement's job (toss/devices).
-"""
+# ==============================================================================
+# fingers.py
+# Finger templates of nfet_01v8 and pfet_01v8
+# ==============================================================================
 
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
@@ -13,15 +9,22 @@ from laygo2.object.template import UserDefinedTemplate
 
 from toss.template import MIN_LENGTH_UM, MIN_WIDTH_UM, TemplateError
 
-KINDS = {"n": ("nsdm", False), "p": ("psdm", True)}  # implant, nwell
+# kind: (implant, in nwell)
+KINDS = {
+    "n": ("nsdm", False),
+    "p": ("psdm", True),
+}
 
 
 def _rect(x0, y0, x1, y1, layer):
     return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"])
 
 
+# ---- Geometry ----------------------------------------------------------------
+
+
 class FingerGeometry:
-    """Coordinates (nm) of one finger device, from the template and the device's nf, W and L."""
+    """Coordinates in nm, S/D column 0 at x = 0 and the lower diffusion edge at y = 0."""
 
     def __init__(self, t, nf, w_nm, l_nm):
         if nf < 1:
@@ -29,17 +32,23 @@ class FingerGeometry:
         if w_nm < round(MIN_WIDTH_UM * 1000) or l_nm < round(MIN_LENGTH_UM * 1000):
             raise TemplateError(f"finger: W = {w_nm} nm, L = {l_nm} nm is below the kit's minimum")
         self.t, self.nf, self.w, self.l = t, nf, w_nm, l_nm
+
+        # contacted pitch
         self.pitch = t.nm("finger.pitch_um")
         self.lc = t.nm("licon.size_um")
         contacted = l_nm + 2 * t.nm("licon.gate_spacing_um") + self.lc
         if self.pitch < contacted:
             raise TemplateError(f"finger.pitch_um: {self.pitch} nm is below the contacted pitch {contacted} nm "
                                 f"for L = {l_nm} nm")
+
+        # diffusion
         self.diff_x0 = -(self.lc // 2 + t.nm("diff.licon_end_encl_um"))
         self.diff_x1 = nf * self.pitch - self.diff_x0
         overhang = self.pitch // 2 - l_nm // 2 - self.diff_x0
         if overhang < t.nm("diff.poly_overhang_um"):
             raise TemplateError(f"diff.poly_overhang_um: the end diffusion reaches only {overhang} nm past the gate")
+
+        # contacts and gate strap
         self.sd_licon_y = self._licon_stack()
         self.gate_licon_y0 = w_nm + max(t.nm("licon.poly_diff_spacing_um"),
                                         t.nm("implants.diff_encl_um") + t.nm("licon.psdm_spacing_um"))
@@ -64,7 +73,7 @@ class FingerGeometry:
         return g * self.pitch + self.pitch // 2
 
     def sd_li_span(self):
-        """y span of an S/D column's li1: the diffusion, or the licons with li.5's end enclosure."""
+        """y span of an S/D column's li1, over the diffusion and the licons with the end enclosure of li.5."""
         e = self.t.nm("li1.licon_end_encl_um")
         return min(0, self.sd_licon_y[0] - e), max(self.w, self.sd_licon_y[-1] + self.lc + e)
 
@@ -76,7 +85,11 @@ class FingerGeometry:
         return np.array([[self.diff_x0, -self.t.nm("poly.endcap_um")], [self.diff_x1, self.strap_y1]])
 
 
+# ---- Elements ----------------------------------------------------------------
+
+
 def _sd_columns(g, el, pins):
+    """nf + 1 S/D columns on shared diffusion (SD-DS), each with licon1, li1 and its pin SDc."""
     lc, half = g.lc, g.lc // 2
     ly0, ly1 = g.sd_li_span()
     for c in range(g.nf + 1):
@@ -90,14 +103,20 @@ def _sd_columns(g, el, pins):
 def _gates(g, el, pins):
     t, lc, half = g.t, g.lc, g.lc // 2
     endcap = t.nm("poly.endcap_um")
+
+    # gates and gate contacts
     for k in range(g.nf):
         x = g.gate_x(k)
         el[f"gate{k}_poly"] = _rect(x - g.l // 2, -endcap, x + g.l - g.l // 2, g.strap_y0, "poly")
         el[f"gate{k}_licon"] = _rect(x - half, g.gate_licon_y0, x + half, g.gate_licon_y0 + lc, "licon1")
+
+    # poly strap above the diffusion, with npc
     pe, npc = t.nm("licon.poly_end_encl_um"), t.nm("licon.npc_encl_um")
     x0, x1 = g.gate_x(0) - half, g.gate_x(g.nf - 1) + half
     el["strap_poly"] = _rect(x0 - pe, g.strap_y0, x1 + pe, g.strap_y1, "poly")
     el["strap_npc"] = _rect(x0 - npc, g.gate_licon_y0 - npc, x1 + npc, g.gate_licon_y0 + lc + npc, "npc")
+
+    # li1 strap and pin G
     lx0, lx1 = g.gate_li_x()
     el["strap_li1"] = _rect(lx0, g.gate_licon_y0, lx1, g.gate_licon_y0 + lc, "li1")
     pins["G"] = Pin(xy=[[lx0, g.gate_licon_y0], [lx1, g.gate_licon_y0 + lc]], layer=["li1", "drawing"], netname="G")
@@ -127,8 +146,11 @@ def elements(t, kind, nf, w_nm, l_nm):
     return g, el, pins
 
 
+# ---- Template ----------------------------------------------------------------
+
+
 def template(t, kind):
-    """The laygo2 UserDefinedTemplate of a finger device of `kind` ('n' or 'p'); params nf, w_nm, l_nm."""
+    """laygo2 template of a finger device of `kind` ('n' or 'p'), with params nf, w_nm and l_nm."""
     cellname = {"n": "nfet_01v8_fingers", "p": "pfet_01v8_fingers"}[kind]
 
     def bbox(params):
@@ -137,6 +159,7 @@ def template(t, kind):
     def pins(params):
         return elements(t, kind, params["nf"], params["w_nm"], params["l_nm"])[2]
 
+    # Pins and straps stop at li1. The met1 of a device is drawn by its placement (toss/devices).
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
         g, el, pn = elements(t, kind, params["nf"], params["w_nm"], params["l_nm"])
         size = g.bbox()[1] - g.bbox()[0]

@@ -1,48 +1,67 @@
 # toss-array
 
-Rival SKY130 PUF bit cells (cross-coupled, sense-amplifier, butterfly) for a chip-ID block that reads
-out correctly on first power-up. Layout is generated in Python with laygo2 on a sky130 technology
-written here, schematics are xschem, benches are plain ngspice decks, and every cell is compared after
-extraction.
+## 1. Design
 
-## Commands
+toss-array is a set of rival SKY130 PUF bit cells (cross-coupled, sense-amplifier and butterfly) for a
+chip-ID block that reads out correctly on first power-up. The layout is generated in Python with
+laygo2 on a sky130 technology written here, the schematics are xschem, the benches are plain ngspice
+decks, and every cell is compared after extraction.
 
-    make          # builds the layout and schematic netlists, and signs them off
-    make test     # the tests (pytest), then `signoff run` on every configuration; CI calls it
+Release 1 part 1, the m=8 proofs of the matched-device generator, is built. The ABBA pairs of
+Release 1 and all of Releases 2 and 3 are open in `signoff/pending`, which lists everything of the
+specification that is not met or not built. CI prints that list, and there is no release while it
+holds a row.
 
-Each installs what it needs first (a `.venv` with laygo2 0.6.9, numpy, gdstk, matplotlib, pytest and
-pyyaml). `make layout` builds `build/gds/CELL.gds` and `build/netlist/CELL.spice`, one rule per cell.
+## 2. Commands
 
-## Tools the project needs
+The two commands below are all that a user needs. Each installs what it needs first, a `.venv` with
+laygo2 0.6.9, numpy, gdstk, matplotlib, pytest and pyyaml.
 
-- `signoff`, the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and
-  netgen with the kit's setup), extraction with parasitics, the specification's rows over corners and
-  mismatch, the goals and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is
-  signed off; `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending`.
-- magic, netgen, xschem, ngspice and klayout, with the sky130A kit under `$PDK_ROOT`. A missing one stops
-  `make` with its name.
+| command | what it does |
+|---|---|
+| `make` | builds the layout and the schematic netlists, and signs them off |
+| `make test` | runs the tests (pytest), then `signoff run` on every configuration; CI calls it |
 
-laygo2 writes GDS through gdspy, which this project does not use: `toss/export/gds.py` stands in for it
-with gdstk, writing each design as one flat top cell with its ports labelled on met1.
+`make layout` builds `build/gds/CELL.gds` and `build/netlist/CELL.spice`, one rule per cell.
+`make probes RUN=name` runs the schematic probes of the review cases, outside CI.
 
-## Layout
+## 3. Tools the project needs
 
-- `spec/template.toml`: every number of the template, each with its reason; `toss/template.py` checks it.
-- `toss/tech/`: the kit's layer numbers, the placement and routing grids, and the finger templates of
-  `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` (shared diffusion, SD-DS).
-- `toss/devices/`: 1xN and 2xN placements of one device.
-- `toss/cells/proofs.py`: the m=8 proofs NM8_1X8, NM8_2X4, PM8_1X8, PM8_2X4.
-- `xschem/`: their schematics; `benches/m8.sp`: the bench of rows nm8_equal and pm8_equal.
+`signoff` is the project's sign-off. It runs DRC (the kit's KLayout deck and Magic's full rules), LVS
+(Magic and netgen with the kit's setup), extraction with parasitics, the specification's rows over
+corners and mismatch, the goals and the planted faults. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
 
-## Documents
+magic, netgen, xschem, ngspice and klayout are needed too, with the sky130A kit under `$PDK_ROOT`. A
+missing one stops `make` with its name.
 
-- "Release 1, part 1: the m=8 proofs" (reports/devices.md): what signoff ran and gave.
-- "Cases from the second review of the plan" (doc/design_review.rst): schematic-level probes of two
-  review cases, `make probes RUN=name` (outside CI).
-- "Cells still to be built: what their descriptions already require" (doc/cells.rst).
+laygo2 writes GDS through gdspy, which this project does not use. `toss/export/gds.py` stands in for
+it with gdstk and writes each design as one flat top cell with its ports labelled on met1.
 
-## State
+## 4. Sources
 
-`signoff/pending` lists everything of the specification that is not met or not built; CI prints it,
-and there is no release while it holds a row. Release 1 part 1 (the m=8 proofs) is built; the ABBA
-pairs of Release 1 and all of Releases 2 and 3 are open there.
+The sources are laid out as in the table below.
+
+| path | contents |
+|---|---|
+| `spec/template.toml` | every number of the template, each with its reason, checked by `toss/template.py` |
+| `toss/tech/` | the kit's layer numbers, the placement and routing grids, the finger templates of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` (shared diffusion, SD-DS) |
+| `toss/devices/` | 1xN and 2xN placements of one device |
+| `toss/cells/proofs.py` | the m=8 proofs NM8_1X8, NM8_2X4, PM8_1X8 and PM8_2X4 |
+| `xschem/` | their schematics |
+| `benches/m8.sp` | the bench of rows `nm8_equal` and `pm8_equal` |
+| `benches/probes/` | the schematic probes of the review cases |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `tests/`, `tests/cases/`, `tests/faults/` | the tests, the inputs that they write, the planted faults |
+
+## 5. Documents
+
+The documents below are kept with the sources.
+
+| title | file |
+|---|---|
+| Design review of toss-array | `doc/design_review.rst` |
+| Cells still to be built: what their descriptions already require | `doc/cells.rst` |
+| Release 1, part 1: the m=8 proofs | `reports/devices.md` |
+| Cases from the second review of the plan | `reports/review_cases.md` |
