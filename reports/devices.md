@@ -54,12 +54,14 @@ to -15 % ... +1 %, which catches a halved or doubled current.
 ## 4. CI time
 
 The times of `.ci/run` on a clean clone with an empty HOME, pinned with `taskset -c 0,1`, are given
-in the table below. Every run ended SIGNOFF OPEN with only the ABBA items open.
+in the table below. Every run ended SIGNOFF OPEN with only the ABBA items open. From 131639b on,
+`.ci/run` prints these times itself, the `signoff run` of devices.toml taking 37 s of the 80 s.
 
 | date | commit | wall | CPU |
 |---|---|---|---|
 | 2026-12-19 | f0ed89d | 52 s | 65 s user, 8 s system |
 | 2026-12-19 | 7c068fc (tap-column check, probe tests) | 57 s | 70 s user, 8 s system |
+| 2026-12-19 | 131639b (house style, netlisting trace test) | 80 s | 101 s user, 11 s system |
 
 The lock check is N/A in a clone, which has no ../shared/lock beside it.
 
