@@ -3,7 +3,7 @@
 # Layout, netlists, tests and sign-off of toss-array
 # ==============================================================================
 
-CELLS_DEVICES := NM8_1X8 NM8_2X4 PM8_1X8 PM8_2X4
+CELLS_DEVICES := NM8_1X8 NM8_2X4 PM8_1X8 PM8_2X4 NPAIR_ABBA PPAIR_ABBA
 CELLS         := $(CELLS_DEVICES)
 CONFIGS       := signoff/devices.toml
 

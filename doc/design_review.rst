@@ -95,7 +95,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - ABBA-BAAB in one shared-diffusion row puts a drain column between A and B, shorting Q to QB.
      - high
      - Units of an even number of fingers, S-D-S, so that shared columns are sources.
-     - LVS of NPAIR_ABBA and PPAIR_ABBA against two devices. Open: ``devices:spec:abba_systematic``.
+     - LVS of NPAIR_ABBA and PPAIR_ABBA against two devices in ``signoff run signoff/devices.toml``,
+       and tests/test_layout.py (no drain column between an A and a B finger).
    * - DR11
      - The CI budget assumed a twofold slowdown from 8 cores to 2, where it is fourfold.
      - medium
@@ -129,8 +130,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
        row cannot fail.
      - high
      - Parasitics ``rc`` for the proofs, tiles and bit cells.
-     - ``parasitics = "rc"`` in signoff/devices.toml. The planted one-sided wire is open:
-       ``devices:spec:abba_systematic``.
+     - ``parasitics = "rc"`` in signoff/devices.toml. tests/test_abba_wiring.py plants a one-sided
+       source wire, which moved ``n_mismatch_pct`` from -0.0097 % to -0.112 % at tt_025C_1v80.
 
 3. Findings on the changed plan
 -------------------------------
@@ -203,7 +204,8 @@ specification before it was locked (DR19 to DR24).
 ---------------------------------
 
 The project's own runs found the following cases. The probe runs are reported in "Cases from the
-second review of the plan" and the m=8 runs in "Release 1, part 1: the m=8 proofs".
+second review of the plan", the m=8 runs in "Release 1, part 1: the m=8 proofs" and the ABBA runs in
+"Release 1, part 2: the ABBA pairs".
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +240,13 @@ second review of the plan" and the m=8 runs in "Release 1, part 1: the m=8 proof
      - low
      - The netlisting command clears ``bespice_listen_port``.
      - tests/test_netlist.py traces one netlisting run and requires that no socket listens.
+   * - P5
+     - An ABBA pair in one row of shared diffusion (d A A B B d d B B A A d) missed the 0.1 % limit of
+       ``abba_systematic`` (NPAIR -0.119 % at tt_025C_1v80, -0.216 % at ff_n40C_1v95), because
+       Magic joins the terminals of every shorted dummy but the leftmost, linking A's and B's
+       single-finger source columns differently.
+     - high
+     - Two mirrored diffusion islands, d A A B B d and d B B A A d, so each device has one linked and
+       one unlinked single-finger source column.
+     - Row ``abba_systematic`` at three corners (0.0183 % at worst) in ``signoff run
+       signoff/devices.toml``.

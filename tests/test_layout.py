@@ -12,6 +12,7 @@ from laygo2.object.database import Design
 
 from toss import template
 from toss.cells import proofs
+from toss.devices import abba
 from toss.devices.placements import two_by_n
 from toss.export.gds import _box, export
 from toss.tech import fingers
@@ -23,7 +24,8 @@ T = template.load()
 
 
 def written(tmp_path, cell):
-    path = export(proofs.build(T, cell), tmp_path / f"{cell}.gds")
+    build = proofs.build_pair if cell in proofs.PAIRS else proofs.build
+    path = export(build(T, cell), tmp_path / f"{cell}.gds")
     return gdstk.read_gds(str(path)).cells[0]
 
 
@@ -101,3 +103,79 @@ def test_a_tap_column_too_near_the_diffusion_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(TemplateError, match="^finger.tap_columns:"):
         proofs.build(template.load(path), "NM8_1X8")
+
+
+# ---- ABBA pairs --------------------------------------------------------------
+
+
+def test_islands_are_mirror_images():
+    left, right = abba.islands(2, 2)
+    assert left == ["S", "A", "A", "B", "B", "S"]
+    assert right == left[::-1]
+
+
+@pytest.mark.parametrize("unit_fingers, units", [(2, 2), (4, 2), (2, 4)])
+def test_no_drain_column_between_a_and_b(unit_fingers, units):
+    for order in abba.islands(unit_fingers, units):
+        cols = abba.column_nets(order)
+        for c, net in enumerate(cols):
+            if net.startswith("D"):
+                assert order[c - 1] == order[c] == net[1], (order, cols)
+
+
+def test_every_device_has_as_many_single_source_columns():
+    single = {"A": 0, "B": 0}
+    for order in abba.islands(2, 2):
+        cols = abba.column_nets(order)
+        for c in range(1, len(cols) - 1):
+            active = [order[k] for k in (c - 1, c) if order[k] != abba.DUMMY]
+            if cols[c] == "S" and len(active) == 1:
+                single[active[0]] += 1
+    assert single == {"A": 2, "B": 2}
+
+
+def test_orders_that_put_a_drain_beside_a_dummy_or_at_an_end_fail():
+    with pytest.raises(ValueError, match="dummy next to a drain"):
+        abba.column_nets(["S", "A", "S"])
+    with pytest.raises(ValueError, match="ends in a drain"):
+        abba.column_nets(["A", "A", "A"])
+
+
+def test_neighbouring_runs_leave_their_touching_gates_uncontacted():
+    groups, nets = abba.gate_groups(abba.islands(2, 2)[0])
+    assert nets == ["S", "A", "B", "S"]
+    assert groups == [(0, 0, "bottom", (0,)), (1, 2, "top", (1,)), (3, 4, "top", (4,)), (5, 5, "bottom", (5,))]
+    with pytest.raises(ValueError, match="no finger free"):
+        abba.gate_groups(["A", "A", "B", "A", "A"])
+
+
+@pytest.mark.parametrize("gates, message", [
+    (((0, 2, "top", (1,)),), "exactly once"),
+    (((0, 3, "top", (1,)), (3, 3, "bottom", (3,))), "exactly once"),
+    (((0, 3, "side", (1,)),), "not top or bottom"),
+    (((0, 1, "top", (2,)), (2, 3, "top", (3,))), "on its own fingers"),
+    (((0, 4, "top", (1,)),), "outside"),
+    (((0, 1, "top", (0, 1)), (2, 3, "top", (2, 3))), "poly.spacing_um"),
+])
+def test_bad_gate_groups_fail(gates, message):
+    with pytest.raises(TemplateError, match=re.escape(message)):
+        fingers.elements(T, "n", 4, 420, 150, gates=gates)
+
+
+@pytest.mark.parametrize("cell", sorted(proofs.PAIRS))
+def test_pair_has_eight_devices_and_four_dummies(tmp_path, cell):
+    top = written(tmp_path, cell)
+    gates = gdstk.boolean(shapes(top, "poly"), shapes(top, "diff"), "and")
+    assert len(gates) == 12
+
+
+@pytest.mark.parametrize("cell", sorted(proofs.PAIRS))
+def test_pair_ports_labelled_on_their_metal(tmp_path, cell):
+    top = written(tmp_path, cell)
+    for layer, ports in (("met1", ["B", "GA", "GB", "S"]), ("met2", ["DA", "DB"])):
+        lay, dt = gds_layer([layer, "label"])
+        labels = {lb.text: lb.origin for lb in top.labels if (lb.layer, lb.texttype) == (lay, dt)}
+        assert sorted(labels) == ports
+        metal = shapes(top, layer)
+        for name, xy in labels.items():
+            assert any(m.contain(xy) for m in metal), name

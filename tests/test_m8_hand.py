@@ -4,13 +4,12 @@
 # ==============================================================================
 
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from tests.cases import filled
+from tests.runner import run, sim_figures
 from toss.spicefig import figure, parse_figures, signoff_summary
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,18 +31,6 @@ HIGHEST = 0.01
 
 
 # ---- Finger against bench ----------------------------------------------------
-
-def run(cmd: list[str], cwd: Path, timeout_s: int) -> subprocess.CompletedProcess:
-    if shutil.which(cmd[0]) is None:
-        pytest.fail(f"{cmd[0]} is not on PATH")
-
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        return subprocess.run(cmd, cwd=cwd, env=env, capture_output=True,
-                              text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{' '.join(cmd)} ran past {timeout_s} s")
-
 
 @pytest.fixture(scope="module")
 def layout_built():
@@ -71,11 +58,10 @@ def finger_id_ua(folder: Path) -> float:
 
 def bench_n1x8_id_ua(folder: Path) -> float:
     """n1x8_id_ua in uA as signoff prints it for the m8 bench on the extracted netlist."""
-    cmd = ["signoff", "sim", CONFIG, "m8", "--corner", CORNER, "--out", str(folder)]
-    done = run(cmd, ROOT, 1800)
-    # Exit 1 is also a missed row, which signoff run judges. The figures must still be printed.
-    assert done.returncode in (0, 1), done.stdout + done.stderr
-    return figure(signoff_summary(done.stdout, "m8", CORNER), "n1x8_id_ua")
+    figures = sim_figures(ROOT, CONFIG, "m8", CORNER, folder)
+    if "n1x8_id_ua" not in figures:
+        pytest.fail(f"signoff sim printed no n1x8_id_ua: {figures}")
+    return figures["n1x8_id_ua"]
 
 
 def test_n1x8_is_eight_fingers(layout_built, tmp_path):

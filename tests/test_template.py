@@ -90,7 +90,7 @@ def test_unknown_key_and_empty_reason(tmp_path):
     path = tmp_path / "template.toml"
     path.write_text(TEXT + '\n[extra]\nwidth_um = { value = 1.0, why = "x" }\n')
     fails(path, "extra.width_um")
-    path.write_text(TEXT.replace('why = "diff to tap spacing (difftap.3)"', 'why = " "'))
+    path.write_text(TEXT.replace('why = "diff to tap and diff to diff spacing (difftap.3)"', 'why = " "'))
     fails(path, "diff.tap_spacing_um")
 
 
@@ -104,3 +104,15 @@ def test_garbled_or_missing_file(tmp_path):
 def test_a_lookup_of_an_unknown_key_names_it():
     with pytest.raises(TemplateError, match="^finger.nothing_um:"):
         template.load().nm("finger.nothing_um")
+
+
+def test_pair_units_of_an_odd_number_of_fingers(tmp_path):
+    fails(edited(tmp_path, "pair", "unit_fingers", "3"), "pair.unit_fingers")
+    fails(edited(tmp_path, "pair", "unit_fingers", "1"), "pair.unit_fingers")
+    template.load(edited(tmp_path, "pair", "unit_fingers", "4"))
+
+
+def test_pair_units_that_do_not_split_about_the_centre(tmp_path):
+    fails(edited(tmp_path, "pair", "units", "3"), "pair.units")
+    fails(edited(tmp_path, "pair", "units", "1"), "pair.units")
+    template.load(edited(tmp_path, "pair", "units", "4"))

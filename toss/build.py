@@ -10,6 +10,7 @@ from toss.cells import proofs
 from toss.export.gds import export
 
 GENERATORS = {name: proofs.build for name in proofs.PROOFS}
+GENERATORS.update({name: proofs.build_pair for name in proofs.PAIRS})
 
 
 def main(argv):

@@ -41,6 +41,7 @@ SCHEMA = {
     "diff.tap_spacing_um":        "len",
     "poly.endcap_um":             "len",
     "poly.diff_spacing_um":       "len",
+    "poly.spacing_um":            "len",
     "licon.size_um":              "len",
     "licon.spacing_um":           "len",
     "licon.gate_spacing_um":      "len",
@@ -60,6 +61,17 @@ SCHEMA = {
     "met1.width_um":              "len",
     "met1.spacing_um":            "len",
     "met1.min_area_um2":          "area",
+    "via.size_um":                "len",
+    "via.spacing_um":             "len",
+    "via.met1_encl_um":           "len",
+    "via.met1_end_encl_um":       "len",
+    "met2.width_um":              "len",
+    "met2.spacing_um":            "len",
+    "met2.via_encl_um":           "len",
+    "met2.via_end_encl_um":       "len",
+    "met2.min_area_um2":          "area",
+    "pair.unit_fingers":          "count",
+    "pair.units":                 "count",
     "implants.diff_encl_um":      "len",
     "implants.width_um":          "len",
     "wells.pdiff_encl_um":        "len",
@@ -210,3 +222,9 @@ def _check_relations(values):
                             f"of {contacted:.3f} um")
     if abs(v["finger.pitch_um"] - v["placement.column_um"]) > 1e-9:
         raise TemplateError("finger.pitch_um: must equal placement.column_um (one finger per column)")
+
+    # ABBA pair units (design review DR10)
+    if v["pair.unit_fingers"] < 2 or v["pair.unit_fingers"] % 2:
+        raise TemplateError("pair.unit_fingers: must be even and at least 2, so that a unit is S-D-S")
+    if v["pair.units"] < 2 or v["pair.units"] % 2:
+        raise TemplateError("pair.units: must be even and at least 2, half of them on each side of the centre")

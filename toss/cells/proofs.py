@@ -6,6 +6,7 @@
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
+from toss.devices.abba import abba
 from toss.devices.placements import one_by_n, put, two_by_n
 from toss.template import TemplateError
 
@@ -15,6 +16,12 @@ PROOFS = {
     "NM8_2X4": ("n", two_by_n, 4),
     "PM8_1X8": ("p", one_by_n, 8),
     "PM8_2X4": ("p", two_by_n, 4),
+}
+
+# cell: kind of the two devices A and B
+PAIRS = {
+    "NPAIR_ABBA": "n",
+    "PPAIR_ABBA": "p",
 }
 
 # tap of the body's type, p-tap for the nfet and n-tap for the pfet
@@ -37,9 +44,9 @@ def _span(rows, g):
 # ---- Tap column and nwell ----------------------------------------------------
 
 
-def _tap(dsn, t, kind, g, rows, dev):
-    """Tap column of the body B over the height of the rows, so that a proof passes DRC alone."""
-    xt = (g.nf + t.count("finger.tap_columns")) * g.pitch
+def _tap(dsn, t, kind, last_column, diff_x1, diff_span, metal_span, dev):
+    """Tap column of the body B right of the diffusion, so that a proof passes DRC alone."""
+    xt = (last_column + t.count("finger.tap_columns")) * t.nm("finger.pitch_um")
     lc, mc = t.nm("licon.size_um"), t.nm("mcon.size_um")
     sp = max(t.nm("licon.spacing_um"), t.nm("mcon.spacing_um"))  # mcons stack on the licons
     enc = t.nm("licon.tap_encl_um")
@@ -47,12 +54,12 @@ def _tap(dsn, t, kind, g, rows, dev):
 
     # clearance to the diffusion
     tap_x0 = xt - lc // 2 - enc
-    if tap_x0 - g.diff_x1 < t.nm("diff.tap_spacing_um") or tap_x0 - e < g.diff_x1 + e:
+    if tap_x0 - diff_x1 < t.nm("diff.tap_spacing_um") or tap_x0 - e < diff_x1 + e:
         raise TemplateError("finger.tap_columns: the tap column is too near the diffusion "
                             "(diff.tap_spacing_um, or the two implants overlap)")
 
     # contact stack, centred
-    y0, y1 = _span(rows, g)
+    y0, y1 = diff_span
     n = (y1 - y0 - 2 * enc + sp) // (lc + sp)
     ly0 = y0 + (y1 - y0 - (n * lc + (n - 1) * sp)) // 2
     ly0 -= ly0 % t.nm("grid.manufacturing_um")
@@ -69,19 +76,17 @@ def _tap(dsn, t, kind, g, rows, dev):
         put(dsn, f"tap_mcon{i}", _rect(xt - mc // 2, y, xt + mc // 2, y + mc, "mcon"))
     put(dsn, "tap_li1", _rect(xt - lc // 2, y0, xt + lc // 2, y1, "li1"))
 
-    # met1 column spanning the straps
-    half = rows[0].half_m1
-    lo = min(row.y(v) for row in rows for v in (row.outer[0], row.inner[1]))
-    hi = max(row.y(v) for row in rows for v in (row.outer[0], row.inner[1]))
-    b = _rect(xt - half, lo, xt + half, hi, "met1")
+    # met1 column
+    half = mc // 2 + t.nm("mcon.met1_encl_um")
+    b = _rect(xt - half, metal_span[0], xt + half, metal_span[1], "met1")
     put(dsn, "tap_met1", b)
     dev.add("B", b)
     return xt + lc // 2 + enc
 
 
-def _nwell(dsn, t, g, rows, tap_x1):
+def _nwell(dsn, t, g, diff_span, tap_x1):
     """nwell of the pfet over the diffusion of all rows and the tap, at least nwell.1 tall."""
-    y0, y1 = _span(rows, g)
+    y0, y1 = diff_span
     w = t.nm("wells.pdiff_encl_um")
     top = max(y1 + w, y0 - w + t.nm("wells.width_um"))
     put(dsn, "nwell", _rect(g.diff_x0 - w, y0 - w, tap_x1 + t.nm("wells.ntap_encl_um"), top, "nwell"))
@@ -102,12 +107,34 @@ def build(t, cell):
     # (run of 2026-12-19 on the first drawing).
     g, rows, dev = place(dsn, t, kind, nf, t.nm("device.width_um"), t.nm("device.length_um"), ends="D")
 
-    tap_x1 = _tap(dsn, t, kind, g, rows, dev)
+    metal = [row.y(v) for row in rows for v in (row.outer[0], row.inner[1])]
+    tap_x1 = _tap(dsn, t, kind, g.nf, g.diff_x1, _span(rows, g), (min(metal), max(metal)), dev)
     if kind == "p":
-        _nwell(dsn, t, g, rows, tap_x1)
+        _nwell(dsn, t, g, _span(rows, g), tap_x1)
 
     # ports on met1 in the top cell
     for port in ("D", "G", "S", "B"):
         r = dev.terminals[port][0]
         put(dsn, f"pin_{port}", Pin(xy=r.xy, layer=["met1", "pin"], netname=port))
+    return dsn
+
+
+# ---- ABBA pairs --------------------------------------------------------------
+
+
+def build_pair(t, cell):
+    """laygo2 design of one ABBA pair, ports DA GA DB GB S B."""
+    kind = PAIRS[cell]
+    dsn = Design(name=cell, libname="toss")
+    g, pair = abba(dsn, t, kind, t.nm("device.width_um"), t.nm("device.length_um"))
+    dev = pair.dev
+    tap_x1 = _tap(dsn, t, kind, pair.last_column, pair.diff_x1, (0, g.w), pair.metal_y, dev)
+    if kind == "p":
+        _nwell(dsn, t, g, (0, g.w), tap_x1)
+
+    # ports in the top cell, DA and DB on met2
+    for port in ("DA", "GA", "DB", "GB", "S", "B"):
+        r = dev.terminals[port][0]
+        layer = r.layer[0]
+        put(dsn, f"pin_{port}", Pin(xy=r.xy, layer=[layer, "pin"], netname=port))
     return dsn

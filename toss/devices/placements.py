@@ -118,18 +118,22 @@ def _gate_metal(dsn, row, dev, name):
 # ---- Placements --------------------------------------------------------------
 
 
-def add_row(dsn, t, kind, nf, w_nm, l_nm, ends, y0=0, flip=False, name="row"):
-    """Place one row of `nf` fingers with its met1, and return (geometry, Row, Device)."""
+def place_fingers(dsn, t, kind, nf, w_nm, l_nm, y0=0, flip=False, name="row", gates=None, column=0):
+    """Place one finger device on the placement grid, S/D column 0 at `column`, and return its geometry."""
     tmpl = fingers.template(t, kind)
-    inst = tmpl.generate(name=name, params={"nf": nf, "w_nm": w_nm, "l_nm": l_nm},
-                         transform="MX" if flip else "R0")
+    params = {"nf": nf, "w_nm": w_nm, "l_nm": l_nm, "gates": gates}
+    inst = tmpl.generate(name=name, params=params, transform="MX" if flip else "R0")
     mfg = t.nm("grid.manufacturing_um")
     if y0 % mfg:
         raise ValueError(f"{name}: row origin y = {y0} nm is off the manufacturing grid")
-    inst.xy = placement(t)[0, y0 // mfg]
+    inst.xy = placement(t)[column, y0 // mfg]
     dsn.append(inst)
+    return fingers.FingerGeometry(t, nf, w_nm, l_nm)
 
-    g = fingers.FingerGeometry(t, nf, w_nm, l_nm)
+
+def add_row(dsn, t, kind, nf, w_nm, l_nm, ends, y0=0, flip=False, name="row"):
+    """Place one row of `nf` fingers with its met1, and return (geometry, Row, Device)."""
+    g = place_fingers(dsn, t, kind, nf, w_nm, l_nm, y0, flip, name)
     row, dev = Row(t, g, y0, flip), Device()
     _sd_metal(dsn, row, dev, name, ends)
     _gate_metal(dsn, row, dev, name)

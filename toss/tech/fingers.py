@@ -54,6 +54,7 @@ class FingerGeometry:
                                         t.nm("implants.diff_encl_um") + t.nm("licon.psdm_spacing_um"))
         self.strap_y0 = self.gate_licon_y0 - t.nm("licon.poly_encl_um")
         self.strap_y1 = self.gate_licon_y0 + self.lc + t.nm("licon.poly_encl_um")
+        self.bottom_licon_y0 = w_nm - self.gate_licon_y0 - self.lc
 
     def _licon_stack(self):
         """Lower edges of the licon1 squares of one S/D column, centred on the diffusion."""
@@ -81,8 +82,21 @@ class FingerGeometry:
         e = self.t.nm("li1.licon_end_encl_um")
         return self.gate_x(0) - self.lc // 2 - e, self.gate_x(self.nf - 1) + self.lc // 2 + e
 
-    def bbox(self):
-        return np.array([[self.diff_x0, -self.t.nm("poly.endcap_um")], [self.diff_x1, self.strap_y1]])
+    def licon_y(self, side):
+        return self.gate_licon_y0 if side == "top" else self.bottom_licon_y0
+
+    def group_strap_y(self, side):
+        """y span of a grouped gate strap, with the end enclosure of licon.8a above and below."""
+        y0, pe = self.licon_y(side), self.t.nm("licon.poly_end_encl_um")
+        return y0 - pe, y0 + self.lc + pe
+
+    def bbox(self, gates=None):
+        if not gates:
+            return np.array([[self.diff_x0, -self.t.nm("poly.endcap_um")], [self.diff_x1, self.strap_y1]])
+        sides = {side for _, _, side, _ in gates}
+        y0 = self.group_strap_y("bottom")[0] if "bottom" in sides else -self.t.nm("poly.endcap_um")
+        y1 = self.group_strap_y("top")[1] if "top" in sides else self.w + self.t.nm("poly.endcap_um")
+        return np.array([[self.diff_x0, y0], [self.diff_x1, y1]])
 
 
 # ---- Elements ----------------------------------------------------------------
@@ -122,6 +136,62 @@ def _gates(g, el, pins):
     pins["G"] = Pin(xy=[[lx0, g.gate_licon_y0], [lx1, g.gate_licon_y0 + lc]], layer=["li1", "drawing"], netname="G")
 
 
+def _check_groups(g, gates):
+    seen = []
+    for first, last, side, contacted in gates:
+        if not 0 <= first <= last < g.nf:
+            raise TemplateError(f"finger: gate group {first}..{last} is outside 0..{g.nf - 1}")
+        if side not in ("top", "bottom"):
+            raise TemplateError(f"finger: gate group {first}..{last} has side {side!r}, not top or bottom")
+        if not contacted or any(not first <= k <= last for k in contacted):
+            raise TemplateError(f"finger: gate group {first}..{last} needs its contacts on its own fingers")
+        seen += range(first, last + 1)
+    if sorted(seen) != list(range(g.nf)):
+        raise TemplateError(f"finger: the gate groups must hold every finger 0..{g.nf - 1} exactly once")
+
+
+def _grouped_gates(g, gates, el, pins):
+    """Gate groups (first, last, side, contacted): one poly strap each, licon1 on the contacted fingers."""
+    t, lc, half = g.t, g.lc, g.lc // 2
+    _check_groups(g, gates)
+    endcap, pw = t.nm("poly.endcap_um"), t.nm("licon.poly_encl_um")
+    npc, li_end = t.nm("licon.npc_encl_um"), t.nm("li1.licon_end_encl_um")
+
+    straps = []
+    for i, (first, last, side, contacted) in enumerate(gates):
+        sy0, sy1 = g.group_strap_y(side)
+        ly0 = g.licon_y(side)
+
+        # gates, from the far endcap into the strap
+        for k in range(first, last + 1):
+            x = g.gate_x(k)
+            y0, y1 = (-endcap, sy1) if side == "top" else (sy0, g.w + endcap)
+            el[f"gate{k}_poly"] = _rect(x - g.l // 2, y0, x + g.l - g.l // 2, y1, "poly")
+
+        # strap over the gates and around the licons
+        xs = [g.gate_x(k) for k in contacted]
+        x0 = min(g.gate_x(first) - g.l // 2, min(xs) - half - pw)
+        x1 = max(g.gate_x(last) + g.l - g.l // 2, max(xs) + half + pw)
+        el[f"g{i}_poly"] = _rect(x0, sy0, x1, sy1, "poly")
+        straps.append((side, x0, x1))
+
+        # licons, npc and li1 with the end enclosure of li.5 at the sides, clear of the S/D li1
+        for k in contacted:
+            x = g.gate_x(k)
+            el[f"gate{k}_licon"] = _rect(x - half, ly0, x + half, ly0 + lc, "licon1")
+        el[f"g{i}_npc"] = _rect(min(xs) - half - npc, ly0 - npc, max(xs) + half + npc, ly0 + lc + npc, "npc")
+        li = [[min(xs) - half - li_end, ly0], [max(xs) + half + li_end, ly0 + lc]]
+        el[f"g{i}_li1"] = Rect(xy=li, layer=["li1", "drawing"])
+        pins[f"G{i}"] = Pin(xy=li, layer=["li1", "drawing"], netname=f"G{i}")
+
+    # strap spacing on each side (poly.2)
+    for side in ("top", "bottom"):
+        spans = sorted((x0, x1) for s, x0, x1 in straps if s == side)
+        for (_, right), (left, _) in zip(spans, spans[1:]):
+            if left - right < t.nm("poly.spacing_um"):
+                raise TemplateError(f"poly.spacing_um: two {side} gate straps stand {left - right} nm apart")
+
+
 def _well_and_implant(g, kind, el):
     t = g.t
     implant, in_nwell = KINDS[kind]
@@ -134,15 +204,18 @@ def _well_and_implant(g, kind, el):
         el["nwell"] = _rect(g.diff_x0 - e, -e, g.diff_x1 + e, top, "nwell")
 
 
-def elements(t, kind, nf, w_nm, l_nm):
-    """(geometry, native elements, pins) of one finger device."""
+def elements(t, kind, nf, w_nm, l_nm, gates=None):
+    """(geometry, native elements, pins) of one finger device; `gates` splits the gate into groups."""
     if kind not in KINDS:
         raise TemplateError(f"finger: kind must be 'n' or 'p', not {kind!r}")
     g = FingerGeometry(t, nf, w_nm, l_nm)
     el, pins = {}, {}
     _well_and_implant(g, kind, el)
     _sd_columns(g, el, pins)
-    _gates(g, el, pins)
+    if gates:
+        _grouped_gates(g, gates, el, pins)
+    else:
+        _gates(g, el, pins)
     return g, el, pins
 
 
@@ -150,19 +223,20 @@ def elements(t, kind, nf, w_nm, l_nm):
 
 
 def template(t, kind):
-    """laygo2 template of a finger device of `kind` ('n' or 'p'), with params nf, w_nm and l_nm."""
+    """laygo2 template of a finger device of `kind` ('n' or 'p'), with params nf, w_nm, l_nm and gates."""
     cellname = {"n": "nfet_01v8_fingers", "p": "pfet_01v8_fingers"}[kind]
 
     def bbox(params):
-        return FingerGeometry(t, params["nf"], params["w_nm"], params["l_nm"]).bbox()
+        return FingerGeometry(t, params["nf"], params["w_nm"], params["l_nm"]).bbox(params.get("gates"))
 
     def pins(params):
-        return elements(t, kind, params["nf"], params["w_nm"], params["l_nm"])[2]
+        return elements(t, kind, params["nf"], params["w_nm"], params["l_nm"], params.get("gates"))[2]
 
     # Pins and straps stop at li1. The met1 of a device is drawn by its placement (toss/devices).
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        g, el, pn = elements(t, kind, params["nf"], params["w_nm"], params["l_nm"])
-        size = g.bbox()[1] - g.bbox()[0]
+        g, el, pn = elements(t, kind, params["nf"], params["w_nm"], params["l_nm"], params.get("gates"))
+        box = g.bbox(params.get("gates"))
+        size = box[1] - box[0]
         return VirtualInstance(name=name, libname="toss", cellname=cellname, xy=np.array([0, 0]),
                                native_elements=el, shape=shape, pitch=pitch, unit_size=size,
                                pins=pn, transform=transform, params=params)

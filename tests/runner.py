@@ -1,0 +1,33 @@
+# ==============================================================================
+# runner.py
+# Tool runs and signoff sim figures for the tests
+# ==============================================================================
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from toss.spicefig import parse_figures, signoff_summary
+
+
+def run(cmd: list[str], cwd: Path, timeout_s: int) -> subprocess.CompletedProcess:
+    if shutil.which(cmd[0]) is None:
+        pytest.fail(f"{cmd[0]} is not on PATH")
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        return subprocess.run(cmd, cwd=cwd, env=env, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{' '.join(cmd)} ran past {timeout_s} s")
+
+
+def sim_figures(root: Path, config: str, bench: str, corner: str, out: Path) -> dict[str, float]:
+    """Every figure that `signoff sim` prints for one bench at one corner, mismatch off."""
+    done = run(["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)], root, 1800)
+    # Exit 1 is also a missed row, which signoff run judges. The figures must still be printed.
+    assert done.returncode in (0, 1), done.stdout + done.stderr
+    return parse_figures(signoff_summary(done.stdout, bench, corner))

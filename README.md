@@ -7,10 +7,9 @@ chip-ID block that reads out correctly on first power-up. The layout is generate
 laygo2 on a sky130 technology written here, the schematics are xschem, the benches are plain ngspice
 decks, and every cell is compared after extraction.
 
-Release 1 part 1, the m=8 proofs of the matched-device generator, is built. The ABBA pairs of
-Release 1 and all of Releases 2 and 3 are open in `signoff/pending`, which lists everything of the
-specification that is not met or not built. CI prints that list, and there is no release while it
-holds a row.
+Release 1, the matched-device generator with its m=8 proofs and ABBA pairs, is built and signed off.
+Releases 2 and 3 are open in `signoff/pending`, which lists everything of the specification that is
+not met or not built. CI prints that list, and there is no release while it holds a row.
 
 ## 2. Commands
 
@@ -47,10 +46,10 @@ The sources are laid out as in the table below.
 |---|---|
 | `spec/template.toml` | every number of the template, each with its reason, checked by `toss/template.py` |
 | `toss/tech/` | the kit's layer numbers, the placement and routing grids, the finger templates of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` (shared diffusion, SD-DS) |
-| `toss/devices/` | 1xN and 2xN placements of one device |
-| `toss/cells/proofs.py` | the m=8 proofs NM8_1X8, NM8_2X4, PM8_1X8 and PM8_2X4 |
+| `toss/devices/` | 1xN and 2xN placements of one device, and the common-centroid ABBA placement of two |
+| `toss/cells/proofs.py` | the m=8 proofs NM8_1X8, NM8_2X4, PM8_1X8 and PM8_2X4, and the pairs NPAIR_ABBA and PPAIR_ABBA |
 | `xschem/` | their schematics |
-| `benches/m8.sp` | the bench of rows `nm8_equal` and `pm8_equal` |
+| `benches/m8.sp`, `benches/abba.sp` | the benches of rows `nm8_equal`, `pm8_equal`, `abba_systematic` and `abba_sigma` |
 | `benches/probes/` | the schematic probes of the review cases |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/`, `tests/cases/`, `tests/faults/` | the tests, the inputs that they write, the planted faults |
@@ -64,4 +63,5 @@ The documents below are kept with the sources.
 | Design review of toss-array | `doc/design_review.rst` |
 | Cells still to be built: what their descriptions already require | `doc/cells.rst` |
 | Release 1, part 1: the m=8 proofs | `reports/devices.md` |
+| Release 1, part 2: the ABBA pairs | `reports/abba.md` |
 | Cases from the second review of the plan | `reports/review_cases.md` |

@@ -65,7 +65,7 @@ in the table below. Every run ended SIGNOFF OPEN with only the ABBA items open. 
 
 The lock check is N/A in a clone, which has no ../shared/lock beside it.
 
-## 5. Not done here
+## 5. Not covered here
 
-The ABBA pairs, their bench, the DR16 planted case and the black-box netgen demonstration are the next
-step of Release 1.
+The ABBA pairs, their bench, the DR16 planted case and the black-box netgen demonstration are
+reported in "Release 1, part 2: the ABBA pairs".
