@@ -111,4 +111,6 @@ drawn in the other direction stay separate devices. No structure matches in blac
 ## 6. Run time
 
 `signoff run signoff/devices.toml` took 29 s wall and 143 s of user CPU time on 8 cores
-(2026-12-19), the six faults taking 23 s of the wall time.
+(2026-12-19), the six faults taking 23 s of the wall time. `.ci/run` on a clean clone of b5a656e with
+an empty HOME, pinned with `taskset -c 0,1`, took 143 s wall and 221 s of CPU time (197 s user,
+24 s system), of which the `signoff run` of devices.toml took 64 s wall.
