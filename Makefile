@@ -4,8 +4,9 @@
 # ==============================================================================
 
 CELLS_DEVICES := NM8_1X8 NM8_2X4 PM8_1X8 PM8_2X4 NPAIR_ABBA PPAIR_ABBA
-CELLS         := $(CELLS_DEVICES)
-CONFIGS       := signoff/devices.toml
+CELLS_TOSS    := TAPCAP TIE EVDRV_X2 OBUF_X2
+CELLS         := $(CELLS_DEVICES) $(CELLS_TOSS)
+CONFIGS       := signoff/devices.toml signoff/toss.toml
 
 PYTHON   ?= python3
 VENV     := .venv
@@ -15,9 +16,10 @@ TOOLS    := magic netgen xschem ngspice klayout signoff
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+LEFS      := $(CELLS_TOSS:%=build/lef/%.lef)
 GENERATOR := spec/template.toml $(wildcard toss/*.py toss/*/*.py)
 
-.PHONY: all layout signoff test pytest tools venv probes clean
+.PHONY: all layout views signoff test pytest tools venv probes probes-dr20 clean
 all: signoff
 
 # ---- Tools and Python ---------------------------------------------------------
@@ -37,10 +39,18 @@ $(VENV)/.installed: pyproject.toml
 
 # ---- Layout and schematic netlists --------------------------------------------
 
-layout: tools $(GDS) $(NETLISTS)
+layout: tools $(GDS) $(NETLISTS) $(LEFS)
 
 build/gds/%.gds: $(GENERATOR) | $(VENV)/.installed
 	$(PY) -m toss.build $* $@
+
+build/lef/%.lef: build/gds/%.gds toss/views/lef.py
+	$(PY) -m toss.views.lef $* $< $@
+
+# The committed views, rewritten from the build; signoff's rebuilt check holds them equal.
+views: layout
+	@mkdir -p lef
+	cp $(LEFS) lef/
 
 # xschem fails without $HOME/.xschem (CI runs with an empty HOME) and, when several start at once,
 # without undo in memory. The kit's xschemrc opens a TCP listener for bespice, so the port is
@@ -68,6 +78,9 @@ test: pytest signoff
 
 probes: tools
 	$(PYTHON) benches/probes/run_probes.py --run $(RUN)
+
+probes-dr20: tools build/netlist/OBUF_X2.spice
+	$(PYTHON) benches/probes/run_probes.py --run $(RUN) --case dr20
 
 clean:
 	rm -rf build

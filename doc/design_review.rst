@@ -63,7 +63,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - high
      - Template bands of psdm along VPWR and nsdm along VGND, 0.19 um wide, with no tap in them
        (``implant.band_um``).
-     - signoff abutment of every row cell with the kit's cells. Open: ``release2:TAPCAP``.
+     - signoff abutment in ``signoff run signoff/toss.toml``: 84 side-by-side junctions in 13 rows
+       of TAPCAP, TIE, EVDRV_X2 and OBUF_X2 with three kit cells, no violation.
    * - DR6
      - A fixed search bracket clips silently, so a fault gives edge values and a sigma of zero.
      - high
@@ -174,8 +175,10 @@ specification before it was locked (DR19 to DR24).
        order of a sigma.
      - medium
      - AB drives a replica of the A input stage with the same load, drawn mirrored.
-     - Schematic probe of dummy against replica in the support-cell step, then the tile's systematic
-       rows. Open: ``release2:OBUF_X2``.
+     - Schematic probe of run 2026-12-19-dr20 ("Release 2, part 1: the row frame and the support
+       cells", section 5): the dummy gate shifted the offset by 9.8 nA (0.003 sigma) at tt_025C_1v80
+       and -20.8 nA at ss_100C_1v60 against the replica. The tile's systematic rows are open:
+       ``release2:PUFCC_X1``.
    * - DR21
      - An offset in nA changes with the corner, so a ratio over the tt sigma hides an ss miss, and a
        DC injection during PUFSA's gap integrates into the offset.
@@ -250,3 +253,25 @@ second review of the plan", the m=8 runs in "Release 1, part 1: the m=8 proofs" 
        one unlinked single-finger source column.
      - Row ``abba_systematic`` at three corners (0.0183 % at worst) in ``signoff run
        signoff/devices.toml``.
+   * - P6
+     - Two kit cells placed corner to corner around one of ours leave their hvtp (1.25 to the VPWR
+       edge) touching at a point, four hvtp.1 and hvtp.2 errors in the first abutment run.
+     - high
+     - Every row cell draws an hvtp band 0.38 tall along VPWR over none of its own devices, and its
+       pfets end 0.18 below it, so a pfet is at most 0.675 wide and the X2 output stage has three
+       fingers.
+     - signoff abutment on the support cells, and tests/test_rowcells.py (no hvtp over a gate).
+   * - P7
+     - Rail mcons on our source columns (site edges) stood 0.06 from the kit's (site centres) across
+       a shared rail, 237 ct.2 errors in the same run.
+     - high
+     - li1 strips on both rails with mcons at the site centres, as the kit's cells draw them; drain
+       li1 stops at its licons so that it clears the strip.
+     - signoff abutment on the support cells.
+   * - P8
+     - TAPCAP's 0.19 implant bands were narrower than nsd.2 and psd.2 alone, and left empty they gave
+       a kit cell's 0.19 overhang a step of 0.19 beside a logic cell.
+     - medium
+     - TAPCAP draws each band 0.38 tall of the band's own implant, inside the cell, and its taps
+       take licon.7's 0.12 at their sides only, so the p-tap's psdm ends psdm.1 below a logic cell's.
+     - signoff drc and abutment on TAPCAP.

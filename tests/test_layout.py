@@ -152,7 +152,8 @@ def test_neighbouring_runs_leave_their_touching_gates_uncontacted():
 @pytest.mark.parametrize("gates, message", [
     (((0, 2, "top", (1,)),), "exactly once"),
     (((0, 3, "top", (1,)), (3, 3, "bottom", (3,))), "exactly once"),
-    (((0, 3, "side", (1,)),), "not top or bottom"),
+    (((0, 3, "side", (1,)),), "not top, bottom or open"),
+    (((0, 3, "open", (1,)),), "takes no contacts"),
     (((0, 1, "top", (2,)), (2, 3, "top", (3,))), "on its own fingers"),
     (((0, 4, "top", (1,)),), "outside"),
     (((0, 1, "top", (0, 1)), (2, 3, "top", (2, 3))), "poly.spacing_um"),

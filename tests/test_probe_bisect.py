@@ -245,3 +245,99 @@ def test_delay_figures_refuses_a_missing_figure_or_a_failed_measure():
         delay_figures(resolve_log(failed=True))
     with pytest.raises(ValueError):
         delay_figures(resolve_log().replace("= 12.5", "= nan", 1))
+
+
+# ---- DR20 case on staged folders ---------------------------------------------
+
+# offsets (nA) written into the logs, by run folder
+DR20_LOGGED = {
+    "dr20_replica_tt_025C_1v80_mmoff": 0.3,
+    "dr20_replica_ss_100C_1v60_mmoff": -0.9,
+    "dr20_dummy_tt_025C_1v80_mmoff":   10.1,
+    "dr20_dummy_ss_100C_1v60_mmoff":   -21.7,
+    "dr20_swapped_tt_025C_1v80_mmoff": -0.3,
+}
+
+
+@pytest.fixture
+def dr20_base(tmp_path, monkeypatch):
+    """Run folder, with a netlist whose live stages are those of the dummy include."""
+    netlist = tmp_path / "netlist" / "OBUF_X2.spice"
+    netlist.parent.mkdir()
+    dummy = (PROBES / "obuf_x2_dummy.sp").read_text()
+    netlist.write_text(dummy.replace("OBUF_X2_DUMMY", "OBUF_X2"))
+    monkeypatch.setattr(run_probes, "OBUF_NETLIST", netlist)
+    monkeypatch.setattr(run_probes, "kit_lib", lambda: Path("/kit/sky130.lib.spice"))
+    return tmp_path / "run"
+
+
+def finish_runs(base: Path, logs: dict):
+    """Make every DR20 folder hold a finished run, so that no ngspice starts."""
+    for folder, deck, inc in run_probes.dr20_jobs(base):
+        for name in [deck, *run_probes.SHARED]:
+            shutil.copy(PROBES / name, folder / name)
+        (folder / "run.inc").write_text(inc)
+        (folder / "run.log").write_text(logs[folder.name])
+
+
+def test_dr20_reads_the_figures(dr20_base):
+    finish_runs(dr20_base, {name: f"{STEP}offset_na = {value}\n"
+                            for name, value in DR20_LOGGED.items()})
+    results = run_probes.dr20_case(dr20_base)
+    assert results["tt_025C_1v80"]["shift_na"] == pytest.approx(9.8)
+    assert results["tt_025C_1v80"]["shift_sigma_tt"] == pytest.approx(9.8 / 3676)
+    assert results["ss_100C_1v60"]["shift_na"] == pytest.approx(-20.8)
+    assert results["swap_difference_na"] == pytest.approx(-0.6)
+
+
+@pytest.mark.parametrize("value, error", [("12nA", ValueError), ("none", RuntimeError)])
+def test_dr20_refuses_a_garbled_or_unfound_offset(dr20_base, value, error):
+    logs = {name: f"{STEP}offset_na = {v}\n" for name, v in DR20_LOGGED.items()}
+    logs["dr20_dummy_ss_100C_1v60_mmoff"] = f"{STEP}offset_na = {value}\n"
+    finish_runs(dr20_base, logs)
+    with pytest.raises(error):
+        run_probes.dr20_case(dr20_base)
+
+
+def test_dr20_refuses_a_missing_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_probes, "OBUF_NETLIST", tmp_path / "absent" / "OBUF_X2.spice")
+    with pytest.raises(SystemExit, match="no include file"):
+        run_probes.dr20_jobs(tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_dr20_dummy_keeps_the_live_stages_of_the_netlist():
+    netlist = ROOT / "build/netlist/OBUF_X2.spice"
+    assert netlist.is_file(), "no build/netlist/OBUF_X2.spice, run make layout"
+    dummy = (PROBES / "obuf_x2_dummy.sp").read_text()
+    run_probes.check_live_stages(netlist.read_text(), dummy)
+
+    with pytest.raises(RuntimeError, match="XMN2"):
+        run_probes.check_live_stages(netlist.read_text(), altered(dummy, "W=0.435", "W=0.5"))
+    without_xmp1 = "\n".join(line for line in netlist.read_text().splitlines()
+                             if not line.startswith("XMP1 "))
+    with pytest.raises(RuntimeError, match="XMP1"):
+        run_probes.check_live_stages(without_xmp1, dummy)
+
+
+def test_stage_include_drops_the_log_of_a_changed_include(tmp_path):
+    source, folder = tmp_path / "OBUF_X2.spice", tmp_path / "run"
+    folder.mkdir()
+    source.write_text("new\n")
+    (folder / "OBUF_X2.spice").write_text("old\n")
+    (folder / "run.log").write_text(STEP)
+
+    run_probes.stage_include(folder, source)
+    assert (folder / "OBUF_X2.spice").read_text() == "new\n"
+    assert not (folder / "run.log").exists()
+
+    (folder / "run.log").write_text(STEP)
+    run_probes.stage_include(folder, source)
+    assert (folder / "run.log").is_file()
+
+
+@pytest.mark.parametrize("deck, pins", [("dr20_replica.sp", "q qb"), ("dr20_swapped.sp", "qb q"),
+                                        ("dr20_dummy.sp", "q qb")])
+def test_dr20_decks_put_q_on_the_right_input(deck, pins):
+    lines = re.findall(r"^XOBUF (\w+ \w+) y vpwr 0 ", (PROBES / deck).read_text(), re.M)
+    assert lines == [pins]

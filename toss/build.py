@@ -6,11 +6,12 @@
 import sys
 
 from toss import template
-from toss.cells import proofs
+from toss.cells import proofs, support
 from toss.export.gds import export
 
 GENERATORS = {name: proofs.build for name in proofs.PROOFS}
 GENERATORS.update({name: proofs.build_pair for name in proofs.PAIRS})
+GENERATORS.update({name: (lambda t, cell, build=build: build(t)) for name, build in support.CELLS.items()})
 
 
 def main(argv):

@@ -25,6 +25,23 @@ SCHEMA = {
     "rails.width_um":             "len",
     "implant.band_um":            "len",
     "nwell.row_bottom_um":        "len",
+    "row.ndiff_bottom_um":        "len",
+    "row.nsdm_top_um":            "len",
+    "row.psdm_bottom_um":         "len",
+    "row.first_column_um":        "sites",
+    "row.ptap_bottom_um":         "len",
+    "row.ptap_top_um":            "len",
+    "row.ntap_bottom_um":         "len",
+    "row.ntap_top_um":            "len",
+    "row.tapcap_sites":           "count",
+    "row.hvtp_bottom_um":         "len",
+    "row.hvtp_gate_um":           "len",
+    "drive.output_fingers":       "count",
+    "drive.input_nfet_width_um":  "len",
+    "drive.input_pfet_width_um":  "len",
+    "drive.output_nfet_width_um": "len",
+    "drive.output_pfet_width_um": "len",
+    "drive.tie_width_um":         "len",
     "placement.column_um":        "sites",
     "grids.li1_pitch_um":         "len",
     "grids.met1_pitch_um":        "len",
@@ -82,8 +99,13 @@ SCHEMA = {
 }
 
 LIMITS_UM = {
-    "device.width_um":  MIN_WIDTH_UM,
-    "device.length_um": MIN_LENGTH_UM,
+    "device.width_um":            MIN_WIDTH_UM,
+    "device.length_um":           MIN_LENGTH_UM,
+    "drive.input_nfet_width_um":  MIN_WIDTH_UM,
+    "drive.input_pfet_width_um":  MIN_WIDTH_UM,
+    "drive.output_nfet_width_um": MIN_WIDTH_UM,
+    "drive.output_pfet_width_um": MIN_WIDTH_UM,
+    "drive.tie_width_um":         MIN_WIDTH_UM,
 }
 
 # ---- Checked template --------------------------------------------------------

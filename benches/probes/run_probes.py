@@ -90,8 +90,8 @@ def run_one(folder: Path, deck: str, inc: str) -> str:
     return done.stdout + done.stderr
 
 
-def cpu_seconds(base: Path) -> float:
-    return sum(sum(map(float, f.read_text().split())) for f in base.glob("*/cpu_s"))
+def cpu_seconds(base: Path, pattern: str = "*/cpu_s") -> float:
+    return sum(sum(map(float, f.read_text().split())) for f in base.glob(pattern))
 
 
 # ---- Logs --------------------------------------------------------------------
@@ -201,6 +201,95 @@ def resolve_case(base: Path, sigma_na: float) -> dict:
     return out
 
 
+# ---- Output buffer load, DR20 ------------------------------------------------
+
+OBUF_NETLIST = ROOT / "build/netlist/OBUF_X2.spice"
+OBUF_DUMMY   = "obuf_x2_dummy.sp"
+LIVE_STAGES  = ("XMN1", "XMP1", "XMN2", "XMP2")
+SIGMA_TT_NA  = 3676  # cc_offset.sp, 20 tt_mm samples, probe run 2026-12-19
+
+# variant: deck, include beside it, corners
+DR20 = {
+    "dr20_replica": ("dr20_replica.sp", OBUF_NETLIST.name, tuple(CORNERS)),
+    "dr20_dummy":   ("dr20_dummy.sp",   OBUF_DUMMY,        tuple(CORNERS)),
+    "dr20_swapped": ("dr20_swapped.sp", OBUF_NETLIST.name, ("tt_025C_1v80",)),
+}
+
+
+def include_source(name: str) -> Path:
+    source = OBUF_NETLIST if name == OBUF_NETLIST.name else HERE / name
+    if not source.is_file():
+        raise SystemExit(f"no include file {source} (make layout writes the netlists)")
+    return source
+
+
+def stage_include(folder: Path, source: Path):
+    """Copy source into folder, dropping the old log when the copy changes."""
+    copy = folder / source.name
+    if copy.is_file() and copy.read_bytes() == source.read_bytes():
+        return
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").unlink(missing_ok=True)
+    shutil.copy(source, copy)
+
+
+def subckt_devices(text: str, name: str) -> dict:
+    """{instance: rest of its line} inside .subckt name."""
+    devices, inside = {}, False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = words[1].upper() == name.upper()
+        elif key == ".ends":
+            inside = False
+        elif inside:
+            devices[words[0].upper()] = " ".join(words[1:])
+    return devices
+
+
+def check_live_stages(netlist: str, dummy: str):
+    """Refuse a dummy include whose A and output stages are not those of the netlist."""
+    drawn = subckt_devices(netlist, "OBUF_X2")
+    copied = subckt_devices(dummy, "OBUF_X2_DUMMY")
+    for name in LIVE_STAGES:
+        if name not in drawn or drawn[name] != copied.get(name):
+            raise RuntimeError(f"{name} of {OBUF_DUMMY} differs from the OBUF_X2 netlist")
+
+
+def dr20_jobs(base: Path):
+    """(folder, deck, run.inc) of every DR20 run, with its include staged."""
+    check_live_stages(include_source(OBUF_NETLIST.name).read_text(),
+                      include_source(OBUF_DUMMY).read_text())
+    jobs = []
+    for stem, (deck, include, corners) in DR20.items():
+        for corner in corners:
+            folder = base / f"{stem}_{corner}_mmoff"
+            stage_include(folder, include_source(include))
+            jobs.append((folder, deck, run_inc(corner, False, 1, "")))
+    return jobs
+
+
+def dr20_summary(offsets: dict) -> dict:
+    """Offsets, shift (dummy minus replica) and swap difference, in nA."""
+    out = {}
+    for corner in CORNERS:
+        replica = offsets[f"dr20_replica_{corner}_mmoff"]
+        dummy = offsets[f"dr20_dummy_{corner}_mmoff"]
+        out[corner] = {"replica_na": replica, "dummy_na": dummy, "shift_na": dummy - replica,
+                       "shift_sigma_tt": (dummy - replica) / SIGMA_TT_NA}
+    swapped = offsets["dr20_swapped_tt_025C_1v80_mmoff"]
+    out["swapped_tt_025C_1v80_na"] = swapped
+    out["swap_difference_na"] = swapped - out["tt_025C_1v80"]["replica_na"]
+    return out
+
+
+def dr20_case(base: Path) -> dict:
+    return dr20_summary(run_jobs(dr20_jobs(base)))
+
+
 # ---- Printout ----------------------------------------------------------------
 
 def fmt(x, spec=".0f"):
@@ -235,10 +324,35 @@ def print_case2(results: dict):
         print(f"{corner:14} {r['difference_ps']:18.1f} {r['tau_fit_ps']:11.1f} {r['mid_predicted_ps']:15.1f}")
 
 
+def print_dr20(results: dict):
+    print(f"DR20: PUFCC-like pair into OBUF_X2, mismatch off, offsets (nA); "
+          f"shift is dummy minus replica, also in tt sigma ({SIGMA_TT_NA} nA)")
+    print(f"{'corner':14} {'replica':>9} {'dummy':>9} {'shift':>9} {'shift/sigma':>12}")
+    for corner in CORNERS:
+        r = results[corner]
+        print(f"{corner:14} {r['replica_na']:9.1f} {r['dummy_na']:9.1f} {r['shift_na']:9.1f} "
+              f"{r['shift_sigma_tt']:12.3f}")
+    print(f"replica with q on AB at tt_025C_1v80: {results['swapped_tt_025C_1v80_na']:.1f} nA, "
+          f"{results['swap_difference_na']:+.1f} nA from q on A")
+
+
 def main():
     parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("--run", required=True, help="run name, e.g. the date 2026-12-19")
-    base = ROOT / "build/probes" / parser.parse_args().run
+    parser.add_argument("--case", choices=("review", "dr20"), default="review",
+                        help="dr20 runs only the OBUF_X2 dummy against replica probe")
+    args = parser.parse_args()
+    base = ROOT / "build/probes" / args.run
+
+    # DR20 alone, without the review cases
+    if args.case == "dr20":
+        results = dr20_case(base)
+        results["ngspice_cpu_s_recorded"] = cpu_seconds(base, "dr20_*/cpu_s")
+        (base / "dr20.json").write_text(json.dumps(results, indent=1))
+        print_dr20(results)
+        print(f"ngspice cpu time in the DR20 runs' cpu_s files: "
+              f"{results['ngspice_cpu_s_recorded']:.0f} s; runs in {base}")
+        return
 
     results = {}
     for deck, sampled in SAMPLED.items():

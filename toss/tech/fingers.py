@@ -93,7 +93,7 @@ class FingerGeometry:
     def bbox(self, gates=None):
         if not gates:
             return np.array([[self.diff_x0, -self.t.nm("poly.endcap_um")], [self.diff_x1, self.strap_y1]])
-        sides = {side for _, _, side, _ in gates}
+        sides = {side for _, _, side, _ in gates}  # open gates stay within the endcaps
         y0 = self.group_strap_y("bottom")[0] if "bottom" in sides else -self.t.nm("poly.endcap_um")
         y1 = self.group_strap_y("top")[1] if "top" in sides else self.w + self.t.nm("poly.endcap_um")
         return np.array([[self.diff_x0, y0], [self.diff_x1, y1]])
@@ -102,16 +102,24 @@ class FingerGeometry:
 # ---- Elements ----------------------------------------------------------------
 
 
-def _sd_columns(g, el, pins):
-    """nf + 1 S/D columns on shared diffusion (SD-DS), each with licon1, li1 and its pin SDc."""
+def _sd_columns(g, el, pins, wide=()):
+    """nf + 1 S/D columns on shared diffusion (SD-DS), each with licon1, li1 and its pin SDc.
+
+    A column in `wide` takes the li1 end enclosure of li.5 at its sides instead of its ends, so that
+    its li1 stops at the licons.
+    """
     lc, half = g.lc, g.lc // 2
-    ly0, ly1 = g.sd_li_span()
+    e = g.t.nm("li1.licon_end_encl_um")
     for c in range(g.nf + 1):
         x = g.column_x(c)
         for i, y in enumerate(g.sd_licon_y):
             el[f"sd{c}_licon{i}"] = _rect(x - half, y, x + half, y + lc, "licon1")
-        el[f"sd{c}_li1"] = _rect(x - half, ly0, x + half, ly1, "li1")
-        pins[f"SD{c}"] = Pin(xy=[[x - half, ly0], [x + half, ly1]], layer=["li1", "drawing"], netname=f"SD{c}")
+        if c in wide:
+            x0, x1, (ly0, ly1) = x - half - e, x + half + e, (g.sd_licon_y[0], g.sd_licon_y[-1] + lc)
+        else:
+            x0, x1, (ly0, ly1) = x - half, x + half, g.sd_li_span()
+        el[f"sd{c}_li1"] = _rect(x0, ly0, x1, ly1, "li1")
+        pins[f"SD{c}"] = Pin(xy=[[x0, ly0], [x1, ly1]], layer=["li1", "drawing"], netname=f"SD{c}")
 
 
 def _gates(g, el, pins):
@@ -141,9 +149,12 @@ def _check_groups(g, gates):
     for first, last, side, contacted in gates:
         if not 0 <= first <= last < g.nf:
             raise TemplateError(f"finger: gate group {first}..{last} is outside 0..{g.nf - 1}")
-        if side not in ("top", "bottom"):
-            raise TemplateError(f"finger: gate group {first}..{last} has side {side!r}, not top or bottom")
-        if not contacted or any(not first <= k <= last for k in contacted):
+        if side not in ("top", "bottom", "open"):
+            raise TemplateError(f"finger: gate group {first}..{last} has side {side!r}, not top, bottom or open")
+        if side == "open":
+            if contacted:
+                raise TemplateError(f"finger: open gate group {first}..{last} takes no contacts")
+        elif not contacted or any(not first <= k <= last for k in contacted):
             raise TemplateError(f"finger: gate group {first}..{last} needs its contacts on its own fingers")
         seen += range(first, last + 1)
     if sorted(seen) != list(range(g.nf)):
@@ -159,6 +170,13 @@ def _grouped_gates(g, gates, el, pins):
 
     straps = []
     for i, (first, last, side, contacted) in enumerate(gates):
+        # open gates stop at both endcaps, for the cell to join and contact
+        if side == "open":
+            for k in range(first, last + 1):
+                x = g.gate_x(k)
+                el[f"gate{k}_poly"] = _rect(x - g.l // 2, -endcap, x + g.l - g.l // 2, g.w + endcap, "poly")
+            continue
+
         sy0, sy1 = g.group_strap_y(side)
         ly0 = g.licon_y(side)
 
@@ -204,14 +222,14 @@ def _well_and_implant(g, kind, el):
         el["nwell"] = _rect(g.diff_x0 - e, -e, g.diff_x1 + e, top, "nwell")
 
 
-def elements(t, kind, nf, w_nm, l_nm, gates=None):
+def elements(t, kind, nf, w_nm, l_nm, gates=None, wide=()):
     """(geometry, native elements, pins) of one finger device; `gates` splits the gate into groups."""
     if kind not in KINDS:
         raise TemplateError(f"finger: kind must be 'n' or 'p', not {kind!r}")
     g = FingerGeometry(t, nf, w_nm, l_nm)
     el, pins = {}, {}
     _well_and_implant(g, kind, el)
-    _sd_columns(g, el, pins)
+    _sd_columns(g, el, pins, wide)
     if gates:
         _grouped_gates(g, gates, el, pins)
     else:
@@ -230,11 +248,13 @@ def template(t, kind):
         return FingerGeometry(t, params["nf"], params["w_nm"], params["l_nm"]).bbox(params.get("gates"))
 
     def pins(params):
-        return elements(t, kind, params["nf"], params["w_nm"], params["l_nm"], params.get("gates"))[2]
+        return elements(t, kind, params["nf"], params["w_nm"], params["l_nm"], params.get("gates"),
+                        params.get("wide", ()))[2]
 
     # Pins and straps stop at li1. The met1 of a device is drawn by its placement (toss/devices).
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        g, el, pn = elements(t, kind, params["nf"], params["w_nm"], params["l_nm"], params.get("gates"))
+        g, el, pn = elements(t, kind, params["nf"], params["w_nm"], params["l_nm"], params.get("gates"),
+                             params.get("wide", ()))
         box = g.bbox(params.get("gates"))
         size = box[1] - box[0]
         return VirtualInstance(name=name, libname="toss", cellname=cellname, xy=np.array([0, 0]),

@@ -24,6 +24,7 @@ LAYERS = {
     ("met2",       "pin"):     (69,  16),
     ("nsdm",       "drawing"): (93,  44),
     ("psdm",       "drawing"): (94,  20),
+    ("hvtp",       "drawing"): (78,  44),
     ("npc",        "drawing"): (95,  20),
     ("prBoundary", "drawing"): (235,  4),
 }

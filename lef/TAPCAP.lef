@@ -1,0 +1,39 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO TAPCAP
+  CLASS CORE WELLTAP ;
+  FOREIGN TAPCAP ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 0.920 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+        RECT 0.000 2.635 0.920 2.805 ;
+        RECT 0.375 -0.085 0.545 0.850 ;
+        RECT 0.375 1.525 0.545 2.805 ;
+  END
+END TAPCAP
+
+END LIBRARY

@@ -8,8 +8,10 @@ laygo2 on a sky130 technology written here, the schematics are xschem, the bench
 decks, and every cell is compared after extraction.
 
 Release 1, the matched-device generator with its m=8 proofs and ABBA pairs, is built and signed off.
-Releases 2 and 3 are open in `signoff/pending`, which lists everything of the specification that is
-not met or not built. CI prints that list, and there is no release while it holds a row.
+Of Release 2, the row frame and the support cells TAPCAP, TIE, EVDRV_X2 and OBUF_X2 are drawn and pass
+drc, abutment, lvs, pex, lef and original; their Liberty and everything else of Releases 2 and 3 are
+open in `signoff/pending`, which lists everything of the specification that is not met or not built.
+CI prints that list, and there is no release while it holds a row.
 
 ## 2. Commands
 
@@ -21,8 +23,10 @@ laygo2 0.6.9, numpy, gdstk, matplotlib, pytest and pyyaml.
 | `make` | builds the layout and the schematic netlists, and signs them off |
 | `make test` | runs the tests (pytest), then `signoff run` on every configuration; CI calls it |
 
-`make layout` builds `build/gds/CELL.gds` and `build/netlist/CELL.spice`, one rule per cell.
-`make probes RUN=name` runs the schematic probes of the review cases, outside CI.
+`make layout` builds `build/gds/CELL.gds`, `build/netlist/CELL.spice` and, for row cells,
+`build/lef/CELL.lef`, one rule per cell. `make views` copies the LEF just built into `lef/`, which is
+committed and held equal by signoff's rebuilt check. `make probes RUN=name` and `make probes-dr20
+RUN=name` run the schematic probes of the review cases, outside CI.
 
 ## 3. Tools the project needs
 
@@ -48,8 +52,11 @@ The sources are laid out as in the table below.
 | `toss/tech/` | the kit's layer numbers, the placement and routing grids, the finger templates of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` (shared diffusion, SD-DS) |
 | `toss/devices/` | 1xN and 2xN placements of one device, and the common-centroid ABBA placement of two |
 | `toss/cells/proofs.py` | the m=8 proofs NM8_1X8, NM8_2X4, PM8_1X8 and PM8_2X4, and the pairs NPAIR_ABBA and PPAIR_ABBA |
-| `xschem/` | their schematics |
+| `toss/cells/frame.py`, `toss/cells/support.py` | the row frame and the support cells TAPCAP, TIE, EVDRV_X2 and OBUF_X2 |
+| `toss/views/lef.py` | the LEF writer; `lef/` holds its output, `verilog/` the Verilog models |
+| `xschem/` | the schematics of every cell |
 | `benches/m8.sp`, `benches/abba.sp` | the benches of rows `nm8_equal`, `pm8_equal`, `abba_systematic` and `abba_sigma` |
+| `benches/drive.sp` | delay and energy of EVDRV_X2 and OBUF_X2 beside the kit's buf_2 |
 | `benches/probes/` | the schematic probes of the review cases |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/`, `tests/cases/`, `tests/faults/` | the tests, the inputs that they write, the planted faults |
@@ -64,4 +71,5 @@ The documents below are kept with the sources.
 | Cells still to be built: what their descriptions already require | `doc/cells.rst` |
 | Release 1, part 1: the m=8 proofs | `reports/devices.md` |
 | Release 1, part 2: the ABBA pairs | `reports/abba.md` |
+| Release 2, part 1: the row frame and the support cells | `reports/support.md` |
 | Cases from the second review of the plan | `reports/review_cases.md` |
