@@ -136,7 +136,13 @@ decision the live input stage loads its input hardly more than a bare gate. The 
 imbalance (2 fF more on Q alone moved the offset by -403 nA at tt and +634 nA at ss in scratch runs of
 the same day, not committed), so the replica is kept. The probe's netlist carries no junction areas.
 
-## 6. Not done here
+## 6. CI time
+
+`.ci/run` on a clean clone of b985955 with an empty HOME, pinned with `taskset -c 0,1`, took 248 s
+wall and 394 s of CPU time (356 s user, 38 s system). Of the wall time, `signoff run` took 120 s for
+signoff/devices.toml and 16 s for signoff/toss.toml.
+
+## 7. Not done here
 
 Liberty, the routed block and the Verilog models' specify delays are the next step. The PUF cells,
 their tiles and their rows are open in signoff/pending.
