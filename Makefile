@@ -4,8 +4,9 @@
 # ==============================================================================
 
 CELLS_DEVICES := NM8_1X8 NM8_2X4 PM8_1X8 PM8_2X4 NPAIR_ABBA PPAIR_ABBA
-CELLS_TOSS    := TAPCAP TIE EVDRV_X2 OBUF_X2
-CELLS         := $(CELLS_DEVICES) $(CELLS_TOSS)
+CELLS_TOSS    := TAPCAP TIE EVDRV_X2 OBUF_X2 PUFCC_X1
+TILES_TOSS    := TILE_PUFCC
+CELLS         := $(CELLS_DEVICES) $(CELLS_TOSS) $(TILES_TOSS)
 CONFIGS       := signoff/devices.toml signoff/toss.toml
 
 PYTHON   ?= python3
@@ -19,7 +20,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 LEFS      := $(CELLS_TOSS:%=build/lef/%.lef)
 GENERATOR := spec/template.toml $(wildcard toss/*.py toss/*/*.py)
 
-.PHONY: all layout views signoff test pytest tools venv probes probes-dr20 clean
+.PHONY: all layout views signoff signed test pytest tools venv probes probes-dr20 clean
 all: signoff
 
 # ---- Tools and Python ---------------------------------------------------------
@@ -70,9 +71,13 @@ signoff: layout
 	  [ $$rc -eq 0 ] || exit 1; done
 
 pytest: layout
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -m "not after_signoff"
 
-test: pytest signoff
+# Tests that read the report of signoff run.
+signed: signoff
+	$(PY) -m pytest -q -m after_signoff
+
+test: pytest signoff signed
 
 # ---- Review-case probes, outside CI -------------------------------------------
 

@@ -42,8 +42,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - high
      - The injection is bounded and flows only while the cell evaluates, and the outputs are read
        after it ends (strengthened by DR19).
-     - Locked row ``pufcc_forced``, fault ``pufcc_feedback_cut``. Open: ``release2:PUFCC_X1``,
-       ``release2:fault:pufcc_feedback_cut``.
+     - Row ``pufcc_forced`` passes on TILE_PUFCC at both corners and the fault
+       ``pufcc_feedback_cut`` is caught, in ``signoff run signoff/toss.toml``.
    * - DR3
      - With Yi leaving each row on the right, 24 of the 32 outputs of the 4x8 array run into the next
        slice's TAPCAP.
@@ -56,8 +56,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
        column lines.
      - high
      - TILE_PUFCC, TILE_PUFSA and TILE_PUFBF carry the offset, the proof, the target and the study.
-     - The locked rows name ``cell = "TILE_PUFCC"`` and ``"TILE_PUFSA"``. Open:
-       ``release2:PUFCC_X1``, ``release3:systematic_offset``.
+     - ``pufcc_forced`` and ``pufcc_equalised`` run on TILE_PUFCC. The offset rows are open:
+       ``toss:spec:pufcc_sigma_*``, ``release3:systematic_offset``.
    * - DR5
      - TAPCAP's implants overlap the opposite implant of a kit cell in the next row.
      - high
@@ -77,8 +77,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
        run is void.
      - medium
      - Every bench starts at first power-up, VPWR ramping from 0 with ``uic``.
-     - The probe decks of section 4 start so. The fault's run is open:
-       ``release2:fault:pufcc_feedback_cut``.
+     - force_pufcc starts so, and the patched copy of ``pufcc_feedback_cut`` simulates and misses
+       ``pufcc_forced`` (3.4e-6 at tt_025C_1v80) instead of crashing.
    * - DR8
      - A current from QB into Q cannot force a butterfly, whose stable states have Q1 = Q2.
      - high
@@ -168,8 +168,8 @@ specification before it was locked (DR19 to DR24).
      - high
      - After the forcing injection an opposite current of a tenth of it flows for 10 ns before the
        read.
-     - Fault ``pufcc_feedback_cut`` on ``pufcc_forced``. Open:
-       ``release2:fault:pufcc_feedback_cut``.
+     - Fault ``pufcc_feedback_cut`` caught by ``pufcc_forced`` in ``signoff run
+       signoff/toss.toml``.
    * - DR20
      - OBUF_X2's bare dummy gate on AB lacks the Miller load of the live input on A, an offset of the
        order of a sigma.
@@ -201,7 +201,8 @@ specification before it was locked (DR19 to DR24).
        177 mV).
      - high
      - The row is taken at 1 uA, where a 16-finger gate leaves 20 mV and a 4-finger gate 343 mV.
-     - Locked row ``pufcc_equalised`` on the drawn tile. Open: ``release2:PUFCC_X1``.
+     - Row ``pufcc_equalised`` on the drawn tile: 1.21 mV at tt_025C_1v80 and 17.50 mV at
+       ss_100C_1v60 with a switch of 13 x 0.60/0.15.
 
 4. Findings of the project's runs
 ---------------------------------
@@ -236,7 +237,7 @@ second review of the plan", the m=8 runs in "Release 1, part 1: the m=8 proofs" 
        ss_100C_1v60, so the outcome was held from power-up.
      - high
      - PUFCC_X1's switch is sized at the slow corner (doc/cells.rst, PUFCC_X1), taken up by DR24.
-     - Probe run 2026-12-19-c, case 2. Open: ``release2:PUFCC_X1``.
+     - Probe run 2026-12-19-c, case 2; row ``pufcc_equalised`` now holds at ss_100C_1v60 (17.50 mV).
    * - P4
      - The kit's xschemrc opens a TCP listener on port 2022 during batch netlisting, a server that the
        project must not run.

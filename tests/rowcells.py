@@ -6,7 +6,7 @@
 import gdstk
 
 from toss import template
-from toss.cells import support
+from toss.cells import rows
 from toss.export.gds import export
 from toss.tech.layers import gds_layer
 
@@ -14,7 +14,7 @@ T = template.load()
 
 
 def gds(tmp_path, cell, t=T):
-    return export(support.CELLS[cell](t), tmp_path / f"{cell}.gds")
+    return export(rows.CELLS[cell](t), tmp_path / f"{cell}.gds")
 
 
 def top(path):

@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_lef.py
-# LEF abstracts of the support cells and refused layouts
+# LEF abstracts of the row cells and refused layouts
 # ==============================================================================
 
 import re
@@ -11,17 +11,17 @@ import pytest
 
 from tests.rowcells import gds, top
 from tests.test_layout import shapes
-from toss.cells import support
+from toss.cells import rows
 from toss.tech.layers import gds_layer
 from toss.views.lef import LefError, abstract
 
 ROOT  = Path(__file__).resolve().parents[1]
-CELLS = sorted(support.CELLS)
+CELLS = sorted(rows.CELLS)
 RAILS = {"VPWR": "POWER", "VGND": "GROUND"}
 
 
 def lef(path, cell):
-    return abstract(path, support.PINS[cell], support.CLASSES.get(cell, "CORE"))
+    return abstract(path, rows.PINS[cell], rows.CLASSES.get(cell, "CORE"))
 
 
 def pin_blocks(text):
@@ -65,8 +65,8 @@ def test_macro_size_site_and_class(tmp_path, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_pin_with_its_direction(tmp_path, cell):
     blocks = pin_blocks(lef(gds(tmp_path, cell), cell))
-    assert sorted(blocks) == sorted(support.PINS[cell])
-    for net, direction in support.PINS[cell].items():
+    assert sorted(blocks) == sorted(rows.PINS[cell])
+    for net, direction in rows.PINS[cell].items():
         block = blocks[net]
         assert f"    DIRECTION {direction} ;\n" in block, net
         assert "      LAYER met1 ;\n" in block and "RECT" in block, net

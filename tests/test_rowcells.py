@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_rowcells.py
-# Row frame and support cells in their GDS
+# Row frame and row cells in their GDS
 # ==============================================================================
 
 import gdstk
@@ -10,11 +10,11 @@ from tests.rowcells import T, gds, labels, top
 from tests.test_layout import shapes
 from tests.test_template import edited
 from toss import template
-from toss.cells import support
+from toss.cells import rows
 from toss.tech.layers import LAYERS, gds_layer
 from toss.template import TemplateError
 
-CELLS = sorted(support.CELLS)
+CELLS = sorted(rows.CELLS)
 
 # unithd site and rails
 SITE   = 0.46
@@ -57,7 +57,7 @@ def mirrored(polys, w):
     return [p.copy().mirror((w / 2, 0), (w / 2, 1)) for p in polys]
 
 
-# ---- Frame of every support cell ---------------------------------------------
+# ---- Frame of every row cell -------------------------------------------------
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -87,7 +87,7 @@ def test_ports_labelled_on_met1_inside_the_cell(tmp_path, cell):
     w = width(t)
     assert {(lb.layer, lb.texttype) for lb in t.labels} == {gds_layer(["met1", "label"])}
     found = labels(t)
-    assert sorted(found) == sorted(support.PINS[cell])
+    assert sorted(found) == sorted(rows.PINS[cell])
     metal = shapes(t, "met1")
     for net, (x, y) in found.items():
         assert 0 <= x <= w and 0 <= y <= HEIGHT, net
@@ -194,7 +194,7 @@ def test_obuf_is_mirror_symmetric_but_for_the_y_pin(tmp_path):
 def test_output_pfet_past_the_hvtp_gate_spacing_fails(tmp_path, cell):
     t = template.load(edited(tmp_path, "drive", "output_pfet_width_um", "0.68"))
     with pytest.raises(TemplateError, match="^drive: "):
-        support.CELLS[cell](t)
+        rows.CELLS[cell](t)
 
 
 @pytest.mark.parametrize("cell", ["EVDRV_X2", "OBUF_X2"])

@@ -6,12 +6,14 @@
 import sys
 
 from toss import template
-from toss.cells import proofs, support
+from toss.cells import proofs, rows
 from toss.export.gds import export
+from toss.tiles import tile
 
 GENERATORS = {name: proofs.build for name in proofs.PROOFS}
 GENERATORS.update({name: proofs.build_pair for name in proofs.PAIRS})
-GENERATORS.update({name: (lambda t, cell, build=build: build(t)) for name, build in support.CELLS.items()})
+GENERATORS.update({name: (lambda t, cell, build=build: build(t)) for name, build in rows.CELLS.items()})
+GENERATORS.update({name: (lambda t, cell, build=build: build(t)) for name, build in tile.TILES.items()})
 
 
 def main(argv):

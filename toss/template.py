@@ -89,6 +89,11 @@ SCHEMA = {
     "met2.min_area_um2":          "area",
     "pair.unit_fingers":          "count",
     "pair.units":                 "count",
+    "pufcc.switch_fingers":       "count",
+    "pufcc.switch_width_um":      "len",
+    "slice.outputs":              "count",
+    "slice.line_width_um":        "len",
+    "slice.line_pitch_sites":     "count",
     "implants.diff_encl_um":      "len",
     "implants.width_um":          "len",
     "wells.pdiff_encl_um":        "len",
@@ -106,6 +111,7 @@ LIMITS_UM = {
     "drive.output_nfet_width_um": MIN_WIDTH_UM,
     "drive.output_pfet_width_um": MIN_WIDTH_UM,
     "drive.tie_width_um":         MIN_WIDTH_UM,
+    "pufcc.switch_width_um":      MIN_WIDTH_UM,
 }
 
 # ---- Checked template --------------------------------------------------------

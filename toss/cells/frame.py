@@ -44,10 +44,11 @@ class RowCell:
 
     # ---- Devices ----------------------------------------------------------------
 
-    def fet(self, kind, column, nf, w_nm, drains=()):
+    def fet(self, kind, column, nf, w_nm, drains=(), signals=()):
         """nf fingers of one device kind from S/D column `column`, gates open for the cell to join.
 
-        The li1 of the drain columns (offsets from `column`) stops at the licons, clear of the rail strip.
+        The li1 of the drain columns (offsets from `column`) stops at the licons, clear of the rail strip,
+        and so does that of `signals`, narrow where two such columns stand side by side.
         """
         top = self.ndiff_top if kind == "n" else self.pdiff_top
         y0 = self.ndiff_y0 if kind == "n" else self.pdiff_y0
@@ -56,7 +57,8 @@ class RowCell:
         self.count += 1
         return place_fingers(self.dsn, self.t, kind, nf, w_nm, self.t.nm("device.length_um"), y0=y0,
                              name=f"{kind}{self.count}", gates=((0, nf - 1, "open", ()),),
-                             column=self.first_x // self.pitch + column, wide=tuple(drains))
+                             column=self.first_x // self.pitch + column, wide=tuple(drains),
+                             tight=tuple(signals))
 
     def gate_x(self, column, k=0):
         return self.x(column) + k * self.pitch + self.pitch // 2

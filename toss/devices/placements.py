@@ -118,10 +118,11 @@ def _gate_metal(dsn, row, dev, name):
 # ---- Placements --------------------------------------------------------------
 
 
-def place_fingers(dsn, t, kind, nf, w_nm, l_nm, y0=0, flip=False, name="row", gates=None, column=0, wide=()):
+def place_fingers(dsn, t, kind, nf, w_nm, l_nm, y0=0, flip=False, name="row", gates=None, column=0, wide=(),
+                  tight=()):
     """Place one finger device on the placement grid, S/D column 0 at `column`, and return its geometry."""
     tmpl = fingers.template(t, kind)
-    params = {"nf": nf, "w_nm": w_nm, "l_nm": l_nm, "gates": gates, "wide": wide}
+    params = {"nf": nf, "w_nm": w_nm, "l_nm": l_nm, "gates": gates, "wide": wide, "tight": tight}
     inst = tmpl.generate(name=name, params=params, transform="MX" if flip else "R0")
     mfg = t.nm("grid.manufacturing_um")
     if y0 % mfg:

@@ -102,20 +102,23 @@ class FingerGeometry:
 # ---- Elements ----------------------------------------------------------------
 
 
-def _sd_columns(g, el, pins, wide=()):
+def _sd_columns(g, el, pins, wide=(), tight=()):
     """nf + 1 S/D columns on shared diffusion (SD-DS), each with licon1, li1 and its pin SDc.
 
     A column in `wide` takes the li1 end enclosure of li.5 at its sides instead of its ends, so that
-    its li1 stops at the licons.
+    its li1 stops at the licons; one in `tight` takes it at its ends but stops there too.
     """
     lc, half = g.lc, g.lc // 2
     e = g.t.nm("li1.licon_end_encl_um")
+    stack = (g.sd_licon_y[0], g.sd_licon_y[-1] + lc)
     for c in range(g.nf + 1):
         x = g.column_x(c)
         for i, y in enumerate(g.sd_licon_y):
             el[f"sd{c}_licon{i}"] = _rect(x - half, y, x + half, y + lc, "licon1")
         if c in wide:
-            x0, x1, (ly0, ly1) = x - half - e, x + half + e, (g.sd_licon_y[0], g.sd_licon_y[-1] + lc)
+            x0, x1, (ly0, ly1) = x - half - e, x + half + e, stack
+        elif c in tight:
+            x0, x1, (ly0, ly1) = x - half, x + half, (stack[0] - e, stack[1] + e)
         else:
             x0, x1, (ly0, ly1) = x - half, x + half, g.sd_li_span()
         el[f"sd{c}_li1"] = _rect(x0, ly0, x1, ly1, "li1")
@@ -222,14 +225,14 @@ def _well_and_implant(g, kind, el):
         el["nwell"] = _rect(g.diff_x0 - e, -e, g.diff_x1 + e, top, "nwell")
 
 
-def elements(t, kind, nf, w_nm, l_nm, gates=None, wide=()):
+def elements(t, kind, nf, w_nm, l_nm, gates=None, wide=(), tight=()):
     """(geometry, native elements, pins) of one finger device; `gates` splits the gate into groups."""
     if kind not in KINDS:
         raise TemplateError(f"finger: kind must be 'n' or 'p', not {kind!r}")
     g = FingerGeometry(t, nf, w_nm, l_nm)
     el, pins = {}, {}
     _well_and_implant(g, kind, el)
-    _sd_columns(g, el, pins, wide)
+    _sd_columns(g, el, pins, wide, tight)
     if gates:
         _grouped_gates(g, gates, el, pins)
     else:
@@ -249,12 +252,12 @@ def template(t, kind):
 
     def pins(params):
         return elements(t, kind, params["nf"], params["w_nm"], params["l_nm"], params.get("gates"),
-                        params.get("wide", ()))[2]
+                        params.get("wide", ()), params.get("tight", ()))[2]
 
     # Pins and straps stop at li1. The met1 of a device is drawn by its placement (toss/devices).
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
         g, el, pn = elements(t, kind, params["nf"], params["w_nm"], params["l_nm"], params.get("gates"),
-                             params.get("wide", ()))
+                             params.get("wide", ()), params.get("tight", ()))
         box = g.bbox(params.get("gates"))
         size = box[1] - box[0]
         return VirtualInstance(name=name, libname="toss", cellname=cellname, xy=np.array([0, 0]),

@@ -138,14 +138,14 @@ def abstract(gds_path, pins, cell_class="CORE", site="unithd"):
 
 
 def main(argv):
-    from toss.cells import support
+    from toss.cells import rows
     if len(argv) != 4:
         sys.exit("usage: python -m toss.views.lef CELL CELL.gds OUT.lef")
     name, gds_path, out = argv[1:]
-    if name not in support.PINS:
+    if name not in rows.PINS:
         sys.exit(f"toss.views.lef: no pin table for cell {name}")
     try:
-        text = abstract(gds_path, support.PINS[name], support.CLASSES.get(name, "CORE"))
+        text = abstract(gds_path, rows.PINS[name], rows.CLASSES.get(name, "CORE"))
     except LefError as e:
         sys.exit(f"toss.views.lef: {e}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,21 @@
+// ==============================================================================
+// TILE_PUFCC.v
+// One PUFCC_X1 bit with its tap and output buffer
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module TILE_PUFCC (EQ, Q, QB, Y, VPWR, VGND);
+  input  EQ;
+  output Q;
+  output QB;
+  output Y;
+  inout  VPWR;
+  inout  VGND;
+
+  parameter RESPONSE = 1'b0;
+
+  PUFCC_X1 #(.RESPONSE(RESPONSE)) bit0 (.EQ(EQ), .Q(Q), .QB(QB), .VPWR(VPWR), .VGND(VGND));
+  TAPCAP tap0 (.VPWR(VPWR), .VGND(VGND));
+  OBUF_X2 obuf0 (.A(Q), .AB(QB), .Y(Y), .VPWR(VPWR), .VGND(VGND));
+endmodule

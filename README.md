@@ -8,10 +8,11 @@ laygo2 on a sky130 technology written here, the schematics are xschem, the bench
 decks, and every cell is compared after extraction.
 
 Release 1, the matched-device generator with its m=8 proofs and ABBA pairs, is built and signed off.
-Of Release 2, the row frame and the support cells TAPCAP, TIE, EVDRV_X2 and OBUF_X2 are drawn and pass
-drc, abutment, lvs, pex, lef and original; their Liberty and everything else of Releases 2 and 3 are
-open in `signoff/pending`, which lists everything of the specification that is not met or not built.
-CI prints that list, and there is no release while it holds a row.
+Of Release 2, the row frame, the support cells TAPCAP, TIE, EVDRV_X2 and OBUF_X2, and the first bit
+cell PUFCC_X1 with its tile TILE_PUFCC are drawn and signed off as far as they go: drc, abutment, lvs,
+pex, lef and original, and the forced-outcome proof of PUFCC_X1. Their Liberty and everything else of
+Releases 2 and 3 are open in `signoff/pending`, which lists everything of the specification that is
+not met or not built. CI prints that list, and there is no release while it holds a row.
 
 ## 2. Commands
 
@@ -21,7 +22,7 @@ laygo2 0.6.9, numpy, gdstk, matplotlib, pytest and pyyaml.
 | command | what it does |
 |---|---|
 | `make` | builds the layout and the schematic netlists, and signs them off |
-| `make test` | runs the tests (pytest), then `signoff run` on every configuration; CI calls it |
+| `make test` | runs the tests (pytest), then `signoff run` on every configuration, then the tests that read its report; CI calls it |
 
 `make layout` builds `build/gds/CELL.gds`, `build/netlist/CELL.spice` and, for row cells,
 `build/lef/CELL.lef`, one rule per cell. `make views` copies the LEF just built into `lef/`, which is
@@ -53,10 +54,12 @@ The sources are laid out as in the table below.
 | `toss/devices/` | 1xN and 2xN placements of one device, and the common-centroid ABBA placement of two |
 | `toss/cells/proofs.py` | the m=8 proofs NM8_1X8, NM8_2X4, PM8_1X8 and PM8_2X4, and the pairs NPAIR_ABBA and PPAIR_ABBA |
 | `toss/cells/frame.py`, `toss/cells/support.py` | the row frame and the support cells TAPCAP, TIE, EVDRV_X2 and OBUF_X2 |
+| `toss/cells/pufcc.py`, `toss/tiles/tile.py` | PUFCC_X1 and TILE_PUFCC; `toss/cells/rows.py` lists the row cells |
 | `toss/views/lef.py` | the LEF writer; `lef/` holds its output, `verilog/` the Verilog models |
 | `xschem/` | the schematics of every cell |
 | `benches/m8.sp`, `benches/abba.sp` | the benches of rows `nm8_equal`, `pm8_equal`, `abba_systematic` and `abba_sigma` |
 | `benches/drive.sp` | delay and energy of EVDRV_X2 and OBUF_X2 beside the kit's buf_2 |
+| `benches/force_pufcc.sp` | the forced-outcome proof and the equalise row of PUFCC_X1 on TILE_PUFCC |
 | `benches/probes/` | the schematic probes of the review cases |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/`, `tests/cases/`, `tests/faults/` | the tests, the inputs that they write, the planted faults |
@@ -72,4 +75,5 @@ The documents below are kept with the sources.
 | Release 1, part 1: the m=8 proofs | `reports/devices.md` |
 | Release 1, part 2: the ABBA pairs | `reports/abba.md` |
 | Release 2, part 1: the row frame and the support cells | `reports/support.md` |
+| Release 2, part 2: PUFCC_X1 and its tile | `reports/pufcc.md` |
 | Cases from the second review of the plan | `reports/review_cases.md` |
