@@ -94,7 +94,14 @@ them. tests/test_pufcc_model.py runs `verilog/TILE_PUFCC.v` with RESPONSE = 1 an
 after `signoff run`, and requires Y to equal the outcomes that force_pufcc gave on the extracted tile
 (rows pufcc_y_plus and pufcc_y_minus of report.json) at every corner.
 
-## 5. Not done here
+## 5. CI time
+
+`.ci/run` on a clean clone of 768724b with an empty HOME, pinned with `taskset -c 0,1`, took 366 s
+wall and 561 s of CPU time (514 s user, 47 s system). Of the wall time, `signoff run` took 162 s for
+signoff/devices.toml, whose six faults each rebuild every layout in their copy, and 89 s for
+signoff/toss.toml.
+
+## 6. Not done here
 
 The offset bench, the offset rows and goals of PUFCC_X1 and the finger-drop fault are the offset
 step. Liberty of PUFCC_X1 and its place in the routed block are the Liberty step.
