@@ -20,7 +20,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 LEFS      := $(CELLS_TOSS:%=build/lef/%.lef)
 GENERATOR := spec/template.toml $(wildcard toss/*.py toss/*/*.py)
 
-.PHONY: all layout views signoff signed test pytest tools venv probes probes-dr20 clean
+.PHONY: all layout views signoff signed test pytest offset-ratio tools venv probes probes-dr20 clean
 all: signoff
 
 # ---- Tools and Python ---------------------------------------------------------
@@ -78,6 +78,13 @@ signed: signoff
 	$(PY) -m pytest -q -m after_signoff
 
 test: pytest signoff signed
+
+# The project's own check of the goal pufcc_offset_ratio_tt, for the fault that stands in for the
+# locked pufcc_finger_dropped (signoff/pending, toss:faults:pufcc_finger_dropped).
+offset-ratio: layout
+	signoff sim signoff/toss.toml offset_pufcc --corner tt_025C_1v80 --out build/offset-ratio
+	$(PY) benches/offset_ratio.py build/offset-ratio/spec/values.csv signoff/toss.limits.toml \
+	  pufcc_offset_ratio_tt tt_025C_1v80
 
 # ---- Review-case probes, outside CI -------------------------------------------
 

@@ -20,6 +20,7 @@ VpB dpb mid 0
 XP dpa mid dpb mid vdd vdd PPAIR_ABBA
 
 .control
+set num_threads=1
 op
 
 * drain currents

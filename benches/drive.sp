@@ -32,6 +32,7 @@ Cobuf  y_obuf  0 {cload_ff * 1f}
 Cbuf2  y_buf2  0 {cload_ff * 1f}
 
 .control
+set num_threads=1
 tran 0.5p 5n
 
 let supply = v(vpwr_evdrv)[0]

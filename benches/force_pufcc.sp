@@ -37,6 +37,7 @@ Ieq qb q dc 0
 Bdq dq 0 V = abs(v(q) - v(qb))
 
 .control
+set num_threads=1
 * Figures are carried from run to run as strings, since each tran starts a new plot. A delay is
 * preset to -1 and printed only if its measure found it, so that a cell that never resolves still
 * gives forced_frac, which then fails its row.

@@ -20,6 +20,7 @@ Vp2x4 dp2x4 0 0
 XP2X4 dp2x4 0 vdd vdd PM8_2X4
 
 .control
+set num_threads=1
 op
 
 * drain currents

@@ -56,8 +56,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
        column lines.
      - high
      - TILE_PUFCC, TILE_PUFSA and TILE_PUFBF carry the offset, the proof, the target and the study.
-     - ``pufcc_forced`` and ``pufcc_equalised`` run on TILE_PUFCC. The offset rows are open:
-       ``toss:spec:pufcc_sigma_*``, ``release3:systematic_offset``.
+     - ``pufcc_forced``, ``pufcc_equalised`` and the offset rows of PUFCC_X1 run on TILE_PUFCC in
+       ``signoff run signoff/toss.toml``. Open for the other cells: ``release3:systematic_offset``.
    * - DR5
      - TAPCAP's implants overlap the opposite implant of a kit cell in the next row.
      - high
@@ -70,8 +70,9 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - high
      - Both ends are probed, the bracket doubles at most K times, and an unbracketed search prints no
        offset and fails.
-     - tests/test_probe_bisect.py on the bisection that the offset bench will use. The resolution
-       test and the offset bench are open: ``release3:systematic_offset``.
+     - tests/test_probe_bisect.py on bisect.ctl, which offset_pufcc uses; tests/test_offset_bench.py:
+       with the bench's own bracket and steps the resolution is 19.53 nA after the last doubling and
+       one step fewer leaves 39.06 nA, past the 20 nA of ``pufcc_resolution``.
    * - DR7
      - The feedback-cut fault leaves a gate net with no DC path, so the operating point fails and the
        run is void.
@@ -90,8 +91,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - ``reset`` between search steps may draw the mismatch again, so a search wanders across dies.
      - medium
      - Steps change Ioff with ``alter``.
-     - bisect.ctl alters the sources and never resets (tests/test_probe_bisect.py). The test of one
-       sample probed twice is open: ``release3:systematic_offset``.
+     - tests/test_offset_bench.py: on the schematic of TILE_PUFCC with mismatch, the first step and
+       both final ends, probed again after the whole search, read as before.
    * - DR10
      - ABBA-BAAB in one shared-diffusion row puts a drain column between A and B, shorting Q to QB.
      - high
@@ -113,7 +114,9 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - The same tt Monte Carlo runs three times.
      - low
      - signoff's rows use 30 samples, the study in CI reads them, and the fault reruns only those rows.
-     - CI time per check in the report. Open: ``release3:mc_tt_ss``.
+     - Wall time per check from report.json and CPU time per offset row and of the finger-drop fault
+       in "PUFCC_X1: the cell, its tile, the forced-outcome proof and the offset", section 8. The fault
+       reruns the 30 tt samples in its clean and patched copies. Open: ``release3:mc_tt_ss``.
    * - DR14
      - At N = 200 the ones-fraction's interval is about 7 %, too wide to tell topologies apart.
      - medium
@@ -177,39 +180,44 @@ specification before it was locked (DR19 to DR24).
      - AB drives a replica of the A input stage with the same load, drawn mirrored.
      - Schematic probe of run 2026-12-19-dr20 ("Release 2, part 1: the row frame and the support
        cells", section 5): the dummy gate shifted the offset by 9.8 nA (0.003 sigma) at tt_025C_1v80
-       and -20.8 nA at ss_100C_1v60 against the replica. The tile's systematic rows are open:
-       ``release2:PUFCC_X1``.
+       and -20.8 nA at ss_100C_1v60 against the replica. The tile with the replica reads -7.3 nA at
+       tt_025C_1v80 and -236.8 nA at ss_100C_1v60 (rows ``pufcc_systematic_tt`` and ``_ss``).
    * - DR21
      - An offset in nA changes with the corner, so a ratio over the tt sigma hides an ss miss, and a
        DC injection during PUFSA's gap integrates into the offset.
      - high
      - Systematic and sigma rows for each CI corner with a ratio goal each, resolution at most 0.02
        sigma, injection only while the cell evaluates.
-     - The locked rows and goals of signoff/toss.limits.toml. Open: ``toss:*``, ``release3:target``.
+     - The locked rows and goals of PUFCC_X1 in ``signoff run signoff/toss.toml``: ratios 0.0023 at
+       tt_025C_1v80 and 0.069 at ss_100C_1v60, resolution 0.0015 and 0.0014 sigma; sigma at ss was
+       1.06 of sigma at tt. Open for PUFSA_X1: ``toss:spec:pufsa_*``, ``release3:target``.
    * - DR22
      - The plan allowed 120 minutes of CI, where the specification allows 60.
      - high
      - At most 100 CPU-minutes, sigma rows at 30 samples, the CI study reads signoff's samples.
-     - ``.ci/run`` prints the wall time of the whole run and of each configuration, every run.
+     - ``.ci/run`` prints the wall time of the whole run and of each configuration, every run, and
+       the CPU time of its children.
    * - DR23
      - Phi(mean / sigma) of the flip current gives the zero-fraction, not the ones-fraction.
      - medium
      - ``offset_na`` is minus the Ioff at the flip, positive favouring 1.
-     - Estimators on a linear bench with a known flip point. Open: ``release3:ones_fraction``.
+     - tests/test_offset_bench.py: on a linear bench a die that reads 1 unforced has a positive
+       ``offset_na``. The estimators are open: ``release3:ones_fraction``.
    * - DR24
      - The equalise row at 10 uA cannot be met at ss_100C_1v60 (12 fingers a side leave 124 to
        177 mV).
      - high
      - The row is taken at 1 uA, where a 16-finger gate leaves 20 mV and a 4-finger gate 343 mV.
-     - Row ``pufcc_equalised`` on the drawn tile: 1.21 mV at tt_025C_1v80 and 17.50 mV at
+     - Row ``pufcc_equalised`` on the drawn tile: 1.19 mV at tt_025C_1v80 and 17.74 mV at
        ss_100C_1v60 with a switch of 13 x 0.60/0.15.
 
 4. Findings of the project's runs
 ---------------------------------
 
 The project's own runs found the following cases. The probe runs are reported in "Cases from the
-second review of the plan", the m=8 runs in "Release 1, part 1: the m=8 proofs" and the ABBA runs in
-"Release 1, part 2: the ABBA pairs".
+second review of the plan", the m=8 runs in "Release 1, part 1: the m=8 proofs", the ABBA runs in
+"Release 1, part 2: the ABBA pairs" and the PUFCC_X1 runs in "PUFCC_X1: the cell, its tile, the
+forced-outcome proof and the offset".
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +245,7 @@ second review of the plan", the m=8 runs in "Release 1, part 1: the m=8 proofs" 
        ss_100C_1v60, so the outcome was held from power-up.
      - high
      - PUFCC_X1's switch is sized at the slow corner (doc/cells.rst, PUFCC_X1), taken up by DR24.
-     - Probe run 2026-12-19-c, case 2; row ``pufcc_equalised`` now holds at ss_100C_1v60 (17.50 mV).
+     - Probe run 2026-12-19-c, case 2; row ``pufcc_equalised`` now holds at ss_100C_1v60 (17.74 mV).
    * - P4
      - The kit's xschemrc opens a TCP listener on port 2022 during batch netlisting, a server that the
        project must not run.
@@ -276,3 +284,28 @@ second review of the plan", the m=8 runs in "Release 1, part 1: the m=8 proofs" 
      - TAPCAP draws each band 0.38 tall of the band's own implant, inside the cell, and its taps
        take licon.7's 0.12 at their sides only, so the p-tap's psdm ends psdm.1 below a logic cell's.
      - signoff drc and abutment on TAPCAP.
+   * - P9
+     - PUFCC_X1's first routing, both tracks over the pfets with QB nearer the VPWR rail and EQ
+       contacted at one end, read -1120.6 nA of systematic offset at tt_025C_1v80 against a sigma of
+       3229 nA, a ratio of 0.35 past the goal of 0.1.
+     - high
+     - Tracks L and H, one beside each rail at the same distance, swapped twice; EQ contacted beside
+       a Q column and beside a QB column; the tile's wires of equal length.
+     - Goals ``pufcc_offset_ratio_tt`` (0.0023) and ``_ss`` (0.069) in ``signoff run
+       signoff/toss.toml``.
+   * - P10
+     - The sense check: latch A's nfet one finger wider moves ``offset_na`` by -1553 nA, half the
+       -3144 nA that its DC currents at the trip point predict, outside the factor of 1.5 allowed.
+     - medium
+     - None in the bench: the falling EQ edge pulls Q and QB to 0.64 V for about 50 ps, where a
+       finger carries far less, while the injection stays constant, so ``offset_na`` is the
+       balancing current of early evaluation. Systematic offset and sigma share these units.
+     - tests/test_offset_sense.py, a listed miss (``KNOWN_MISSES``).
+   * - P11
+     - The stretch row ``pufcc_systematic_ss`` is missed: -236.8 nA against 100 nA at ss_100C_1v60,
+       where the schematic reads -2.4 nA.
+     - low
+     - None yet: it lies in the wire capacitance, and no single load imbalance that was tried
+       explains it. The goal at ss holds (0.069).
+     - Row ``pufcc_systematic_ss`` in ``signoff run signoff/toss.toml``; scratch runs in
+       "PUFCC_X1: the cell, its tile, the forced-outcome proof and the offset", section 5.

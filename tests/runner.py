@@ -3,6 +3,7 @@
 # Tool runs and signoff sim figures for the tests
 # ==============================================================================
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -31,3 +32,11 @@ def sim_figures(root: Path, config: str, bench: str, corner: str, out: Path) -> 
     # Exit 1 is also a missed row, which signoff run judges. The figures must still be printed.
     assert done.returncode in (0, 1), done.stdout + done.stderr
     return parse_figures(signoff_summary(done.stdout, bench, corner))
+
+
+def load_script(path: Path):
+    """A project script that is not in a package, as a module."""
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

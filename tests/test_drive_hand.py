@@ -35,6 +35,7 @@ OUTPUT_NFETS = """* output nfets
 Vd d 0 {vdd}
 XM1 d d 0 0 sky130_fd_pr__nfet_01v8 W=0.435 L=0.15 nf=1 m=3
 .control
+set num_threads=1
 op
 let output_id_ua = -1e6 * i(Vd)
 print output_id_ua

@@ -3,7 +3,6 @@
 # bisect.ctl and the probe log readers on a linear bench
 # ==============================================================================
 
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -12,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from tests.cases import filled
+from tests.runner import load_script
 
 ROOT   = Path(__file__).resolve().parents[1]
 PROBES = ROOT / "benches/probes"
@@ -28,15 +28,8 @@ RUN_TIMEOUT_S   = 60    # a guard against a hung process, not a loop bound
 KNOWN_MISSES = []
 
 
-def load_run_probes():
-    spec = importlib.util.spec_from_file_location("run_probes", PROBES / "run_probes.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-run_probes    = load_run_probes()
-offset_na     = run_probes.offset_na
+run_probes    = load_script(PROBES / "run_probes.py")
+read_flip     = run_probes.flip_na
 delay_figures = run_probes.delay_figures
 
 
@@ -94,7 +87,7 @@ def steps_na(log: str) -> list[float]:
 def assert_found(log: str, flip_na: float, bracket_na: float):
     resolution_na = printed(log, "resolution_na")
     assert resolution_na == pytest.approx(2 * bracket_na / 2 ** BISECT_STEPS, rel=1e-6)
-    assert abs(offset_na(log) - flip_na) <= resolution_na / 2 + 1e-4, log
+    assert abs(read_flip(log) - flip_na) <= resolution_na / 2 + 1e-4, log
 
 
 def test_case_deck_placeholders_all_filled():
@@ -137,8 +130,8 @@ def test_just_inside_the_last_doubling(tmp_path):
 @pytest.mark.parametrize("flip_na", [410.3, -410.3])
 def test_beyond_the_last_doubling(tmp_path, flip_na):
     log = run_ok(tmp_path, bench(flip_na))
-    assert re.search(r"^offset_na = none$", log, re.M), log
-    assert offset_na(log) is None
+    assert re.search(r"^bisect: no flip in the bracket$", log, re.M), log
+    assert read_flip(log) is None
     ends = [BRACKET_NA * 2 ** d for d in range(MAX_DOUBLINGS + 1)]
     assert steps_na(log) == [x for end in ends for x in (-end, end)]
 
@@ -153,7 +146,7 @@ def test_falling_response_fails(tmp_path):
     """DR6: a response that falls with Ioff gives no offset."""
     log = run_ok(tmp_path, bench(37.3, falling=True))
     assert "bisect: the response falls with Ioff" in log
-    assert offset_na(log) is None
+    assert read_flip(log) is None
     assert len(steps_na(log)) == 2
 
 
@@ -179,10 +172,10 @@ FAULTS = {
 
 @pytest.mark.parametrize("fault", FAULTS)
 def test_missing_input_fails(tmp_path, fault):
-    """ngspice goes on after each of these, so offset_na must refuse the log."""
+    """ngspice goes on after each of these, so read_flip must refuse the log."""
     _, log = run_deck(tmp_path, altered(bench(37.3), *FAULTS[fault]))
     with pytest.raises((RuntimeError, ValueError)):
-        offset_na(log)
+        read_flip(log)
 
 
 def test_a_failed_evaluation_is_not_reused(tmp_path):
@@ -193,35 +186,41 @@ def test_a_failed_evaluation_is_not_reused(tmp_path):
     log = run_ok(tmp_path, text)
     assert "failed!" in log, log
     with pytest.raises(RuntimeError, match="failed"):
-        offset_na(log)
+        read_flip(log)
 
 
-# ---- offset_na on written logs -----------------------------------------------
+# ---- read_flip on written logs -----------------------------------------------
 
 STEP = "step i_na = 0 resp = 1\n"
 
 
-@pytest.mark.parametrize("log", ["", STEP, STEP + "offset_na =\n", STEP + "  offset_na = 12\n",
-                                 STEP + "resolution_na = 0.2\n", "offset_na = 12\n",
-                                 "step i_na = 0 resp =\noffset_na = 12\n",
-                                 STEP + "step i_na = 1\noffset_na = 12\n",
-                                 STEP + "Error: no such vector\noffset_na = 12\n"])
-def test_offset_na_refuses_no_line(log):
+def logged(flip):
+    """The lines bisect.ctl prints for a flip at `flip` nA."""
+    return f"flip_na = {flip}\noffset_na = {-float(flip)}\n"
+
+
+@pytest.mark.parametrize("log", ["", STEP, STEP + "flip_na =\n", STEP + "  flip_na = 12\n",
+                                 STEP + "resolution_na = 0.2\n", logged(12),
+                                 "step i_na = 0 resp =\n" + logged(12),
+                                 STEP + "step i_na = 1\n" + logged(12),
+                                 STEP + "Error: no such vector\n" + logged(12),
+                                 STEP + "flip_na = 12\n", STEP + "flip_na = 12\noffset_na = 12\n"])
+def test_read_flip_refuses_no_line(log):
     with pytest.raises(RuntimeError):
-        offset_na(log)
+        read_flip(log)
 
 
 @pytest.mark.parametrize("value", ["abc", "1.2.3", "12nA", "nan", "inf"])
-def test_offset_na_refuses_garbled(value):
-    log = f"{STEP}offset_na = {value}\nresolution_na = 1.953125e-01\n"
+def test_read_flip_refuses_garbled(value):
+    log = f"{STEP}flip_na = {value}\noffset_na = 0\nresolution_na = 1.953125e-01\n"
     with pytest.raises(ValueError):
-        offset_na(log)
+        read_flip(log)
 
 
-def test_offset_na_reads_values():
-    assert offset_na(STEP + "offset_na = 3.720703e+01\n") == pytest.approx(37.20703)
-    assert offset_na(STEP + "offset_na = -3.720703e+01\n") == pytest.approx(-37.20703)
-    assert offset_na(STEP + "offset_na = none\n") is None
+def test_read_flip_reads_values():
+    assert read_flip(STEP + logged("3.720703e+01")) == pytest.approx(37.20703)
+    assert read_flip(STEP + logged("-3.720703e+01")) == pytest.approx(-37.20703)
+    assert read_flip(STEP + "bisect: no flip in the bracket\n") is None
 
 
 # ---- delay_figures on written logs -------------------------------------------
@@ -281,8 +280,7 @@ def finish_runs(base: Path, logs: dict):
 
 
 def test_dr20_reads_the_figures(dr20_base):
-    finish_runs(dr20_base, {name: f"{STEP}offset_na = {value}\n"
-                            for name, value in DR20_LOGGED.items()})
+    finish_runs(dr20_base, {name: STEP + logged(value) for name, value in DR20_LOGGED.items()})
     results = run_probes.dr20_case(dr20_base)
     assert results["tt_025C_1v80"]["shift_na"] == pytest.approx(9.8)
     assert results["tt_025C_1v80"]["shift_sigma_tt"] == pytest.approx(9.8 / 3676)
@@ -290,10 +288,11 @@ def test_dr20_reads_the_figures(dr20_base):
     assert results["swap_difference_na"] == pytest.approx(-0.6)
 
 
-@pytest.mark.parametrize("value, error", [("12nA", ValueError), ("none", RuntimeError)])
-def test_dr20_refuses_a_garbled_or_unfound_offset(dr20_base, value, error):
-    logs = {name: f"{STEP}offset_na = {v}\n" for name, v in DR20_LOGGED.items()}
-    logs["dr20_dummy_ss_100C_1v60_mmoff"] = f"{STEP}offset_na = {value}\n"
+@pytest.mark.parametrize("line, error", [("flip_na = 12nA\noffset_na = 0\n", ValueError),
+                                         ("bisect: no flip in the bracket\n", RuntimeError)])
+def test_dr20_refuses_a_garbled_or_unfound_offset(dr20_base, line, error):
+    logs = {name: STEP + logged(v) for name, v in DR20_LOGGED.items()}
+    logs["dr20_dummy_ss_100C_1v60_mmoff"] = STEP + line
     finish_runs(dr20_base, logs)
     with pytest.raises(error):
         run_probes.dr20_case(dr20_base)

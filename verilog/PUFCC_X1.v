@@ -22,9 +22,9 @@ module PUFCC_X1 (EQ, Q, QB, VPWR, VGND);
   buf (Q, bit_r);
   not (QB, bit_r);
 
-  // EQ falling to the bit resolved, from force_pufcc at tt_025C_1v80 (signoff run of 2026-12-19)
+  // EQ falling to the bit resolved, from force_pufcc at tt_025C_1v80 (signoff run of 2026-12-20)
   specify
-    (EQ => Q)  = (0.318, 0.308);
-    (EQ => QB) = (0.308, 0.318);
+    (EQ => Q)  = (0.315, 0.317);
+    (EQ => QB) = (0.317, 0.315);
   endspecify
 endmodule

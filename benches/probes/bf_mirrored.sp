@@ -52,6 +52,7 @@ Ioff q2 q1 dc 0
 
 * read q1 (1 for q1 = 1, q2 = 0)
 .control
+set num_threads=1
 set readnode = q1
 set injectors = ( ioff )
 .endc

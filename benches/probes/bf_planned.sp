@@ -58,6 +58,7 @@ Ioff2 vpwr q2 dc 0
 
 * read q1 (1 for outcome 11)
 .control
+set num_threads=1
 set readnode = q1
 set injectors = ( ioff1 ioff2 )
 .endc

@@ -47,7 +47,7 @@ repeat $&n_max
     destroy $tran_plot
     let resp = $r_now
 
-    * The step and offset_na lines are parsed by run_probes.offset_na, so keep their form.
+    * The step and flip_na lines are parsed by run_probes.flip_na, so keep their form.
     echo step i_na = $&i_na resp = $&resp
 
     * bisection step
@@ -99,13 +99,15 @@ repeat $&n_max
   end
 end
 
-* offset, or none without a rising flip
+* flip point and the die's offset, which is minus the flip, or no figure without a rising flip
 if found = 1
-  let offset_na = (lo_na + hi_na) / 2
+  let flip_na = (lo_na + hi_na) / 2
+  let offset_na = -flip_na
+  let abs_offset_na = abs(offset_na)
   let resolution_na = hi_na - lo_na
-  print offset_na resolution_na r_lo
+  print flip_na offset_na abs_offset_na resolution_na r_lo
 else
-  echo offset_na = none
+  echo bisect: no flip in the bracket
   print lo_na hi_na r_lo r_hi
 end
 .endc

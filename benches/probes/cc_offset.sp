@@ -20,6 +20,7 @@
 
 * read q after eq falls
 .control
+set num_threads=1
 set readnode = q
 set injectors = ( ioff )
 .endc

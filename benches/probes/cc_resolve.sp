@@ -19,6 +19,7 @@
 Bdq dq 0 v=abs(v(q) - v(qb))
 
 .control
+set num_threads=1
 * one power-up per injection, in sigma_na
 foreach k_sigma 3 0.3 0.03 0.003
   alter @ioff[dc] = $k_sigma * sigma_na * 1e-9

@@ -25,6 +25,7 @@ Cload y 0 5f
 
 * read q after eq falls
 .control
+set num_threads=1
 set readnode = q
 set injectors = ( ioff )
 .endc

@@ -103,8 +103,11 @@ def refuse_failures(log: str):
         raise RuntimeError(f"ngspice reported: {bad.group(0).strip()}")
 
 
-def offset_na(log: str):
-    """Offset in nA from a bisect.ctl log, or None when it found no rising flip."""
+def flip_na(log: str):
+    """Injection in nA at which the read-out flips, from a bisect.ctl log, or None without a rising flip.
+
+    The probes report this flip point as their offset; the log's offset_na is its negative.
+    """
     refuse_failures(log)
 
     steps = re.findall(r"^step i_na = (\S+) resp = (.*)$", log, re.M)
@@ -113,14 +116,19 @@ def offset_na(log: str):
     if any(resp.strip() not in ("0", "1") for _, resp in steps):
         raise RuntimeError("an evaluation step has no 0/1 response")
 
-    found = re.search(r"^offset_na = (\S+)$", log, re.M)
+    found = re.search(r"^flip_na = (\S+)$", log, re.M)
     if found is None:
-        raise RuntimeError("no offset_na line in the log")
-    if found.group(1) == "none":
-        return None
+        if re.search(r"^bisect: no flip in the bracket$", log, re.M):
+            return None
+        raise RuntimeError("no flip_na line in the log, and no word that the search found no flip")
     value = float(found.group(1))
     if not math.isfinite(value):
-        raise ValueError(f"offset_na is not finite: {found.group(1)}")
+        raise ValueError(f"flip_na is not finite: {found.group(1)}")
+
+    # ngspice prints a negative value with one digit fewer, hence the tolerance
+    offset = re.search(r"^offset_na = (\S+)$", log, re.M)
+    if offset is None or not math.isclose(float(offset.group(1)), -value, rel_tol=1e-4, abs_tol=1e-9):
+        raise RuntimeError("offset_na is missing or is not minus flip_na")
     return value
 
 
@@ -140,7 +148,7 @@ def offset_jobs(base: Path, deck: str, sampled: tuple):
 def run_jobs(jobs):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         logs = list(pool.map(lambda job: run_one(*job), jobs))
-    offsets = {job[0].name: offset_na(log) for job, log in zip(jobs, logs)}
+    offsets = {job[0].name: flip_na(log) for job, log in zip(jobs, logs)}
     unfound = [name for name, value in offsets.items() if value is None]
     if unfound:
         raise RuntimeError(f"no offset found (no rising flip in the bracket): {', '.join(unfound)}")

@@ -22,6 +22,7 @@ Ioff @IOFF_FROM@ @IOFF_TO@ dc 0
 
 * read v(out)
 .control
+set num_threads=1
 set readnode = out
 set injectors = ( ioff )
 .endc

@@ -15,6 +15,7 @@ XM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 
 * i(Vd) is negative because Vd supplies the drain current.
 .control
+set num_threads=1
 op
 let finger_id_ua = -1e6 * i(Vd)
 print finger_id_ua

@@ -1,6 +1,6 @@
 # ==============================================================================
 # tile.py
-# One bit as it ships: bit cell, TAPCAP, OBUF_X2
+# One bit as it ships: taps, bit cell, OBUF_X2
 # ==============================================================================
 
 import copy
@@ -13,7 +13,7 @@ from toss.cells import rows
 from toss.devices.placements import _rect, put
 
 
-def _place(tile, dsn, dx, width=None):
+def _place(tile, dsn, dx, width=None, prefix=None):
     """Copy the shapes of a row cell into the tile at dx, mirrored about its own centre if `width`.
 
     The cell's pins and boundary are left out: the tile labels its own ports and draws one boundary.
@@ -36,7 +36,7 @@ def _place(tile, dsn, dx, width=None):
             new.xy = np.array([[dx + x0, y0], [dx + x1, y1]])
         else:
             raise ValueError(f"{dsn.name}/{name}: {type(obj).__name__} is not placed in a tile")
-        put(tile, f"{dsn.name}_{name}", new)
+        put(tile, f"{prefix or dsn.name}_{name}", new)
 
 
 def _pin_xy(dsn, net, width=None, dx=0):
@@ -54,12 +54,14 @@ class Tile:
 
     def __init__(self, t, name):
         self.t, self.dsn, self.x, self.cells, self.count = t, Design(name=name, libname="toss"), 0, {}, 0
+        self.placed = []
 
     def add(self, cell, mirrored=False):
         dsn = rows.CELLS[cell](self.t)
         (x0, _), (x1, _) = self._boundary(dsn)
         width = x1 - x0
-        _place(self.dsn, dsn, self.x, width if mirrored else None)
+        _place(self.dsn, dsn, self.x, width if mirrored else None, prefix=f"{cell}{len(self.placed)}")
+        self.placed.append(cell)
         self.cells[cell] = (dsn, self.x, width if mirrored else None)
         self.x += width
 
@@ -94,12 +96,12 @@ class Tile:
 
 
 def tile_pufcc(t):
-    """PUFCC_X1, TAPCAP, and OBUF_X2 mirrored so that its A faces the bit; Q to A, QB to AB.
+    """TAPCAP, PUFCC_X1, TAPCAP, and OBUF_X2 mirrored so that its A faces the bit; Q to A, QB to AB.
 
-    TAPCAP stands between the bit and its buffer: at either end it would leave the far end of the
-    row more than 15 um from a tap (LU.2, LU.3).
+    The bit is over 15 um wide, so it has a tap on either side (LU.2, LU.3).
     """
     tile = Tile(t, "TILE_PUFCC")
+    tile.add("TAPCAP")
     tile.add("PUFCC_X1")
     tile.add("TAPCAP")
     tile.add("OBUF_X2", mirrored=True)
@@ -108,16 +110,21 @@ def tile_pufcc(t):
     side = t.nm("mcon.met1_end_encl_um")
     enc = t.nm("mcon.met1_encl_um")
 
-    # Q and QB run on along their own tracks, then down to A and AB
+    # Q and QB run on along their own tracks to A and AB. The shorter wire runs on past its pin
+    # to the other's length, so that both carry the same metal.
     bit, bit_x, _ = tile.cells["PUFCC_X1"]
+    half = mc // 2 + side
+    wires = {}
     for net, pin in (("Q", "A"), ("QB", "AB")):
         track = [p for p in bit.elements.values() if isinstance(p, Pin) and p.netname == net][0]
         (tx0, ty0), (tx1, ty1) = np.sort(np.asarray(track.xy), axis=0)
         px, py = tile.pin_xy("OBUF_X2", pin)
-        half = mc // 2 + side
-        tile.rect(bit_x + tx1, ty0, px + half, ty1, "met1")
-        tile.rect(px - half, py - mc // 2 - enc, px + half, ty1, "met1")
-        tile.label(net, tile.rect(bit_x + tx0, ty0, bit_x + tx1, ty1, "met1"))
+        wires[net] = (bit_x + tx0, bit_x + tx1, ty0, ty1, px, py)
+    length = max(px + half - x1 for _, x1, _, _, px, _ in wires.values())
+    for net, (x0, x1, y0, y1, px, py) in wires.items():
+        tile.rect(x1, y0, x1 + length, y1, "met1")
+        tile.rect(px - half, py - mc // 2 - enc, px + half, y1 if y1 > py else y0, "met1")
+        tile.label(net, tile.rect(x0, y0, x1, y1, "met1"))
 
     # the slice's met2 column lines over the tile: EQ, and the outputs on every second site edge
     lw = t.nm("slice.line_width_um")

@@ -10,8 +10,9 @@ decks, and every cell is compared after extraction.
 Release 1, the matched-device generator with its m=8 proofs and ABBA pairs, is built and signed off.
 Of Release 2, the row frame, the support cells TAPCAP, TIE, EVDRV_X2 and OBUF_X2, and the first bit
 cell PUFCC_X1 with its tile TILE_PUFCC are drawn and signed off as far as they go: drc, abutment, lvs,
-pex, lef and original, and the forced-outcome proof of PUFCC_X1. Their Liberty and everything else of
-Releases 2 and 3 are open in `signoff/pending`, which lists everything of the specification that is
+pex, lef and original, and the forced-outcome proof of PUFCC_X1. Of Release 3, the offset bench
+measures PUFCC_X1's layout-induced offset against its sigma at tt and ss, and both goals hold. Their
+Liberty and everything else of Releases 2 and 3 are open in `signoff/pending`, which lists everything of the specification that is
 not met or not built. CI prints that list, and there is no release while it holds a row.
 
 ## 2. Commands
@@ -27,7 +28,9 @@ laygo2 0.6.9, numpy, gdstk, matplotlib, pytest and pyyaml.
 `make layout` builds `build/gds/CELL.gds`, `build/netlist/CELL.spice` and, for row cells,
 `build/lef/CELL.lef`, one rule per cell. `make views` copies the LEF just built into `lef/`, which is
 committed and held equal by signoff's rebuilt check. `make probes RUN=name` and `make probes-dr20
-RUN=name` run the schematic probes of the review cases, outside CI.
+RUN=name` run the schematic probes of the review cases, outside CI. `make offset-ratio` runs the
+offset bench at tt with its samples through `signoff sim` and checks the goal pufcc_offset_ratio_tt
+with the project's own script, the check that a planted fault uses where signoff cannot.
 
 ## 3. Tools the project needs
 
@@ -60,7 +63,8 @@ The sources are laid out as in the table below.
 | `benches/m8.sp`, `benches/abba.sp` | the benches of rows `nm8_equal`, `pm8_equal`, `abba_systematic` and `abba_sigma` |
 | `benches/drive.sp` | delay and energy of EVDRV_X2 and OBUF_X2 beside the kit's buf_2 |
 | `benches/force_pufcc.sp` | the forced-outcome proof and the equalise row of PUFCC_X1 on TILE_PUFCC |
-| `benches/probes/` | the schematic probes of the review cases |
+| `benches/offset_pufcc.sp`, `benches/offset_ratio.py` | the offset rows of PUFCC_X1 on TILE_PUFCC, by bisection on an injected current; the project's own check of the offset-ratio goal (`make offset-ratio`) |
+| `benches/probes/` | the schematic probes of the review cases, and `bisect.ctl`, the search that the offset bench uses |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/`, `tests/cases/`, `tests/faults/` | the tests, the inputs that they write, the planted faults |
 
@@ -75,5 +79,5 @@ The documents below are kept with the sources.
 | Release 1, part 1: the m=8 proofs | `reports/devices.md` |
 | Release 1, part 2: the ABBA pairs | `reports/abba.md` |
 | Release 2, part 1: the row frame and the support cells | `reports/support.md` |
-| Release 2, part 2: PUFCC_X1 and its tile | `reports/pufcc.md` |
+| PUFCC_X1: the cell, its tile, the forced-outcome proof and the offset | `reports/pufcc.md` |
 | Cases from the second review of the plan | `reports/review_cases.md` |
