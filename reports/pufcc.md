@@ -214,10 +214,11 @@ wall and 30.7 CPU-minutes (user) on 8 cores. The CI times are in section 9.
 
 ## 9. CI time
 
-`.ci/run` on a clean clone of 768724b (Release 2, part 2) with an empty HOME, pinned with `taskset -c
-0,1`, took 366 s wall and 561 s of CPU time (514 s user, 47 s system). Of the wall time, `signoff run`
-took 162 s for signoff/devices.toml, whose six faults each rebuild every layout in their copy, and 89 s
-for signoff/toss.toml.
+`.ci/run` on a clean clone of 930aed0 with an empty HOME, pinned with `taskset -c 0,1`, took 1186 s
+wall and 36.6 minutes of CPU time (35.5 user, 1.1 system), within the 60 minutes and 100 CPU-minutes
+of the specification. Of the wall time, `signoff run` took 150 s for signoff/devices.toml and 910 s
+for signoff/toss.toml, whose spec check took 384 s and faults check 524 s. Before the offset step
+(768724b) the same run took 366 s wall and 9.4 CPU-minutes.
 
 ## 10. Not done here
 
