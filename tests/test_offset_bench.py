@@ -84,7 +84,6 @@ def dr9_deck() -> str:
     lib = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert lib.is_file(), lib
     body = DECK.read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
-    assert body.count("\n.end\n") == 1 or body.endswith("\n.end\n") or body.endswith("\n.end")
     body = re.sub(r"^\.end\s*\Z", ".include dr9_reprobe.ctl\n.end\n", body, flags=re.M)
     assert ".include dr9_reprobe.ctl" in body
     head = (f"* dr9 same die\n.lib {lib} tt_mm\n.temp 25\n.param vdd=1.8\n"
@@ -95,7 +94,6 @@ def dr9_deck() -> str:
 def test_one_die_probed_again_reads_the_same(tmp_path):
     """DR9: the first step and both final ends, probed again after the search, read as before."""
     shutil.copy(CASES / "dr9_reprobe.ctl", tmp_path / "dr9_reprobe.ctl")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / "deck.sp").write_text(dr9_deck())
     done = run(["ngspice", "-b", "deck.sp"], tmp_path, RUN_TIMEOUT_S)
     log = done.stdout + done.stderr

@@ -49,7 +49,7 @@ def project_copy(base: Path) -> Path:
 def offset_na(copy: Path, out: str) -> float:
     """offset_na of the schematic of TILE_PUFCC at tt, mismatch off, through signoff sim."""
     run_ok(["signoff", "sim", "signoff/toss.toml", "offset_pufcc", "--schematic", "--corner", CORNER,
-         "--samples", "0", "-j", "1", "--out", f"build/{out}"], copy)
+            "--samples", "0", "-j", "1", "--out", f"build/{out}"], copy)
     log = (copy / f"build/{out}/spec/offset_pufcc/{CORNER}/run.log").read_text()
     flip = read_flip(log)
     assert flip is not None, log
@@ -111,14 +111,13 @@ def test_the_trip_point_is_equalised(sense):
     assert 4 / 5 * sense["i_wide_na"] == pytest.approx(sense["i_now_na"], rel=1e-3)
 
 
-def test_a_wider_pull_down_on_q_moves_the_offset_towards_0(sense):
-    # resolution 4.9 nA; the shift is hundreds of times that
+def test_a_wider_pull_down_on_q_favours_response_0(sense):
+    # a negative offset_na, past twenty resolutions of 4.9 nA
     assert sense["measured"] < -100, sense
     assert sense["predicted"] < 0, sense
 
 
 def test_the_shift_is_the_hand_calculation_within_the_factor(sense):
     ratio = sense["measured"] / sense["predicted"]
-    print(f"sense check: {sense}, measured over predicted {ratio:.3f}")
     within = 1 / FACTOR <= ratio <= FACTOR
     assert within == ("scale" not in KNOWN_MISSES), f"measured over predicted {ratio:.3f}: {sense}"
