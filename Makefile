@@ -18,14 +18,21 @@ TOOLS    := magic netgen xschem ngspice klayout signoff
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 LEFS      := $(CELLS_TOSS:%=build/lef/%.lef)
-GENERATOR := spec/template.toml $(wildcard toss/*.py toss/cells/*.py toss/devices/*.py \
-             toss/tech/*.py toss/tiles/*.py toss/export/*.py)
+
+# generator sources of each kind of cell, so that a change remakes only the cells it draws
+COMMON    := spec/template.toml toss/__init__.py toss/template.py toss/build.py toss/cells/__init__.py \
+             $(wildcard toss/tech/*.py toss/devices/*.py toss/export/*.py)
+FRAME     := $(COMMON) toss/cells/frame.py toss/cells/rows.py
 CORNERS   := tt_025C_1v80 ss_100C_1v60
 LIBS      := $(CORNERS:%=build/lib/toss__%.lib)
 EXTRACTED := $(CELLS_TOSS:%=build/extracted/%.spice)
 MODELS    := EVDRV_X2 OBUF_X2 PUFCC_X1
 
-.PHONY: all layout lib views block signoff signed test pytest offset-ratio tools venv probes probes-dr20 clean
+# A recipe that fails leaves no target behind, so that a netlist that xschem refused is never
+# taken up by a later lvs.
+.DELETE_ON_ERROR:
+
+.PHONY: all layout lib views block signoff signed test pytest tools venv probes probes-dr20 clean
 all: signoff
 
 # ---- Tools and Python ---------------------------------------------------------
@@ -47,10 +54,15 @@ $(VENV)/.installed: pyproject.toml
 
 layout: tools $(GDS) $(NETLISTS) $(LEFS)
 
-build/gds/%.gds: $(GENERATOR) | $(VENV)/.installed
+$(CELLS_DEVICES:%=build/gds/%.gds): $(COMMON) toss/cells/proofs.py
+build/gds/TAPCAP.gds build/gds/TIE.gds build/gds/EVDRV_X2.gds build/gds/OBUF_X2.gds: $(FRAME) toss/cells/support.py
+build/gds/PUFCC_X1.gds: $(FRAME) toss/cells/pufcc.py
+build/gds/TILE_PUFCC.gds: $(FRAME) toss/cells/support.py toss/cells/pufcc.py $(wildcard toss/tiles/*.py)
+
+build/gds/%.gds: | $(VENV)/.installed
 	$(PY) -m toss.build $* $@
 
-build/lef/%.lef: build/gds/%.gds toss/views/lef.py
+build/lef/%.lef: build/gds/%.gds toss/views/lef.py toss/cells/rows.py
 	$(PY) -m toss.views.lef $* $< $@
 
 # ---- Liberty and Verilog models ----------------------------------------------
@@ -102,13 +114,6 @@ signed: signoff
 	$(PY) -m pytest -q -m after_signoff
 
 test: pytest signoff signed
-
-# The project's own check of the goal pufcc_offset_ratio_tt, for the fault that stands in for the
-# locked pufcc_finger_dropped (signoff/pending, toss:faults:pufcc_finger_dropped).
-offset-ratio: layout
-	signoff sim signoff/toss.toml offset_pufcc --corner tt_025C_1v80 --out build/offset-ratio
-	$(PY) benches/offset_ratio.py build/offset-ratio/spec/values.csv signoff/toss.limits.toml \
-	  pufcc_offset_ratio_tt tt_025C_1v80
 
 # ---- Review-case probes, outside CI -------------------------------------------
 

@@ -7,7 +7,8 @@ Design review of toss-array
 The plan of toss-array was reviewed before any design work by reviewers who had only the requirements
 and the plan, and later changes to the architecture were reviewed in the same way. Each finding was
 shown with a failing case, and the plan was then fixed. This page keeps the result. The first three
-rounds were held on the plan. The fourth section lists cases that the project's own runs found.
+rounds were held on the plan, the fourth on the first bit cell as it had landed. The fifth section
+lists cases that the project's own runs found.
 
 Severity is high where a shipped bit could read wrongly or a gate could pass a broken design, medium
 where a reported figure or a run would be wrong, and low where only cost or planning is affected. A
@@ -70,9 +71,10 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - high
      - Both ends are probed, the bracket doubles at most K times, and an unbracketed search prints no
        offset and fails.
-     - tests/test_probe_bisect.py on bisect.ctl, which offset_pufcc uses; tests/test_offset_bench.py:
-       with the bench's own bracket and steps the resolution is 19.53 nA after the last doubling and
-       one step fewer leaves 39.06 nA, past the 20 nA of ``pufcc_resolution``.
+     - tests/test_offset_bench.py on flip_search.ctl, which offset_pufcc uses: a flip just past the
+       first bracket is found after one doubling, one past the last gives no offset, a falling
+       response fails, and the bench's half-width gives 10 nA while 10.05 nA gives 20.1 nA, past the
+       20 nA of ``pufcc_resolution``. tests/test_probe_bisect.py on the probes' bisect.ctl.
    * - DR7
      - The feedback-cut fault leaves a gate net with no DC path, so the operating point fails and the
        run is void.
@@ -91,8 +93,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - ``reset`` between search steps may draw the mismatch again, so a search wanders across dies.
      - medium
      - Steps change Ioff with ``alter``.
-     - tests/test_offset_bench.py: on the schematic of TILE_PUFCC with mismatch, the first step and
-       both final ends, probed again after the whole search, read as before.
+     - tests/test_offset_bench.py: on the schematic of TILE_PUFCC with mismatch, the first end and
+       the certifying pair, read again after the whole search, read as before.
    * - DR10
      - ABBA-BAAB in one shared-diffusion row puts a drain column between A and B, shorting Q to QB.
      - high
@@ -165,9 +167,10 @@ specification before it was locked (DR19 to DR24).
      - high
      - Liberty's maximum delay of a PUF arc is taken at the residual offset of a stated
        unresolved-bit probability per 32-bit block, and published as the minimum evaluation window.
-     - tests/test_puf_arcs.py: PUFCC_X1's arc at the residual offset (P = 1e-6) against a second
-       simulation, 2728.4 ps in Liberty and 2727.6 ps in the test at ss_100C_1v60; window 3.049 ns
-       ("Release 2, part 3: Liberty of the row cells", section 3). Open for PUFSA_X1 and PUFBF_X1:
+     - tests/test_puf_arcs.py: PUFCC_X1's arc at the residual offset (P = 1e-6), extrapolated in
+       Liberty, against a second simulation that searches at it, 2729.5 ps in Liberty and 2729.7 ps
+       in the test at ss_100C_1v60; window 3.051 ns ("Release 2, part 3: Liberty of the row cells",
+       section 3). Open for PUFSA_X1 and PUFBF_X1:
        ``release2:views:liberty``.
    * - DR19
      - The feedback-cut fault passes the force proof when Q is held by charge and OBUF restores Y.
@@ -204,7 +207,7 @@ specification before it was locked (DR19 to DR24).
      - Phi(mean / sigma) of the flip current gives the zero-fraction, not the ones-fraction.
      - medium
      - ``offset_na`` is minus the Ioff at the flip, positive favouring 1.
-     - tests/test_offset_bench.py: on a linear bench a die that reads 1 unforced has a positive
+     - tests/test_offset_bench.py: on a synthetic die a die that reads 1 unforced has a positive
        ``offset_na``. The estimators are open: ``release3:ones_fraction``.
    * - DR24
      - The equalise row at 10 uA cannot be met at ss_100C_1v60 (12 fingers a side leave 124 to
@@ -214,7 +217,79 @@ specification before it was locked (DR19 to DR24).
      - Row ``pufcc_equalised`` on the drawn tile: 1.19 mV at tt_025C_1v80 and 17.74 mV at
        ss_100C_1v60 with a switch of 13 x 0.60/0.15.
 
-4. Findings of the project's runs
+4. Findings on the first bit cell
+---------------------------------
+
+The fourth round held PUFCC_X1, as it had landed, against its specification (DR25 to DR30), by runs
+outside the project: a new-seed Monte Carlo, a DC mismatch estimate, planted faults, an account of
+one CI run, a probe of the search and kit cells abutted outside signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR25
+     - At ss_100C_1v60, mismatch off, the offset bench read Y 1 ns after release and reported
+       236.8 nA, how fast a weak bit resolves through OBUF_X2 and not where the die balances.
+     - high
+     - The reads that decide the flip come after each corner's minimum evaluation window. Release
+       also waits 10 ns, because OBUF_X2's input stages settle for some ns at ss and move the flip
+       with them (P15).
+     - Row ``pufcc_systematic_ss``: 15.3 nA in ``signoff run signoff/toss.toml``.
+       tests/test_offset_window.py: the certifying pair, read again at three windows, reads 0 then
+       1, and a read 1 ns after release still gives 0 at 100 nA above the flip.
+   * - DR26
+     - A pfet across Q and QB gated by EQ holds the latch back while it evaluates, yet OBUF_X2
+       still gives a full Y at tt, so ``pufcc_forced`` passes.
+     - high
+     - Locked rows ``pufcc_resolved_plus`` and ``pufcc_resolved_minus``, a split of 0.9 vdd within
+       the 1 ns of evaluation.
+     - Fault ``pufcc_equaliser_held`` (tests/faults/pufcc_equaliser_held.patch) caught by
+       ``spec:pufcc_resolved_plus``; the resolve rows pass on the healthy tile at both corners.
+   * - DR27
+     - One CI run took 73 CPU-minutes with one bit cell of three: a stand-in fault reran the 30 tt
+       samples twice, and each die's search took 14 runs.
+     - high
+     - The finger-drop fault fails the binding row ``pufcc_offset_bound_tt`` (one nominal search),
+       and the search places its probes by a secant on the growth of V(Q) - V(QB) and certifies
+       the flip with two reads, at most 8 runs a die in the usual case.
+     - Fault ``pufcc_finger_dropped`` caught by ``spec:pufcc_offset_bound_tt``; every one of the 62
+       dies of the offset rows took 6 to 8 runs; tests/test_offset_bench.py on a synthetic die
+       (bracket, doublings, no flip, a hanging split, a read flip off the growth zero, counts).
+   * - DR28
+     - Beside the kit's tapvpwrvgnd_1 and inv_1, on a row with no row beyond, the kit's KLayout
+       deck flags nsdm.2 and psdm.2 at the junction of every one of our row cells, which stop their
+       implants on the cell boundary where the kit's go 0.19 um past it.
+     - medium
+     - The two kit cells join ``library.abuts``, and signoff's abutment check passes. It never
+       builds a row with no row beyond, so a 'tool:' row keeps the case open. No drawing inside
+       the boundary removes the neck; the fallback is an own site or inner rows only.
+     - tests/test_outer_rows.py, the kit deck on the arrangement of tests/cases/outer_rows.py, a
+       listed miss for every row cell. Open: ``release2:outer_rows``.
+   * - DR29
+     - With reads at the window, one bit cell's 62 searches would take about 20 CPU-minutes, and
+       three bit cells would not fit the budget's shares.
+     - medium
+     - Only the two certifying reads run to the window; probes stop after the late growth; the
+       characteriser extrapolates the window from resolved offsets; a fault's build remakes only
+       the cells that its patch draws.
+     - ``.ci/run`` pinned to two cores, with the CPU of each offset row and fault in "PUFCC_X1: the
+       cell, its tile, the forced-outcome proof and the offset", section 8.
+   * - DR30
+     - The plan gave a window for the slowest corner only, and a read inside the tt window can bias
+       the tt offset past the 300 nA of ``pufcc_offset_bound_tt``.
+     - medium
+     - Each CI corner's Liberty states its window, and the bench states its read time for each
+       (1.51 ns at tt_025C_1v80, 3.06 ns at ss_100C_1v60).
+     - tests/test_offset_bench.py: each read time lies at or past the window in the Liberty header
+       of its corner, and less than 0.02 ns beyond it.
+
+5. Findings of the project's runs
 ---------------------------------
 
 The project's own runs found the following cases. The probe runs are reported in "Cases from the
@@ -305,13 +380,12 @@ forced-outcome proof and the offset".
        balancing current of early evaluation. Systematic offset and sigma share these units.
      - tests/test_offset_sense.py, a listed miss (``KNOWN_MISSES``).
    * - P11
-     - The stretch row ``pufcc_systematic_ss`` is missed: -236.8 nA against 100 nA at ss_100C_1v60,
-       where the schematic reads -2.4 nA.
+     - The stretch row ``pufcc_systematic_ss`` was missed: -236.8 nA against 100 nA at
+       ss_100C_1v60, where the schematic read -2.4 nA.
      - low
-     - None yet: it lies in the wire capacitance, and no single load imbalance that was tried
-       explains it. The goal at ss holds (0.069).
-     - Row ``pufcc_systematic_ss`` in ``signoff run signoff/toss.toml``; scratch runs in
-       "PUFCC_X1: the cell, its tile, the forced-outcome proof and the offset", section 5.
+     - Found in DR25 and P15: the read came before the window and release before OBUF_X2 had
+       settled.
+     - Row ``pufcc_systematic_ss``: 15.3 nA in ``signoff run signoff/toss.toml``.
    * - P12
      - signoff's logic check refused the forced-outcome proof on TILE_PUFCC as the stand-in for
        PUFCC_X1, since that bench does not instantiate the bare cell.
@@ -331,6 +405,34 @@ forced-outcome proof and the offset".
        that read the sign 2 ns after EQ had fallen put the flip point on the wrong side of a residual
        offset of 1.3e-4 nA, and the arc at the flip point plus r did not resolve to 1.
      - high
-     - The search reads the sign 4.5 ns after EQ has fallen, past the window, and fails when any step's
-       |Q - QB| is below vdd/2 at the read.
-     - tests/test_char.py (a step just short of vdd/2 fails); ``make lib``.
+     - The characteriser no longer searches: it extrapolates from runs at resolved offsets (3.4 to
+       34 nA from the flip), fails when a run has not resolved, and corrects the flip from those runs.
+     - tests/test_char.py (a run without a crossing fails, a flip correction past a quarter of the
+       smallest offset fails); ``make lib``.
+   * - P15
+     - At ss_100C_1v60 the input stages of OBUF_X2 sit at the latch's trip point through equalise
+       and settle for some ns, and the mismatch-free tile's flip moves with them: 216, 52, -10, -15
+       and -16 nA for a release 1, 2, 3, 5 and 10 ns after the start of power-up.
+     - high
+     - Release 10 ns after power-up, with steps free until just before it and held to 5 ps after
+       it by breakpoints of an XSPICE triangle, so that the long equalise costs few steps.
+     - The bench fails any run whose steps after release exceed 5 ps (tests/test_offset_bench.py, a
+       case with the steps left free); row ``pufcc_systematic_ss``.
+   * - P16
+     - At ss_100C_1v60 the zero of the growth from 300 to 400 ps after release lay 10 to 20 nA short
+       of the flip on dies of a few uA, so the certifying reads missed it and the search walked.
+     - medium
+     - The late growth and the end's stop are fractions of the corner's window (0.2, 0.265 and
+       0.33), 610 to 808 ps at ss; the early growth stays at 200 to 250 ps, which still sees the
+       bracket's ends linearly.
+     - Offset rows of ``signoff run signoff/toss.toml``: 62 dies, each certified by its first two
+       reads.
+   * - P17
+     - Every planted fault's ``make layout`` remade all twelve cells, 23 to 34 s each, because every
+       cell depended on every generator file, and the contact fault of the proofs patched the
+       placement that the row cells use too.
+     - low
+     - One rule a cell with the generator files that draw it, and the contact fault planted in
+       the proof generator.
+     - ``make -n layout`` after touching toss/cells/pufcc.py lists PUFCC_X1 and TILE_PUFCC only; the
+       faults of ``signoff run signoff/devices.toml``.

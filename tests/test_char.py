@@ -3,6 +3,8 @@
 # The characteriser's choices, limits and failures
 # ==============================================================================
 
+import math
+import re
 from pathlib import Path
 
 import pytest
@@ -44,38 +46,146 @@ def test_worst_takes_the_greater_in_either_order():
     assert char._worst([high, low]) == expected
 
 
-# ---- PUF search results ------------------------------------------------------------
+# ---- PUF extrapolation ---------------------------------------------------------------
 
-def puf_done(least_split=1.6, low_end=-1.6, high_end=1.6):
-    figures = {name: 1e-9 for name in puf.arc_names()}
-    figures.update(least_split=least_split, low_end_split=low_end, high_end_split=high_end)
-    done = {("caps",): {"cap_EQ_rise": 8e-15, "cap_EQ_fall": 8e-15}}
-    for i in range(len(plan.PUF_SLEW_NS)):
-        for j in range(len(plan.PUF_LOAD_PF)):
-            done[("puf", i, j)] = dict(figures)
+TAU  = 150e-12
+RISE = 900e-12
+FALL = 850e-12
+
+
+def point(corner, error=0.0, taus=(TAU, TAU), minus_shift=0.0):
+    """Figures of one table point whose delays follow t0 + tau ln(1/offset) exactly.
+
+    error is the flip estimate less the true flip point, so the plus runs sit at d + error."""
+    figures = {"flip_na": -60.0}
+    for tag, offset in puf.run_offsets(corner).items():
+        for side, sign, tau in (("plus", 1, taus[0]), ("minus", -1, taus[1])):
+            figures[f"{tag}_{side}_offset_na"] = offset
+            shift = minus_shift if side == "minus" else 0.0
+            for event, t0 in (("rise", RISE), ("fall", FALL)):
+                figures[f"{tag}_{side}_{event}_delay"] = t0 + shift + tau * math.log(1 / (offset + sign * error))
+                figures[f"{tag}_{side}_{event}_slew"] = 400e-12 + shift
+    return figures
+
+
+def exact(corner, t0=RISE):
+    return t0 + TAU * math.log(1 / puf.residual_na(plan.SIGMA_NA[corner.name]))
+
+
+def puf_done(corner, **changes):
+    done = {("caps",): {"cap_EQ_rise": 8e-15, "cap_EQ_fall": 8e-15}, ("puf",): {}}
+    for i, j in puf.points():
+        done[("puf",)].update({puf.prefix(i, j) + name: value for name, value in point(corner, **changes).items()})
     return done
 
 
-def test_search_resolved_at_half_supply_passes():
-    result, summary = char.puf_cell(plan.CELLS[-1], SS, puf_done(least_split=0.8))
+def middle_leverage(corner):
+    xs = [math.log(1 / offset) for offset in puf.offsets_na(plan.SIGMA_NA[corner.name])]
+    mean = sum(xs) / 3
+    return 1 / 3 + (sorted(xs)[1] - mean) ** 2 / sum((x - mean) ** 2 for x in xs)
+
+
+def test_extrapolation_of_an_exact_log_law_gives_its_value():
+    result = puf.extrapolate(point(SS), SS, "test")
+    for side in puf.SIDES:
+        assert result[f"max_{side}_rise_delay"] == pytest.approx(exact(SS), rel=1e-9)
+        assert result[f"max_{side}_fall_delay"] == pytest.approx(exact(SS, FALL), rel=1e-9)
+        assert result[f"tau_{side}_rise"] == pytest.approx(TAU, rel=1e-9)
+
+
+@pytest.mark.parametrize("tau_minus", [TAU, 1.01 * TAU])
+def test_regression_recovers_a_known_flip_error(tau_minus):
+    offsets = [300.0, 100.0, 30.0]
+    plus = [RISE + TAU * math.log(1 / (d + 1.5)) for d in offsets]
+    minus = [RISE + 20e-12 + tau_minus * math.log(1 / (d - 1.5)) for d in offsets]
+    assert puf.flip_error(offsets, plus, minus, (TAU + tau_minus) / 2) == pytest.approx(1.5, rel=5e-3)
+
+
+def test_a_corrected_flip_error_leaves_the_extrapolation_exact():
+    result = puf.extrapolate(point(SS, error=0.3), SS, "test")
+    assert result["flip_error_na"] == pytest.approx(0.3, rel=5e-3)
+    assert result["flip_na"] == pytest.approx(-60.3, abs=2e-3)
+    assert result["max_plus_rise_delay"] == pytest.approx(exact(SS), abs=0.5e-12)
+    assert result["max_minus_fall_delay"] == pytest.approx(exact(SS, FALL), abs=0.5e-12)
+
+
+@pytest.mark.parametrize("factor, fails", [(0.99, False), (1.01, True)])
+def test_a_middle_point_off_the_line_fails_past_the_tolerance(factor, fails):
+    # both sides move alike, so that the flip error stays 0
+    figures = point(SS)
+    bend = factor * plan.FIT_TOLERANCE * TAU / (1 - middle_leverage(SS))
+    for side in puf.SIDES:
+        figures[f"d1_{side}_rise_delay"] += bend
+    if fails:
+        with pytest.raises(SystemExit, match="not on t0"):
+            puf.extrapolate(figures, SS, "test")
+    else:
+        result = puf.extrapolate(figures, SS, "test")
+        assert result["fit_residual_plus_rise"] == pytest.approx(factor * plan.FIT_TOLERANCE * TAU, rel=1e-6)
+
+
+@pytest.mark.parametrize("taus", [(1.006 * TAU, TAU), (TAU, 1.006 * TAU)])
+def test_unequal_taus_fail_in_either_order(taus):
+    with pytest.raises(SystemExit, match="tau of the rise differs"):
+        puf.extrapolate(point(SS, taus=taus), SS, "test")
+
+
+def test_taus_within_the_tolerance_pass():
+    result = puf.extrapolate(point(SS, taus=(1.004 * TAU, TAU)), SS, "test")
+    assert result["tau_plus_rise"] == pytest.approx(1.004 * TAU, rel=1e-4)
+    assert result["flip_error_na"] == pytest.approx(0, abs=1e-4)
+
+
+def test_a_delay_that_falls_with_the_offset_fails():
+    with pytest.raises(SystemExit, match="does not grow"):
+        puf.extrapolate(point(SS, taus=(-TAU, -TAU)), SS, "test")
+
+
+def test_a_missing_crossing_fails():
+    figures = point(SS)
+    del figures["d2_minus_fall_delay"]
+    smallest = min(puf.offsets_na(plan.SIGMA_NA[SS.name]))
+    with pytest.raises(SystemExit, match=f"minus run at {smallest:.4g} nA has no fall delay"):
+        puf.extrapolate(figures, SS, "test")
+
+
+@pytest.mark.parametrize("share, fails", [(0.2, False), (0.3, True)])
+def test_a_flip_estimate_far_off_fails(share, fails):
+    figures = point(SS, error=share * min(puf.offsets_na(plan.SIGMA_NA[SS.name])))
+    if fails:
+        with pytest.raises(SystemExit, match="flip estimate is off"):
+            puf.extrapolate(figures, SS, "test")
+    else:
+        puf.extrapolate(figures, SS, "test")
+
+
+def test_slow_corner_tables_hold_the_extrapolated_delays_on_the_right_edges():
+    result, summary = char.puf_cell(plan.CELLS[-1], SS, puf_done(SS, minus_shift=30e-12))
+    q, qb = result["arcs"][("EQ", "Q")], result["arcs"][("EQ", "QB")]
     assert summary["case"] == "max"
-    assert result["arcs"][("EQ", "Q")]["cell_rise"][0][0] == pytest.approx(1.0)
-
-
-def test_search_step_just_short_of_resolved_fails():
-    with pytest.raises(SystemExit, match="had not resolved"):
-        char.puf_cell(plan.CELLS[-1], SS, puf_done(least_split=0.799))
-
-
-@pytest.mark.parametrize("low_end, high_end", [(0.2, 1.6), (-1.6, -0.2), (1.6, -1.6)])
-def test_bracket_without_the_flip_point_fails(low_end, high_end):
-    with pytest.raises(SystemExit, match="bracket"):
-        char.puf_cell(plan.CELLS[-1], SS, puf_done(low_end=low_end, high_end=high_end))
+    assert q["cell_rise"][0][0] == pytest.approx(1e9 * exact(SS))
+    assert q["cell_fall"][1][1] == pytest.approx(1e9 * exact(SS, FALL + 30e-12))
+    assert qb["cell_rise"][0][1] == pytest.approx(1e9 * exact(SS, RISE + 30e-12))
+    assert qb["cell_fall"][1][0] == pytest.approx(1e9 * exact(SS, FALL))
+    assert q["rise_transition"][0][0] == pytest.approx(0.4)
+    assert qb["rise_transition"][0][0] == pytest.approx(0.43)
+    assert char.window_ns(summary) == pytest.approx(1e9 * exact(SS, RISE + 30e-12))
 
 
 def test_typical_corner_takes_the_typical_case():
-    _, summary = char.puf_cell(plan.CELLS[-1], TT, puf_done())
+    result, summary = char.puf_cell(plan.CELLS[-1], TT, puf_done(TT))
     assert summary["case"] == "typ"
+    assert result["arcs"][("EQ", "Q")]["cell_rise"][0][0] == pytest.approx(
+        1e9 * (RISE + TAU * math.log(1 / (plan.TYPICAL_SIGMAS * plan.SIGMA_NA[TT.name]))))
+
+
+def test_the_header_states_the_window_once_and_its_offsets():
+    _, summary = char.puf_cell(plan.CELLS[-1], SS, puf_done(SS))
+    header = " ".join(char.preamble(SS, summary))
+    found = re.findall(r"Minimum evaluation window\b.*?(\d+\.\d+) ns", header)
+    assert found == [f"{1e9 * exact(SS):.3f}"]
+    offsets = puf.offsets_na(plan.SIGMA_NA[SS.name])
+    assert "extrapolated" in header and f"{offsets[0]:.4g}, {offsets[1]:.4g} and {offsets[2]:.4g} nA" in header
 
 
 # ---- Missing or garbled input --------------------------------------------------------

@@ -1,11 +1,13 @@
 # ==============================================================================
 # test_offset_bench.py
-# Sign, resolution and die of the offset bench's search
+# The offset bench and its certified secant search
 # ==============================================================================
 
+import math
 import os
 import re
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -13,65 +15,265 @@ import pytest
 
 from tests.cases import CASES, filled
 from tests.runner import run
-from tests.test_probe_bisect import (R_OHM, VDD_V, bench, printed, read_flip, run_ok,
-                                     steps_na)
 
 ROOT          = Path(__file__).resolve().parents[1]
 DECK          = ROOT / "benches/offset_pufcc.sp"
+SEARCH        = ROOT / "benches/flip_search.ctl"
 LIMITS        = ROOT / "signoff/toss.limits.toml"
 NETLIST       = ROOT / "build/netlist/TILE_PUFCC.spice"
 SEED          = 7
+USUAL_RUNS    = 8
 RUN_TIMEOUT_S = 300  # a guard against a hung process, not a loop bound
 
-
-def deck_param(name: str) -> float:
-    """A .param of the offset bench."""
-    found = re.findall(rf"^\.param {name}\s*=\s*(\S+)\s*$", DECK.read_text(), re.M)
-    assert len(found) == 1, f"{name}: {found} in {DECK}"
-    return float(found[0])
+# a die like the tile at tt_025C_1v80: 72 ps regeneration, 0.08 V at 400 ps for 100 nA
+DIE = {"VDD_V": 1.8, "T_FREE": "5p", "BRACKET_NA": 10000, "MAX_DOUBLINGS": 2, "MAX_PROBES": 4,
+       "MAX_WALKS": 6, "HALF_WIDTH_NA": 5, "HANG_V": 0, "GAIN_V_NA": 3.1e-6, "TAU": "72p",
+       "SENSE": 1, "INJECTOR": "vioff", "READ_AFTER": "1.5n"}
 
 
-def resolution_limit() -> float:
-    rows = [s for s in tomllib.loads(LIMITS.read_text())["spec"] if s["name"] == "pufcc_resolution"]
+# ---- Search log --------------------------------------------------------------
+
+RESULT = ("flip_na", "offset_na", "abs_offset_na", "resolution_na", "runs")
+RUN_LINE = re.compile(r"^(end|probe|read) i_na = (\S+) ", re.M)
+
+
+def number(text: str) -> float:
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite number: {text}")
+    return value
+
+
+def search(log: str) -> dict | None:
+    """The search's figures and runs, or None where it printed no offset; a garbled log raises."""
+    for line in log.splitlines():
+        if "rror" in line or line.rstrip().endswith("failed!"):
+            raise RuntimeError(f"the run failed: {line.strip()}")
+    runs = [(kind, number(i_na)) for kind, i_na in RUN_LINE.findall(log)]
+    if len(runs) != len(re.findall(r"^(?:end|probe|read) ", log, re.M)):
+        raise RuntimeError("a run line is unparsed")
+
+    refused = re.search(r"^search: no offset$", log, re.M)
+    figures = {}
+    for name in RESULT:
+        found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+        if len(found) > 1:
+            raise RuntimeError(f"{name} is printed {len(found)} times")
+        if found:
+            figures[name] = number(found[0])
+    if refused:
+        if set(figures) & {"flip_na", "offset_na", "resolution_na"}:
+            raise RuntimeError("an offset beside 'search: no offset'")
+        return None
+    if set(figures) != set(RESULT):
+        raise RuntimeError(f"no offset and no refusal: {sorted(set(RESULT) - set(figures))} missing")
+    if figures["offset_na"] != pytest.approx(-figures["flip_na"], rel=1e-4, abs=1e-6) or \
+       figures["abs_offset_na"] != pytest.approx(abs(figures["offset_na"]), rel=1e-4, abs=1e-6):
+        raise RuntimeError(f"flip, offset and its magnitude disagree: {figures}")
+    if figures["runs"] != len(runs):
+        raise RuntimeError(f"runs = {figures['runs']:g} against {len(runs)} run lines")
+    return dict(figures, log=runs)
+
+
+def run_search(folder: Path, text: str) -> str:
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SEARCH, folder / SEARCH.name)
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=RUN_TIMEOUT_S)
+    log = done.stdout + done.stderr
+    if done.returncode != 0:
+        log += f"\nError: ngspice exited {done.returncode}\n"
+    return log
+
+
+def die(flip_na: float, **changes) -> str:
+    return filled("synthetic_die.sp", **{**DIE, "ZERO_NA": flip_na, "FLIP_NA": flip_na, **changes})
+
+
+def found(tmp_path: Path, flip_na: float, **changes) -> dict:
+    result = search(run_search(tmp_path, die(flip_na, **changes)))
+    assert result is not None
+    assert abs(result["flip_na"] - flip_na) <= result["resolution_na"] / 2 + 1e-6, result
+    return result
+
+
+def limit(row: str) -> float:
+    rows = [s for s in tomllib.loads(LIMITS.read_text())["spec"] if s["name"] == row]
     assert len(rows) == 1
     return float(rows[0]["max"])
 
 
-# ---- Sign --------------------------------------------------------------------
+def deck_param(name: str) -> str:
+    found = re.findall(rf"^\.param {name}\s*=\s*(\S+)\s*$", DECK.read_text(), re.M)
+    assert len(found) == 1, f"{name}: {found} in {DECK}"
+    return found[0]
+
+
+# ---- Bracket -----------------------------------------------------------------
+
+@pytest.mark.parametrize("flip_na", [37.3, -37.3, 2718.3, -6543.2])
+def test_inside_the_bracket(tmp_path, flip_na):
+    result = found(tmp_path, flip_na)
+    ends = [i_na for kind, i_na in result["log"] if kind == "end"]
+    assert ends == [-10000, 10000]
+    assert [kind for kind, _ in result["log"]][-2:] == ["read", "read"]
+    assert result["runs"] <= USUAL_RUNS
+
 
 def test_a_die_favouring_1_has_a_positive_offset(tmp_path):
-    # the linear read-out flips at Ioff = -37.3 nA, so with no injection it reads 1
-    log = run_ok(tmp_path, bench(-37.3))
-    steps = re.findall(r"^step i_na = (\S+) resp = (\S+)$", log, re.M)
-    assert steps[2] == ("0", "1"), steps
-    assert printed(log, "offset_na") == pytest.approx(37.3, abs=printed(log, "resolution_na"))
-    assert read_flip(log) == pytest.approx(-37.3, abs=printed(log, "resolution_na"))
+    # a die that flips at -37.3 nA reads 1 with no injection
+    assert found(tmp_path, -37.3)["offset_na"] == pytest.approx(37.3, abs=5)
 
 
 def test_a_die_favouring_0_has_a_negative_offset(tmp_path):
-    log = run_ok(tmp_path, bench(37.3))
-    assert re.findall(r"^step i_na = 0 resp = (\S+)$", log, re.M) == ["0"]
-    assert printed(log, "offset_na") == pytest.approx(-37.3, abs=printed(log, "resolution_na"))
+    assert found(tmp_path, 37.3)["offset_na"] == pytest.approx(-37.3, abs=5)
 
 
-# ---- Resolution at the bench's own bracket and steps ---------------------------
+@pytest.mark.parametrize("flip_na", [12345.6, -12345.6])
+def test_a_flip_beyond_the_first_bracket_after_one_doubling(tmp_path, flip_na):
+    result = found(tmp_path, flip_na)
+    ends = [i_na for kind, i_na in result["log"] if kind == "end"]
+    assert ends == [-10000, 10000, -20000, 20000]
 
-@pytest.mark.parametrize("fewer, holds", [(0, True), (1, False)])
-def test_one_step_too_few_misses_the_resolution(tmp_path, fewer, holds):
-    bracket, doublings = deck_param("bracket_na"), int(deck_param("max_doublings"))
-    steps = int(deck_param("bisect_steps")) - fewer
-    last = bracket * 2 ** doublings
-    flip_na = 0.83 * last  # found only after the last doubling, the widest final bracket
-    half_vdd_na = VDD_V / 2 / R_OHM * 1e9
-    text = filled("linear_bisect.sp", VDD_V=VDD_V, BRACKET_NA=f"{bracket:g}",
-                  MAX_DOUBLINGS=doublings, BISECT_STEPS=steps, R_OHM=f"{R_OHM:g}",
-                  I0_NA=f"{half_vdd_na - flip_na:.6f}", IOFF_FROM="0", IOFF_TO="out")
-    log = run_ok(tmp_path, text)
-    resolution = printed(log, "resolution_na")
-    assert resolution == pytest.approx(2 * last / 2 ** steps, rel=1e-9)
-    assert abs(read_flip(log) - flip_na) <= resolution / 2 + 1e-6
-    assert len(steps_na(log)) == 2 * (doublings + 1) + steps
-    assert (resolution <= resolution_limit()) == holds, resolution
+
+def test_just_inside_the_last_doubling(tmp_path):
+    result = found(tmp_path, 39990.3)
+    assert [i_na for kind, i_na in result["log"] if kind == "end"][-2:] == [-40000, 40000]
+
+
+@pytest.mark.parametrize("flip_na", [40010.3, -40010.3])
+def test_beyond_the_last_doubling_no_offset(tmp_path, flip_na):
+    log = run_search(tmp_path, die(flip_na))
+    assert re.search(r"^search: no flip in the bracket$", log, re.M), log
+    result_runs = [i_na for _, i_na in RUN_LINE.findall(log)]
+    assert [number(x) for x in result_runs] == [-10000, 10000, -20000, 20000, -40000, 40000]
+    assert search(log) is None
+
+
+def test_a_falling_response_fails(tmp_path):
+    """DR6: a read-out that falls with Ioff gives no offset."""
+    log = run_search(tmp_path, die(37.3, SENSE=-1, GAIN_V_NA=-3.1e-6))
+    assert "search: the response falls with Ioff" in log
+    assert search(log) is None
+
+
+# ---- Dies that the growth alone would misplace -------------------------------
+
+def test_a_hanging_split_die(tmp_path):
+    """The split hangs at 100 mV, so its zero at the late read lies far off the flip."""
+    hang_v = 0.1
+    result = found(tmp_path, 37.3, HANG_V=hang_v)
+    gain_at_late_v = DIE["GAIN_V_NA"] * (math.exp(400 / 72) - 1)
+    zero_of_split_na = 37.3 - hang_v / gain_at_late_v
+    assert abs(zero_of_split_na - 37.3) > 10 * result["resolution_na"], zero_of_split_na
+    assert result["runs"] <= USUAL_RUNS
+
+
+@pytest.mark.parametrize("shift_na", [30.0, -30.0])
+def test_a_read_flip_off_the_growth_zero_is_walked_to(tmp_path, shift_na):
+    """The certifying pair reads alike, so the search walks away from its estimate and halves."""
+    result = found(tmp_path, 500.0 + shift_na, ZERO_NA=500.0)
+    reads = [kind for kind, _ in result["log"]].count("read")
+    assert reads > 2
+    assert result["resolution_na"] == pytest.approx(10.0)
+
+
+# ---- Resolution, counts and refusals ------------------------------------------
+
+@pytest.mark.parametrize("half_width, holds", [(deck_param("half_width_na"), True), ("10.05", False)])
+def test_the_resolution_just_inside_and_past_the_row(tmp_path, half_width, holds):
+    result = found(tmp_path, 37.3, HALF_WIDTH_NA=half_width)
+    assert result["resolution_na"] == pytest.approx(2 * float(half_width))
+    assert (result["resolution_na"] <= limit("pufcc_resolution")) == holds
+
+
+def test_the_runs_of_a_die_are_bounded(tmp_path):
+    bound = 2 * (DIE["MAX_DOUBLINGS"] + 1) + DIE["MAX_PROBES"] + 2 + 2 * (DIE["MAX_WALKS"] + 1)
+    for k, flip_na in enumerate([3.1, -901.7, 4444.4, -9876.5]):
+        result = found(tmp_path / str(k), flip_na)
+        assert result["runs"] <= USUAL_RUNS < bound
+    walked = found(tmp_path / "walk", 900.0, ZERO_NA=700.0)
+    assert USUAL_RUNS < walked["runs"] <= bound
+
+
+MISSING = {
+    "read_before_probes": ("let t_read = t_rel + 1.5n", "let t_read = t_rel + 0.4n"),
+    "readnode_absent":    ("set readnode = y", "set readnode = nosuch"),
+    "splitnode_absent":   ("set splitnode = split", "set splitnode = nosuch"),
+    "vdd_not_given":      (".csparam vdd=vdd ", ".csparam "),
+}
+
+
+def refused(log: str) -> bool:
+    """No offset, or a log that the reader refuses."""
+    try:
+        return search(log) is None
+    except (RuntimeError, ValueError):
+        return True
+
+
+@pytest.mark.parametrize("case", MISSING)
+def test_a_missing_or_garbled_input_fails(tmp_path, case):
+    old, new = MISSING[case]
+    text = die(37.3)
+    assert text.count(old) == 1
+    assert refused(run_search(tmp_path, text.replace(old, new)))
+
+
+def test_an_injector_that_is_absent_fails(tmp_path):
+    assert refused(run_search(tmp_path, die(37.3, INJECTOR="inosuch")))
+
+
+def test_steps_past_t_max_after_release_fail(tmp_path):
+    log = run_search(tmp_path, die(37.3, T_FREE="50p"))
+    assert re.search(r"^search: a step after release of \S+ s exceeds t_max$", log, re.M), log
+    assert search(log) is None
+
+
+# ---- The log reader ------------------------------------------------------------
+
+GOOD = ("end i_na = -10000 resp = 0 resolved = 1\nend i_na = 10000 resp = 1 resolved = 1\n"
+        "read i_na = 32.3 resp = 0 v_read = 0\nread i_na = 42.3 resp = 1 v_read = 1.8\n"
+        "flip_na = 37.3\noffset_na = -37.3\nabs_offset_na = 37.3\nresolution_na = 10\nruns = 4\n")
+
+
+def test_the_reader_reads_a_whole_log():
+    assert search(GOOD)["flip_na"] == pytest.approx(37.3)
+
+
+@pytest.mark.parametrize("old, new", [("flip_na = 37.3", "flip_na = 37.3nA"),
+                                      ("flip_na = 37.3", "flip_na = nan"),
+                                      ("runs = 4", "runs = 5"),
+                                      ("offset_na = -37.3", "offset_na = 37.3"),
+                                      ("resolution_na = 10\n", ""),
+                                      ("read i_na = 32.3", "read i_na = 3x"),
+                                      ("runs = 4\n", "runs = 4\nflip_na = 37.3\n"),
+                                      ("runs = 4\n", "runs = 4\nError: no such vector\n"),
+                                      ("runs = 4\n", "runs = 4\nsearch: no offset\n")])
+def test_the_reader_refuses_a_garbled_log(old, new):
+    with pytest.raises((RuntimeError, ValueError)):
+        search(GOOD.replace(old, new))
+
+
+# ---- The bench's read time against each corner's Liberty ------------------------
+
+def liberty_window_ns(corner: str) -> float:
+    text = (ROOT / f"lib/toss__{corner}.lib").read_text()
+    header = " ".join(line.strip(" */") for line in text[:text.index("*/")].splitlines())
+    found = re.findall(r"Minimum evaluation window\b.*?(\d+\.\d+) ns", header)
+    assert len(found) == 1, f"lib/toss__{corner}.lib states no minimum evaluation window"
+    return float(found[0])
+
+
+@pytest.mark.parametrize("corner, param", [("tt_025C_1v80", "window_tt"), ("ss_100C_1v60", "window_ss")])
+def test_the_read_comes_at_or_past_the_window(corner, param):
+    text = deck_param(param)
+    assert text.endswith("n")
+    read_ns, window_ns = float(text[:-1]), liberty_window_ns(corner)
+    assert window_ns <= read_ns < window_ns + 0.02, (read_ns, window_ns)
 
 
 # ---- DR9: the die stays the same through the search ------------------------------
@@ -92,26 +294,30 @@ def dr9_deck() -> str:
 
 
 def test_one_die_probed_again_reads_the_same(tmp_path):
-    """DR9: the first step and both final ends, probed again after the search, read as before."""
+    """DR9: the first end and the certifying pair, read again after the search, read as before."""
     shutil.copy(CASES / "dr9_reprobe.ctl", tmp_path / "dr9_reprobe.ctl")
     (tmp_path / "deck.sp").write_text(dr9_deck())
     done = run(["ngspice", "-b", "deck.sp"], tmp_path, RUN_TIMEOUT_S)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
-    flip, resolution = read_flip(log), printed(log, "resolution_na")
-    assert flip is not None, log
+    result = search(log.split("again i_na")[0])
+    assert result is not None, log
 
-    first = re.findall(r"^v_read\s+=\s+(\S+)", log, re.M)[0]
-    steps = re.findall(r"^step i_na = (\S+) resp = (\S+)$", log, re.M)
+    ends = re.findall(r"^end i_na = (\S+) resp = (\S+) ", log, re.M)
+    reads = {round(number(i_na), 3): number(v_read) for i_na, _, v_read in
+             re.findall(r"^read i_na = (\S+) resp = (\S+) v_read = (\S+)$", log, re.M)}
     again = re.findall(r"^again i_na = (\S+) v_read = (\S+)$", log, re.M)
     assert len(again) == 3, log
     half = 1.8 / 2
-    # first step: the same read to the printed digits
-    assert float(again[0][0]) == float(steps[0][0])
-    assert float(again[0][1]) == pytest.approx(float(first), rel=1e-5, abs=1e-9)
-    # final ends: still on either side of the flip, 'resolution_na' apart
-    lo, hi = (float(again[k][0]) for k in (1, 2))
-    assert hi - lo == pytest.approx(resolution, rel=1e-3) and lo < flip < hi
-    r_lo = int(printed(log, "r_lo"))
-    assert (float(again[1][1]) > half) == bool(r_lo)
-    assert (float(again[2][1]) > half) != bool(r_lo)
+
+    # the first end, read again at the window, gives its resolved response
+    assert number(again[0][0]) == number(ends[0][0])
+    assert (number(again[0][1]) > half) == bool(int(number(ends[0][1])))
+
+    # the certifying pair, to the printed digits
+    pair = [(round(number(i_na), 3), number(v_read)) for i_na, v_read in again[1:]]
+    assert pair[1][0] - pair[0][0] == pytest.approx(result["resolution_na"], abs=1e-3)
+    for i_na, v_read in pair:
+        assert i_na in reads, (i_na, sorted(reads))
+        assert v_read == pytest.approx(reads[i_na], rel=1e-4, abs=1e-6)
+    assert pair[0][1] < half < pair[1][1]

@@ -12,7 +12,7 @@ import pytest
 
 from tests.cases import CASES, filled
 from tests.runner import run
-from tests.test_probe_bisect import read_flip
+from tests.test_offset_bench import search
 
 ROOT          = Path(__file__).resolve().parents[1]
 CORNER        = "tt_025C_1v80"
@@ -48,12 +48,15 @@ def project_copy(base: Path) -> Path:
 
 def offset_na(copy: Path, out: str) -> float:
     """offset_na of the schematic of TILE_PUFCC at tt, mismatch off, through signoff sim."""
-    run_ok(["signoff", "sim", "signoff/toss.toml", "offset_pufcc", "--schematic", "--corner", CORNER,
-            "--samples", "0", "-j", "1", "--out", f"build/{out}"], copy)
+    cmd = ["signoff", "sim", "signoff/toss.toml", "offset_pufcc", "--schematic", "--corner", CORNER,
+           "--samples", "0", "-j", "1", "--out", f"build/{out}"]
+    done = run(cmd, copy, RUN_TIMEOUT_S)
+    # Exit 1 is also a missed row, such as the offset bound on the widened copy; the log is read.
+    assert done.returncode in (0, 1), f"{cmd}: {done.stdout}{done.stderr}"
     log = (copy / f"build/{out}/spec/offset_pufcc/{CORNER}/run.log").read_text()
-    flip = read_flip(log)
-    assert flip is not None, log
-    return -flip
+    result = search(log)
+    assert result is not None, log
+    return result["offset_na"]
 
 
 def nfet_line(netlist: str, name: str, drain: str, fingers: int) -> str:
@@ -112,7 +115,7 @@ def test_the_trip_point_is_equalised(sense):
 
 
 def test_a_wider_pull_down_on_q_favours_response_0(sense):
-    # a negative offset_na, past twenty resolutions of 4.9 nA
+    # a negative offset_na, past ten resolutions of 10 nA
     assert sense["measured"] < -100, sense
     assert sense["predicted"] < 0, sense
 

@@ -3,21 +3,23 @@
 * The same die probed again after a search
 * ==============================================================================
 
-* Included after bisect.ctl: probes the first step's injection and both final ends again, with
-* every step of the search between, and prints each read for the test to compare.
+* Included after flip_search.ctl: reads the low end of the first bracket and both injections of the
+* certifying pair again at the window, with every run of the search between, and prints each read
+* for the test to compare.
 .control
 setplot const
 let again = vector(3)
 let again[0] = -bracket_na
-let again[1] = lo_na
-let again[2] = hi_na
+let again[1] = c_lo
+let again[2] = c_hi
 let k = 0
 repeat 3
   let i_na = again[k]
   foreach src $injectors
     alter @$src[dc] = i_na * 1e-9
   end
-  tran $&t_step $&t_stop 0 $&t_max uic
+  let t_stop = t_read + t_step
+  tran $&t_step $&t_stop 0 $&t_free uic
   meas tran v_again find v($readnode) at=$&t_read
   set v_again = "$&v_again"
   set tran_plot = $curplot

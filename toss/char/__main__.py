@@ -6,6 +6,7 @@
 import argparse
 import json
 import os
+import resource
 import tomllib
 from pathlib import Path
 
@@ -37,10 +38,9 @@ def jobs_of(corner: Corner, cell: plan.Cell, netlist: Path, runs: Path) -> list[
     if cell.name == plan.PUF_CELL:
         jobs.append((("caps",), buffers.static_deck(cell, order, corner, netlist, leakage=False),
                      base / "static", buffers.static_names(cell, leakage=False)))
-        for i, slew in enumerate(plan.PUF_SLEW_NS):
-            for j, load in enumerate(plan.PUF_LOAD_PF):
-                jobs.append((("puf", i, j), puf.arc_deck(cell, order, corner, netlist, slew, load),
-                             base / f"puf_{i}_{j}", puf.arc_names()))
+        # one session for the whole table, because loading the kit's models takes 10 CPU-s
+        jobs.append((("puf",), puf.arc_deck(cell, order, corner, netlist), base / "puf",
+                     puf.arc_names(corner)))
         return jobs
     if cell.inputs or cell.outputs:
         jobs.append((("static",), buffers.static_deck(cell, order, corner, netlist),
@@ -140,32 +140,31 @@ def logic_cell(cell: plan.Cell, corner: Corner, done: dict) -> dict:
 def puf_cell(cell: plan.Cell, corner: Corner, done: dict) -> tuple[dict, dict]:
     """Caps and EQ-to-Q/QB tables: typical offset at the typical corner, residual at the others."""
     static = done[("caps",)]
-    for key, figures in done.items():
-        if key[0] != "puf":
-            continue
-        if not figures["low_end_split"] < 0 < figures["high_end_split"]:
-            raise SystemExit(f"toss.char: {cell.name} {key} at {corner.name}: the bracket does not "
-                             f"hold the flip point")
-        if figures["least_split"] < 0.5 * corner.vdd:
-            raise SystemExit(f"toss.char: {cell.name} {key} at {corner.name}: a search step had not "
-                             f"resolved (|Q - QB| = {figures['least_split']:.3g} V)")
+    figures = done[("puf",)]
+    points = {}
+    for i, j in puf.points():
+        head = puf.prefix(i, j)
+        label = (f"{cell.name} at {plan.PUF_SLEW_NS[i]} ns and {plan.PUF_LOAD_PF[j]} pF, "
+                 f"{corner.name}")
+        own = {name[len(head):]: value for name, value in figures.items() if name.startswith(head)}
+        points[f"{i}_{j}"] = dict(own, **puf.extrapolate(own, corner, label))
     case = "typ" if corner.name == plan.TYPICAL_CORNER else "max"
-    n_slew, n_load = len(plan.PUF_SLEW_NS), len(plan.PUF_LOAD_PF)
 
-    def grid(sign: str, name: str) -> list[list[float]]:
-        return [[1e9 * done[("puf", i, j)][f"{case}_{sign}_{name}"] for j in range(n_load)]
-                for i in range(n_slew)]
+    def grid(side: str, event: str, kind: str) -> list[list[float]]:
+        return [[1e9 * points[f"{i}_{j}"][f"{case}_{side}_{event}_{kind}"]
+                 for j in range(len(plan.PUF_LOAD_PF))] for i in range(len(plan.PUF_SLEW_NS))]
 
     common = dict(template="puf_2x2", slew_ns=plan.PUF_SLEW_NS, load_pf=plan.PUF_LOAD_PF, sense="non_unate")
-    arcs = {("EQ", "Q"): dict(common, cell_rise=grid("plus", "rise_delay"), cell_fall=grid("minus", "fall_delay"),
-                              rise_transition=grid("plus", "rise_slew"),
-                              fall_transition=grid("minus", "fall_slew")),
-            ("EQ", "QB"): dict(common, cell_rise=grid("minus", "rise_delay"), cell_fall=grid("plus", "fall_delay"),
-                               rise_transition=grid("minus", "rise_slew"),
-                               fall_transition=grid("plus", "fall_slew"))}
+    arcs = {("EQ", "Q"): dict(common, cell_rise=grid("plus", "rise", "delay"),
+                              cell_fall=grid("minus", "fall", "delay"),
+                              rise_transition=grid("plus", "rise", "slew"),
+                              fall_transition=grid("minus", "fall", "slew")),
+            ("EQ", "QB"): dict(common, cell_rise=grid("minus", "rise", "delay"),
+                               cell_fall=grid("plus", "fall", "delay"),
+                               rise_transition=grid("minus", "rise", "slew"),
+                               fall_transition=grid("plus", "fall", "slew"))}
     result = {"caps": {"EQ": (static["cap_EQ_rise"], static["cap_EQ_fall"])}, "arcs": arcs, "leakage": []}
-    summary = {f"{i}_{j}": done[("puf", i, j)] for i in range(n_slew) for j in range(n_load)}
-    return result, {"case": case, "points": summary}
+    return result, {"case": case, "points": points}
 
 
 # ---- Main -----------------------------------------------------------------------
@@ -193,7 +192,11 @@ def main() -> None:
 
     # longest runs first, so that the pool ends together
     jobs.sort(key=lambda job: (job[2][0] != "puf", job[2][0] != "arc"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = run_all([(deck, folder, needs) for *_, deck, folder, needs in jobs], args.jobs)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"toss.char: {len(jobs)} ngspice sessions, {cpu_s:.0f} CPU-s")
 
     done = {}
     for (corner_name, cell_name, key, *_), result in zip(jobs, figures):
@@ -229,8 +232,11 @@ def window_ns(summary: dict) -> float:
 def preamble(corner: Corner, summary: dict) -> list[str]:
     sigma = plan.SIGMA_NA[corner.name]
     residual = puf.residual_na(sigma)
-    tables = (f"the typical delay, at a net offset of {plan.TYPICAL_SIGMAS:g} sigma"
-              if corner.name == plan.TYPICAL_CORNER else "the maximum delay, at the residual offset")
+    offsets = puf.offsets_na(sigma)
+    listed = ", ".join(f"{offset:.4g}" for offset in offsets[:-1]) + f" and {offsets[-1]:.4g}"
+    tables = (f"the typical delay and transition, at a net offset of {plan.TYPICAL_SIGMAS:g} sigma"
+              if corner.name == plan.TYPICAL_CORNER else
+              "the maximum delay and its transition, at the residual offset")
     return [f"{plan.LIBRARY}__{corner.name}: generated by toss/char (python -m toss.char); do not edit.",
             "Every figure is from ngspice runs on the netlists that signoff extract writes, at",
             f"{corner.process}, {corner.vdd:g} V, {corner.temp:g} C, with the kit's combined models.",
@@ -240,8 +246,11 @@ def preamble(corner: Corner, summary: dict) -> list[str]:
             "load as Q. Offset sigma of TILE_PUFCC at this corner (signoff run of 2026-12-20):",
             f"{sigma:g} nA. Residual offset at which a {plan.BITS}-bit block holds an unresolved bit",
             f"with probability {plan.PROBABILITY:g}: {residual:.4g} nA. Minimum evaluation window, the",
-            f"greatest delay at that offset over the tables: {window_ns(summary):.3f} ns.",
-            f"Tables: {tables}."]
+            f"greatest delay at that offset over the table points and both outputs: {window_ns(summary):.3f} ns.",
+            "Delays at the residual offset are extrapolated on t = t0 + tau ln(1/offset) from runs",
+            f"at the flip point plus and minus {listed} nA, and the flip point is",
+            "corrected by those runs. Transitions at the residual offset are those of the",
+            f"{min(offsets):.4g} nA runs. Tables: {tables}."]
 
 
 if __name__ == "__main__":

@@ -59,13 +59,36 @@ TYPICAL_SIGMAS = 1.0
 TYPICAL_CORNER = "tt_025C_1v80"
 SLOW_CORNER    = "ss_100C_1v60"
 
-# Offset sigma of PUFCC_X1 on TILE_PUFCC, extracted with RC, 30 samples: signoff run
-# signoff/toss.toml of 2026-12-20 (rows pufcc_sigma_tt and pufcc_sigma_ss).
-SIGMA_NA = {"tt_025C_1v80": 3241.0, "ss_100C_1v60": 3443.7}
+# Offset sigma of PUFCC_X1 on TILE_PUFCC, extracted with RC, 30 samples, from the certified search:
+# signoff run signoff/toss.toml of 2026-12-20 (rows pufcc_sigma_tt and pufcc_sigma_ss).
+SIGMA_NA = {"tt_025C_1v80": 3244.4, "ss_100C_1v60": 3389.5}
 
-# Bisection for the flip point: from +-BRACKET_NA in BISECT_STEPS halvings, far below the residual.
-BRACKET_NA   = 4000.0
-BISECT_STEPS = 32
+# Flip point: a secant on the growth of V(Q) - V(QB) between FLIP_TIMES_NS after EQ has reached
+# 0 V, from FLIP_START_NA, over FLIP_RUNS short runs. The growth must still be linear in the offset
+# over the start bracket, and at tt with the 0.25 ns edge it is so only to about 150 nA from the
+# flip point, so the times are early and the bracket sits where this cell flips (-60 to -250 nA).
+# The latch regenerates about half as fast at ss, so the times are doubled there. The estimate is
+# within 0.25 nA, and the delay runs correct it.
+FLIP_START_NA = (0.0, -100.0)
+FLIP_RUNS     = 3
+FLIP_TIMES_NS = {"tt_025C_1v80": (0.1, 0.15), "ss_100C_1v60": (0.2, 0.3)}
+
+# Delay runs at the flip point plus and minus sigma / OFFSET_DIVISORS, each RUN_NS past EQ at 0 V,
+# which leaves at least 3 tau of the latch after the slowest crossing at the smallest offset. The delay
+# follows t0 + tau ln(1 / offset) only once the bit resolves well after EQ has fallen. From sigma / 10
+# at tt with the 0.25 ns edge, the middle run lay 1 to 2 % of tau off the line and the extrapolation
+# came out up to 2.4 % long.
+OFFSET_DIVISORS = (100, 300, 1000)
+RUN_NS          = {"tt_025C_1v80": 1.2, "ss_100C_1v60": 2.0}
+
+# Limits of the extrapolation. A bend of the law shows as the middle run's residual, and moves the
+# delay at the residual offset by 20 to 25 times as much, so the residual is held within 0.2 % of
+# tau (the runs here leave at most 0.06 %). The plus and minus taus of one edge must agree within
+# 0.5 %, because the layout is symmetric. The regression that finds the flip error takes the delay
+# as linear in error / offset, which holds to 2 % of the error at a quarter of the smallest offset.
+FIT_TOLERANCE    = 0.002
+TAU_TOLERANCE    = 0.005
+FLIP_ERROR_LIMIT = 0.25
 
 # Q starts at the latch's trip point near vdd/2, so a 50 % crossing does not exist on the falling
 # output. PUF delays run from EQ at 50 % to the output at 80 % (rise) or 20 % (fall); transitions

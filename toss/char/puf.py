@@ -1,19 +1,25 @@
 # ==============================================================================
 # puf.py
-# Evaluate arcs of the PUF bit at stated offsets
+# Evaluate arcs of the PUF bit and their extrapolation
 # ==============================================================================
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from toss.char import plan
 from toss.char.buffers import FIG, deck, net, ramp_ns
 from toss.char.ngspice import Corner
 
-T_POWER   = 1.0   # ns, VPWR ramp
-T_RELEASE = 2.0   # ns, EQ starts to fall
-T_SIGN    = 4.5   # ns after the ramp, when the sign of Q - QB is read, and end of a residual run
-T_TYPICAL = 3.0   # ns after the ramp, end of a run at the typical offset
+T_POWER   = 1.0     # ns, VPWR ramp
+T_RELEASE = 2.0     # ns, EQ starts to fall
+STEP_NS   = 0.002   # ns, every run; the flip point moves with the step
+
+SIDES  = ("plus", "minus")
+EVENTS = ("rise", "fall")
+KINDS  = ("delay", "slew")
 
 
 def residual_na(sigma_na: float) -> float:
@@ -21,103 +27,232 @@ def residual_na(sigma_na: float) -> float:
     return plan.PROBABILITY * math.sqrt(2 * math.pi) / (2 * plan.BITS) * sigma_na
 
 
-def arc_deck(cell: plan.Cell, order: list[str], corner: Corner, netlist: Path,
-             slew_ns: float, load_pf: float) -> str:
-    """The flip point by bisection, then EQ falling to Q and QB at +-typical and +-residual offsets.
+def offsets_na(sigma_na: float) -> list[float]:
+    return [sigma_na / divisor for divisor in plan.OFFSET_DIVISORS]
 
-    Every run is a first power-up with uic. The injection flows from QB into Q from the start of
-    release, so a positive one favours Q high (response 1). A step reads the sign of Q - QB only
-    once the bit has resolved, because near the flip point the injection can still reverse an
-    early difference; least_split is the smallest |Q - QB| read. Figures: flip_na, then for each case
-    (typ_plus, typ_minus, max_plus, max_minus) the delays and transitions of Q and QB."""
-    ramp = ramp_ns(slew_ns)
-    t_end = T_RELEASE + ramp
+
+def run_offsets(corner: Corner) -> dict[str, float]:
+    """Offset of each pair of delay runs by tag, d0 the largest; typ only at the typical corner."""
     sigma = plan.SIGMA_NA[corner.name]
-    offsets = {"typ": plan.TYPICAL_SIGMAS * sigma, "max": residual_na(sigma)}
+    runs = {f"d{k}": offset for k, offset in enumerate(offsets_na(sigma))}
+    if corner.name == plan.TYPICAL_CORNER:
+        runs["typ"] = plan.TYPICAL_SIGMAS * sigma
+    return runs
+
+
+def points() -> list[tuple[int, int]]:
+    return [(i, j) for i in range(len(plan.PUF_SLEW_NS)) for j in range(len(plan.PUF_LOAD_PF))]
+
+
+def prefix(i: int, j: int) -> str:
+    return f"p{i}{j}_"
+
+
+# ---- Deck -------------------------------------------------------------------------
+
+def _run(stop_ns: float, reads: list[str]) -> list[str]:
+    """One first power-up with uic, its reads, then back to the const plot without the tran plot."""
+    return [f"tran {STEP_NS}n {stop_ns:.6g}n 0 {STEP_NS}n uic", *reads,
+            "set s_plot = $curplot", "setplot const", "destroy $s_plot"]
+
+
+def _point(corner: Corner, i: int, j: int) -> list[str]:
+    """Flip estimate and delay runs of one table point."""
+    slew_ns, load_pf = plan.PUF_SLEW_NS[i], plan.PUF_LOAD_PF[j]
+    t_low = T_RELEASE + ramp_ns(slew_ns)
+    early, late = (t_low + t for t in plan.FLIP_TIMES_NS[corner.name])
+    t_stop = t_low + plan.RUN_NS[corner.name]
     eq, q, qb = net("EQ"), net("Q"), net("QB")
+    vdd = corner.vdd
+    mid, near, far = plan.DELAY_MID * vdd, plan.PUF_NEAR * vdd, plan.PUF_FAR * vdd
+    low_near, low_far = (1 - plan.PUF_NEAR) * vdd, (1 - plan.PUF_FAR) * vdd
+    slew_scale = (plan.SLEW_HIGH - plan.SLEW_LOW) / (plan.PUF_FAR - plan.PUF_NEAR)
+    name = prefix(i, j)
+
+    # secant state lives in the const plot, so that each tran plot can be destroyed after its read
+    growth_run = _run(late + 0.01, [
+        f"meas tran early find v(split) at={early:.6g}n",
+        f"meas tran late find v(split) at={late:.6g}n",
+        "let growth = late - early",
+        "set s_growth = \"$&growth\""])
+    first, second = plan.FLIP_START_NA
+    control = ["",
+               f"* ---- slew {slew_ns} ns, load {load_pf} pF",
+               f"alter Cq = {load_pf}p",
+               f"alter Cqb = {load_pf}p",
+               f"alter @VEQ[pwl] = [ {_eq_pwl(slew_ns, vdd)} ]",
+               "",
+               "* flip estimate",
+               f"let flip_last = {first}",
+               f"let flip_next = {second}",
+               "alter Vamp dc = flip_last",
+               *growth_run,
+               "let growth_last = $s_growth",
+               f"repeat {plan.FLIP_RUNS - 1}",
+               "  alter Vamp dc = flip_next",
+               *[f"  {line}" for line in growth_run],
+               "  let growth_next = $s_growth",
+               "  let flip_new = flip_next - growth_next * (flip_next - flip_last) / (growth_next - growth_last)",
+               "  let flip_last = flip_next",
+               "  let growth_last = growth_next",
+               "  let flip_next = flip_new",
+               "end",
+               "let flip_na = flip_next",
+               f"{FIG} {name}flip_na = $&flip_na"]
+
+    for tag, offset in run_offsets(corner).items():
+        for side, rising, falling in (("plus", q, qb), ("minus", qb, q)):
+            run = f"{name}{tag}_{side}"
+            # a run that has not resolved measures nothing, so its crossings are missing figures
+            control += [
+                "",
+                f"* {tag}, {side}",
+                f"let amp_na = flip_na {'+' if side == 'plus' else '-'} {offset:.9g}",
+                "alter Vamp dc = amp_na",
+                f"{FIG} {run}_offset_na = {offset:.9g}",
+                *_run(t_stop + 0.01, [
+                    f"meas tran high_end find v({rising}) at={t_stop:.6g}n",
+                    f"meas tran low_end find v({falling}) at={t_stop:.6g}n",
+                    f"if high_end > {far:.6g} & low_end < {low_far:.6g}",
+                    f"  meas tran rise_delay trig v({eq}) val={mid:.6g} fall=1 targ v({rising}) val={far:.6g} rise=last",
+                    f"  meas tran fall_delay trig v({eq}) val={mid:.6g} fall=1 targ v({falling}) val={low_far:.6g} fall=last",
+                    f"  meas tran rise_part trig v({rising}) val={near:.6g} rise=last targ v({rising}) val={far:.6g} rise=last",
+                    f"  meas tran fall_part trig v({falling}) val={low_near:.6g} fall=last targ v({falling}) val={low_far:.6g} fall=last",
+                    f"  let rise_slew = rise_part * {slew_scale:.6g}",
+                    f"  let fall_slew = fall_part * {slew_scale:.6g}",
+                    *[f"  {FIG} {run}_{event}_{kind} = $&{event}_{kind}" for event in EVENTS for kind in KINDS],
+                    "end"]),
+            ]
+    return control
+
+
+def _eq_pwl(slew_ns: float, vdd: float) -> str:
+    return f"0 0 {T_POWER}n {vdd:g} {T_RELEASE}n {vdd:g} {T_RELEASE + ramp_ns(slew_ns):.6g}n 0"
+
+
+def arc_deck(cell: plan.Cell, order: list[str], corner: Corner, netlist: Path) -> str:
+    """EQ falling to Q and QB at every table point, each at its flip point plus and minus stated offsets.
+
+    The injection flows from QB into Q from the start of release, so a positive one favours Q high
+    (response 1). Figures, each prefixed pIJ_ for slew index I and load index J: flip_na, the
+    estimate, then for each run tag and side the offset and, when the run resolved, the delays and
+    transitions of the rising and the falling output."""
+    q, qb = net("Q"), net("QB")
     lines = [f"Vpwr vpwr 0 pwl(0 0 {T_POWER}n {{vdd}})",
-             f"VEQ {eq} 0 pwl(0 0 {T_POWER}n {{vdd}} {T_RELEASE}n {{vdd}} {t_end:.6g}n 0)",
-             f"Cq {q} 0 {load_pf}p",
-             f"Cqb {qb} 0 {load_pf}p",
+             f"VEQ {net('EQ')} 0 pwl({_eq_pwl(plan.PUF_SLEW_NS[0], corner.vdd)})",
+             f"Cq {q} 0 {plan.PUF_LOAD_PF[0]}p",
+             f"Cqb {qb} 0 {plan.PUF_LOAD_PF[0]}p",
              f"Vshape shape 0 pwl(0 0 {T_RELEASE}n 0 {T_RELEASE + 0.01}n 1)",
              "Vamp amp 0 dc 0",
              f"Binj {qb} {q} I = 1e-9 * v(amp) * v(shape)",
              f"Esplit split 0 {q} {qb} 1"]
-    mid, near, far = plan.DELAY_MID * corner.vdd, plan.PUF_NEAR * corner.vdd, plan.PUF_FAR * corner.vdd
-    low_near, low_far = (1 - plan.PUF_NEAR) * corner.vdd, (1 - plan.PUF_FAR) * corner.vdd
-    step = 0.002
-
-    # search state lives in the const plot, so that each tran plot can be destroyed after its read
-    control = ["setplot const",
-               f"let lo_na = {-plan.BRACKET_NA}",
-               f"let hi_na = {plan.BRACKET_NA}",
-               f"alter Vamp dc = {-plan.BRACKET_NA}",
-               f"tran {step}n {t_end + T_SIGN + 0.05:.6g}n 0 {step}n uic",
-               f"meas tran split find v(split) at={t_end + T_SIGN:.6g}n",
-               "set s_low_end = \"$&split\"",
-               "set s_plot = $curplot", "setplot const", "destroy $s_plot",
-               f"alter Vamp dc = {plan.BRACKET_NA}",
-               f"tran {step}n {t_end + T_SIGN + 0.05:.6g}n 0 {step}n uic",
-               f"meas tran split find v(split) at={t_end + T_SIGN:.6g}n",
-               "set s_high_end = \"$&split\"",
-               "set s_plot = $curplot", "setplot const", "destroy $s_plot",
-               f"{FIG} low_end_split = $s_low_end",
-               f"{FIG} high_end_split = $s_high_end",
-               f"let least_split = {corner.vdd}",
-               f"repeat {plan.BISECT_STEPS}",
-               "  let mid_na = (lo_na + hi_na) / 2",
-               "  alter Vamp dc = mid_na",
-               f"  tran {step}n {t_end + T_SIGN + 0.05:.6g}n 0 {step}n uic",
-               f"  meas tran split find v(split) at={t_end + T_SIGN:.6g}n",
-               "  set s_split = \"$&split\"",
-               "  set s_plot = $curplot", "  setplot const", "  destroy $s_plot",
-               "  let size = abs($s_split)",
-               "  if size < least_split",
-               "    let least_split = size",
-               "  end",
-               "  if $s_split > 0",
-               "    let hi_na = mid_na",
-               "  else",
-               "    let lo_na = mid_na",
-               "  end",
-               "end",
-               "let flip_na = (lo_na + hi_na) / 2",
-               "let width_na = hi_na - lo_na",
-               f"{FIG} flip_na = $&flip_na",
-               f"{FIG} width_na = $&width_na",
-               f"{FIG} least_split = $&least_split"]
-    for case, offset in offsets.items():
-        t_stop = t_end + (T_TYPICAL if case == "typ" else T_SIGN + 0.05)
-        for sign, rising, falling in (("plus", q, qb), ("minus", qb, q)):
-            tag = f"{case}_{sign}"
-            value = f"flip_na {'+' if sign == 'plus' else '-'} {offset:.9g}"
-            control += [
-                "",
-                f"* {case} offset, {sign}",
-                f"let amp_na = {value}",
-                "alter Vamp dc = amp_na",
-                f"tran {step}n {t_stop:.6g}n 0 {step}n uic",
-                f"meas tran rise_delay trig v({eq}) val={mid:.6g} fall=1 targ v({rising}) val={far:.6g} rise=last",
-                f"meas tran fall_delay trig v({eq}) val={mid:.6g} fall=1 targ v({falling}) val={low_far:.6g} fall=last",
-                f"meas tran rise_part trig v({rising}) val={near:.6g} rise=last targ v({rising}) val={far:.6g} rise=last",
-                f"meas tran fall_part trig v({falling}) val={low_near:.6g} fall=last targ v({falling}) val={low_far:.6g} fall=last",
-                f"let rise_slew = rise_part * {(plan.SLEW_HIGH - plan.SLEW_LOW) / (plan.PUF_FAR - plan.PUF_NEAR):.6g}",
-                f"let fall_slew = fall_part * {(plan.SLEW_HIGH - plan.SLEW_LOW) / (plan.PUF_FAR - plan.PUF_NEAR):.6g}",
-                f"{FIG} {tag}_offset_na = {offset:.9g}",
-                f"{FIG} {tag}_rise_delay = $&rise_delay",
-                f"{FIG} {tag}_fall_delay = $&fall_delay",
-                f"{FIG} {tag}_rise_slew = $&rise_slew",
-                f"{FIG} {tag}_fall_slew = $&fall_slew",
-                "set s_plot = $curplot", "setplot const", "destroy $s_plot",
-            ]
-    return deck(f"{cell.name} EQ to Q and QB at {slew_ns} ns and {load_pf} pF", cell, order, corner,
-                netlist, lines, control)
+    control = ["setplot const"]
+    for i, j in points():
+        control += _point(corner, i, j)
+    return deck(f"{cell.name} EQ to Q and QB", cell, order, corner, netlist, lines, control)
 
 
-def arc_names() -> list[str]:
-    names = ["flip_na", "width_na", "least_split", "low_end_split", "high_end_split"]
-    for case in ("typ", "max"):
-        for sign in ("plus", "minus"):
-            names += [f"{case}_{sign}_{name}" for name in
-                      ("offset_na", "rise_delay", "fall_delay", "rise_slew", "fall_slew")]
+def arc_names(corner: Corner) -> list[str]:
+    """Figures that every deck prints; crossings are missing when a run has not resolved."""
+    names = []
+    for i, j in points():
+        names.append(f"{prefix(i, j)}flip_na")
+        names += [f"{prefix(i, j)}{tag}_{side}_offset_na" for tag in run_offsets(corner) for side in SIDES]
     return names
+
+
+# ---- Extrapolation to the residual offset -------------------------------------------
+
+@dataclass(frozen=True)
+class LogFit:
+    """t = t0 + tau ln(1 / offset), least squares over three runs, and the middle run's residual."""
+    t0: float
+    tau: float
+    residual: float
+
+    def at(self, offset_na: float) -> float:
+        return self.t0 + self.tau * math.log(1 / offset_na)
+
+
+def fit_log(offsets: list[float], delays: list[float]) -> LogFit:
+    xs = [math.log(1 / offset) for offset in offsets]
+    x_mean, y_mean = sum(xs) / len(xs), sum(delays) / len(delays)
+    sxx = sum((x - x_mean) ** 2 for x in xs)
+    tau = sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, delays)) / sxx
+    t0 = y_mean - tau * x_mean
+    middle = sorted(range(len(xs)), key=lambda k: xs[k])[len(xs) // 2]
+    return LogFit(t0, tau, delays[middle] - (t0 + tau * xs[middle]))
+
+
+def flip_error(offsets: list[float], plus: list[float], minus: list[float], tau: float) -> float:
+    """Estimate less true flip point, from the plus and minus delays of one edge; tau is their mean.
+
+    With the estimate off by e the runs sit at d + e and d - e, so to first order in e / d
+    plus - minus = c + (tau_plus - tau_minus) ln(1/d) - 2 tau e / d. The difference is regressed
+    on 1/d with ln(1/d) beside it, so that unequal taus are not taken for a flip error."""
+    d = np.array(offsets)
+    basis = np.column_stack([np.ones_like(d), np.log(1 / d), 1 / d])
+    coefficients = np.linalg.lstsq(basis, np.array(plus) - np.array(minus), rcond=None)[0]
+    return float(-coefficients[2] / (2 * tau))
+
+
+def extrapolate(figures: dict, corner: Corner, label: str) -> dict:
+    """Delays at the residual offset of one table point, from its runs, with the checks that allow it.
+
+    figures are those of one point without the pIJ_ prefix, in s and nA. The result holds the flip
+    point and its correction, each fit, and max_SIDE_EVENT_delay and _slew: the extrapolated delay
+    and the transition of the smallest offset's run, with typ_ ones at the typical corner."""
+    runs = run_offsets(corner)
+    for tag in runs:
+        for side in SIDES:
+            for event in EVENTS:
+                for kind in KINDS:
+                    if f"{tag}_{side}_{event}_{kind}" not in figures:
+                        raise SystemExit(
+                            f"toss.char: {label}: the {side} run at {runs[tag]:.4g} nA has no {event} "
+                            f"{kind}, it had not resolved {plan.RUN_NS[corner.name]:g} ns after EQ fell")
+
+    sigma = plan.SIGMA_NA[corner.name]
+    offsets = offsets_na(sigma)
+    tags = [f"d{k}" for k in range(len(offsets))]
+    smallest = tags[offsets.index(min(offsets))]
+    residual = residual_na(sigma)
+
+    def delays(side: str, event: str) -> list[float]:
+        return [figures[f"{tag}_{side}_{event}_delay"] for tag in tags]
+
+    # flip error, one for the point, from both events
+    errors = []
+    for event in EVENTS:
+        tau = sum(fit_log(offsets, delays(side, event)).tau for side in SIDES) / 2
+        errors.append(flip_error(offsets, delays("plus", event), delays("minus", event), tau))
+    error = sum(errors) / len(errors)
+    if abs(error) > plan.FLIP_ERROR_LIMIT * min(offsets):
+        raise SystemExit(f"toss.char: {label}: the flip estimate is off by {error:.3g} nA, more than "
+                         f"{plan.FLIP_ERROR_LIMIT:g} of the smallest offset")
+
+    result = {"flip_estimate_na": figures["flip_na"], "flip_error_na": error,
+              "flip_na": figures["flip_na"] - error, "residual_na": residual}
+    for event in EVENTS:
+        fits = {"plus": fit_log([d + error for d in offsets], delays("plus", event)),
+                "minus": fit_log([d - error for d in offsets], delays("minus", event))}
+        for side, fit in fits.items():
+            if fit.tau <= 0:
+                raise SystemExit(f"toss.char: {label}: the {side} {event} delay does not grow as the "
+                                 f"offset falls (tau = {fit.tau * 1e12:.4g} ps)")
+            if abs(fit.residual) > plan.FIT_TOLERANCE * fit.tau:
+                raise SystemExit(f"toss.char: {label}: the {side} {event} delays are not on "
+                                 f"t0 + tau ln(1/offset), the middle one is {fit.residual * 1e12:.3g} ps "
+                                 f"off (tau {fit.tau * 1e12:.4g} ps)")
+            result[f"tau_{side}_{event}"] = fit.tau
+            result[f"fit_residual_{side}_{event}"] = fit.residual
+            result[f"max_{side}_{event}_delay"] = fit.at(residual)
+            result[f"max_{side}_{event}_slew"] = figures[f"{smallest}_{side}_{event}_slew"]
+        taus = [fit.tau for fit in fits.values()]
+        if abs(taus[0] - taus[1]) > plan.TAU_TOLERANCE * sum(taus) / 2:
+            raise SystemExit(f"toss.char: {label}: tau of the {event} differs between the sides, "
+                             f"{taus[0] * 1e12:.4g} ps (plus) and {taus[1] * 1e12:.4g} ps (minus)")
+    if "typ" in runs:
+        result.update({f"typ_{side}_{event}_{kind}": figures[f"typ_{side}_{event}_{kind}"]
+                       for side in SIDES for event in EVENTS for kind in KINDS})
+    return result

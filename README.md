@@ -28,15 +28,14 @@ laygo2 0.6.9, numpy, gdstk, matplotlib, pytest and pyyaml.
 | `make test` | runs the tests (pytest), then `signoff run` on every configuration, then the tests that read its report; CI calls it |
 
 `make layout` builds `build/gds/CELL.gds`, `build/netlist/CELL.spice` and, for row cells,
-`build/lef/CELL.lef`, one rule per cell. `make lib` extracts the row cells with `signoff extract`
+`build/lef/CELL.lef`, one rule per cell, each remade only when a source that draws it changes.
+`make lib` extracts the row cells with `signoff extract`
 and characterises them with `python -m toss.char` into `build/lib/` and `build/verilog/`. `make
 views` copies the LEF, Liberty and Verilog models just built into `lef/`, `lib/` and `verilog/`,
 which are committed; signoff's rebuilt check holds the LEF and Liberty equal. `make block` (that is,
 `make -C flow` after `make layout`) places and routes the block of `flow/` with ORFS into
 `build/block/`. `make probes RUN=name` and `make probes-dr20 RUN=name` run the schematic probes of
-the review cases, outside CI. `make offset-ratio` runs the
-offset bench at tt with its samples through `signoff sim` and checks the goal pufcc_offset_ratio_tt
-with the project's own script, the check that a planted fault uses where signoff cannot.
+the review cases, outside CI.
 
 ## 3. Tools the project needs
 
@@ -71,8 +70,8 @@ The sources are laid out as in the table below.
 | `benches/drive.sp` | delay and energy of EVDRV_X2 and OBUF_X2 beside the kit's buf_2 |
 | `benches/force_pufcc.sp` | the forced-outcome proof and the equalise row of PUFCC_X1 on TILE_PUFCC |
 | `benches/force_pufcc_cell.sp` | the forced-outcome proof on the bare PUFCC_X1, the netlist of its Liberty |
-| `benches/offset_pufcc.sp`, `benches/offset_ratio.py` | the offset rows of PUFCC_X1 on TILE_PUFCC, by bisection on an injected current; the project's own check of the offset-ratio goal (`make offset-ratio`) |
-| `benches/probes/` | the schematic probes of the review cases, and `bisect.ctl`, the search that the offset bench uses |
+| `benches/offset_pufcc.sp`, `benches/flip_search.ctl` | the offset rows of PUFCC_X1 on TILE_PUFCC: the injected current at which the response flips, placed by a secant on the growth of V(Q) - V(QB) and certified by two reads after the corner's evaluation window |
+| `benches/probes/` | the schematic probes of the review cases, and `bisect.ctl`, their search |
 | `flow/` | the routed block: its ORFS configuration, constraints, structural Verilog and hook scripts |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/`, `tests/cases/`, `tests/faults/` | the tests, the inputs that they write, the planted faults |

@@ -56,43 +56,116 @@ PUFCC_X1 has no logic function. Its Liberty arcs run from EQ falling to Q and QB
 EQ slews of 0.05 and 0.25 ns and loads of 1 and 4 fF on each of Q and QB. Q starts at the latch's
 trip point near vdd/2, where a falling output never crosses 50 %, so each delay runs from EQ at 50 %
 to the output at 80 % (rise) or 20 % (fall), and each transition is the 65 to 80 % (35 to 20 %) time
-times four. For every table point a bisection of 32 steps from +-4000 nA finds the injected current
-at which the bit flips, reading the sign of Q - QB only once the bit has resolved. The arc is then run
-at the flip point plus and minus a stated offset.
+times four. A current injected from QB into Q from the start of release sets the net offset of the
+bit. Every run is a first power-up from 0 V with uic at a fixed step of 2 ps, since the flip point
+moves with the step. One ngspice session per corner holds all four table points, because loading
+the kit's models costs about 10 CPU-s a session.
 
-The typical delay (the tables of tt_025C_1v80) is taken at one sigma. The maximum delay (the tables
-of ss_100C_1v60) is taken at the residual offset r = P sqrt(2 pi) / 64 sigma, at which a 32-bit
-block holds an unresolved bit with probability P. The greatest delay at r over the tables is the
-minimum evaluation window. Sigma is the offset sigma of TILE_PUFCC at each corner from the signoff
-run of 2026-12-20. The figures of `make lib` of 2026-12-20 are given in the table below (Q at
-0.05 ns and 1 fF).
+The typical delay (the tables of tt_025C_1v80) is taken at one sigma from the flip point, the
+injection at which the bit flips. The maximum delay (the tables of ss_100C_1v60) is taken at the
+residual offset r = P sqrt(2 pi) / 64 sigma, at which a 32-bit block holds an unresolved bit with
+probability P. The greatest delay at r over the table points and both outputs is the minimum
+evaluation window, and it is stated in the header of each corner's Liberty file. Sigma is the offset
+sigma of TILE_PUFCC at each corner from the signoff run of 2026-12-20.
+
+### 3.1 Flip point
+
+The flip point is first estimated as the zero of the growth of V(Q) - V(QB) between two fixed times
+after EQ has reached 0 V, by a secant over three short runs from 0 and -100 nA. The times are 0.10
+and 0.15 ns at tt_025C_1v80 and 0.20 and 0.30 ns at ss_100C_1v60, where the latch regenerates about
+half as fast. They are early because the growth must still be linear in the offset over the start
+bracket. At tt_025C_1v80 with the 0.25 ns edge it is so only to about 150 nA from the flip point,
+and the flip points of this cell lie between -62 and -248 nA. The estimate is within 0.23 nA of a
+32-step bisection at every table point, and the delay runs of section 3.2 correct it.
+
+### 3.2 Delays at the residual offset
+
+Near the flip point the latch regenerates exponentially, so the delay follows t = t0 + tau ln(1/d)
+at a net offset d. Each table point is run at the flip estimate plus and minus sigma/100, sigma/300
+and sigma/1000 (34.4, 11.5 and 3.44 nA at ss_100C_1v60), and each side and output edge is fitted
+by least squares on ln d and extrapolated to r. An error e of the estimate puts the runs at d + e
+and d - e, so the plus and minus delays of one edge differ by about 2 tau e / d. Their difference is
+regressed on 1/d, with ln(1/d) beside it to take up unequal taus, which gives e, and the offsets
+are shifted by e before the final fit. Transitions at r are those of the sigma/1000 runs, which
+differ from runs at r by at most 0.04 ps (section 3.2, last table).
+
+The offsets must be small enough that the bit resolves well after EQ has fallen. From sigma/10,
+sigma/30 and sigma/100 at tt_025C_1v80 with the 0.25 ns edge, the middle run lay 1 to 2 % of tau off
+the line and the extrapolation came out up to 2.4 % long (a scratch study of 2026-12-20, not
+committed). The characteriser stops with the reason when one of the checks in the table below
+fails.
+
+| check | limit |
+|---|---|
+| every delay run has resolved | output beyond 80 % (20 %) 1.2 ns (tt) or 2.0 ns (ss) after EQ reached 0 V, all four crossings measured |
+| flip correction e | at most a quarter of the smallest offset |
+| tau of each fit | positive |
+| middle run's residual from its fitted line | at most 0.2 % of tau |
+| tau of the plus and the minus fit of one edge | equal within 0.5 % |
+
+The residual limit follows from the study above, in which the extrapolation moved by 20 to 25 times
+the middle run's residual. The regression for e takes the delay as linear in e / d, which holds to
+2 % of e at a quarter of the smallest offset. The figures of `make lib` of 2026-12-20 that these
+limits hold are given in the table below.
+
+| corner | tau (ps) | largest residual (% of tau) | largest tau difference (%) | largest e (nA) | smallest offset (nA) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 62.2 to 69.5 | 0.057 | 0.12 | 0.22 | 3.24 |
+| ss_100C_1v60 | 133.2 to 148.8 | 0.012 | 0.05 | 0.21 | 3.44 |
+
+The extrapolation was compared once with the bisection characteriser of commit f6531ea, whose
+`make lib` of 2026-12-20 gave the Liberty files committed before it. That characteriser found the
+flip point of every table point by a 32-step bisection from +-4000 nA and ran the arcs at r itself.
+The comparison over the four table points, both outputs and both sides is given in the table below.
+
+| corner | flip point, largest difference (nA) | delay at r, largest difference (ps) | transition at r, largest difference (ps) | window, bisection (ns) | window, extrapolated (ns) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.003 | 1.2 (0.10 %) | 0.02 | 1.510 | 1.510 |
+| ss_100C_1v60 | 0.003 | 1.7 (0.06 %) | 0.04 | 3.049 | 3.048 |
+
+The bisection ended 1.9e-6 nA wide, 1.4 % of r, which alone moves a delay at r by 2 ps at
+ss_100C_1v60, and its plus and minus runs of one edge differ by up to 2.6 ps. The differences above
+are of that size.
+
+### 3.3 Figures
+
+The figures of the committed Liberty files are given in the table below (Q at 0.05 ns and 1 fF), from
+`make lib` of 2026-12-20 with the sigmas of the certified offset search (signoff run of 2026-12-20,
+rows pufcc_sigma_tt and pufcc_sigma_ss). The runs at one sigma are made at tt_025C_1v80 only, since
+the tables of ss_100C_1v60 hold the maximum. The comparison above was made with the sigmas of the
+earlier bisection search (3241.0 and 3443.7 nA), which gave windows of 1.510 and 3.048 ns.
 
 | corner | sigma (nA) | P | r (nA) | Q rise, 1 sigma (ps) | Q fall, 1 sigma (ps) | Q rise at r (ps) | Q fall at r (ps) | minimum evaluation window (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3241.0 | 1e-6 | 1.269e-4 | 288.5 | 238.0 | 1350.5 | 1298.5 | 1.510 |
-| ss_100C_1v60 | 3443.7 | 1e-6 | 1.349e-4 | 455.6 | 406.0 | 2728.4 | 2674.6 | 3.049 |
+| tt_025C_1v80 | 3244.4 | 1e-6 | 1.271e-4 | 288.5 | 237.9 | 1350.4 | 1298.7 | 1.510 |
+| ss_100C_1v60 | 3389.5 | 1e-6 | 1.328e-4 | not run | not run | 2729.5 | 2677.2 | 3.051 |
 
 The window is set by the slowest table point, 0.05 ns of EQ slew with 4 fF on each output. A slower
 EQ edge gives shorter delays from its 50 % point, because the switch releases the pair at about
-1.3 V, before EQ reaches half the supply. Between the offsets the delay rises by about 320 ps a
-decade at ss_100C_1v60 (a scratch run from 1000 nA down to 1e-4 nA, not committed), so each factor
-of ten in P moves the window by about that much.
+1.3 V, before EQ reaches half the supply. At the slowest point tau is 69.5 ps at tt_025C_1v80 and
+148.8 ps at ss_100C_1v60, so each factor of ten in P moves the window by tau ln 10, 160 ps and
+343 ps.
 
 ## 4. Checks
 
 `signoff run signoff/toss.toml` of 2026-12-20 passed liberty (53 items), logic (19) and arcs (42) for
 EVDRV_X2, OBUF_X2, TIE and TAPCAP, and liberty for PUFCC_X1. Logic and arcs of PUFCC_X1 stand on the
 bench `force_pufcc_cell`, the forced-outcome proof on the bare cell (row `pufcc_cell_forced`, 1.0 of
-vdd at both corners), because signoff does not re-simulate a cell with no logic function.
+vdd at both corners), because signoff does not re-simulate a cell with no logic function. The run of
+2026-12-20 that measured the sigmas of section 3.3 read the Liberty files of the extrapolation with
+the earlier sigmas; the committed files are checked by the CI run named in "PUFCC_X1: the cell, its
+tile, the forced-outcome proof and the offset", section 9.
 
 The PUF arcs are compared with a second simulation in tests/test_puf_arcs.py, a deck of its own that
-finds the flip point on V(Q) against vdd/2 from +-10000 nA and computes the residual offset itself. The
-comparison below is from the run of 2026-12-20 on the Liberty files of section 3.
+finds the flip point on V(Q) against vdd/2 by a 36-step bisection from +-10000 nA, computes the
+residual offset itself and runs the arc at r, not extrapolated. The comparison in the table below is
+from the pytest run of 2026-12-20 on the committed Liberty files. The Liberty files of the bisection
+characteriser held 2728.4 and 2674.6 ps at ss_100C_1v60 (with a sigma of 3443.7 nA).
 
 | corner | offset | Liberty Q rise / fall (ps) | second simulation (ps) | allowed |
 |---|---|---|---|---|
-| ss_100C_1v60 | r, 1.349e-4 nA | 2728.4 / 2674.6 | 2727.6 / 2675.3 | 0.5 % |
-| tt_025C_1v80 | 1 sigma | 288.5 / 238.0 | 288.5 / 238.0 | 2 % |
+| ss_100C_1v60 | r, 1.328e-4 nA | 2729.5 / 2677.2 | 2729.7 / 2677.4 | 0.5 % |
+| tt_025C_1v80 | 1 sigma | 288.5 / 237.9 | 288.5 / 237.9 | 2 % |
 
 Q's rise and fall differ by 2 % at ss_100C_1v60 and 19 % at tt_025C_1v80, so a swapped edge fails
 too. tests/test_liberty_views.py requires each Verilog specify delay to be its stated table point,
@@ -110,11 +183,31 @@ delays from the tt_025C_1v80 tables at a stated point: 0.0531 ns and 0.0126 pF f
 
 ## 6. Run time
 
-`python -m toss.char` took 83 s wall and 10.1 CPU-minutes on eight cores (2026-12-20), of which the
-eight PUFCC_X1 sessions, each a search of 34 runs and four arcs, take about two thirds. The tests of
-tests/test_puf_arcs.py take about 1.9 CPU-minutes. `.ci/run` rebuilds the Liberty files and the
-routed block. Its runs on clean clones with an empty HOME, pinned to two cores (`taskset -c 0,1`),
-are given in the table below. Both ended SIGNOFF PASS (devices) and SIGNOFF OPEN (toss).
+The run times of the characteriser on eight cores, all on 2026-12-20, are given in the table below,
+beside those of the bisection characteriser of commit f6531ea. `python -m toss.char` prints the sum
+of its ngspice sessions' CPU time. The bisection ran each table point of PUFCC_X1 in a session of
+its own, a search of 34 runs and four arcs. The PUFCC_X1 sessions were also rerun alone, one at a
+time, to set them apart from the logic cells.
+
+| run | wall (s) | CPU (s, user + system) |
+|---|---|---|
+| `make lib`, bisection characteriser | 105 | 704 |
+| `python -m toss.char`, bisection characteriser, run after the extrapolating one | 112 | 842 |
+| `make lib`, extrapolating characteriser (ngspice 385 CPU-s) | 52 | 387 |
+| PUFCC_X1 sessions alone, bisection (eight) | not taken | 433 |
+| PUFCC_X1 sessions alone, extrapolating (two) | not taken | 72 |
+
+The first row includes `signoff extract`, a few seconds. Three earlier runs of `make lib` with the
+extrapolating characteriser took 402, 441 and 450 CPU-s, so runs on this machine spread by about
+15 %. Most of the remaining CPU time is that of the logic cells' sessions. `.option klu` was tried on
+an earlier form of the PUF decks (one session a table point, scratch runs of 2026-12-20). Every
+printed figure came out the same to all digits, and the eight sessions took 142 CPU-s with KLU and
+138 CPU-s without, so the decks keep the default solver.
+
+The tests of tests/test_puf_arcs.py take about 1.9 CPU-minutes. `.ci/run` rebuilds the Liberty
+files and the routed block. Its runs on clean clones with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), are given in the table below. Both ended SIGNOFF PASS (devices) and SIGNOFF
+OPEN (toss), and both predate the extrapolating characteriser.
 
 | commit | wall (s) | CPU (min, user + system) | signoff/devices.toml (s) | signoff/toss.toml (s) |
 |---|---|---|---|---|

@@ -78,8 +78,8 @@ equalise. The figures of that run at both corners are given in the table below.
 | V(Y) / vdd after -Ioff | 2.1e-7 | 2.7e-6 | |
 | `eq_diff_mv` (row pufcc_equalised) | 1.19 | 17.74 | at most 50 |
 | EQ to Y, +Ioff (ps) | 262.3 | 402.6 | |
-| EQ to abs(V(Q) - V(QB)) = 0.9 vdd, +Ioff (ps) | 315.4 | 438.9 | |
-| the same, -Ioff (ps) | 316.8 | 440.6 | |
+| EQ to abs(V(Q) - V(QB)) = 0.9 vdd, +Ioff (row pufcc_resolved_plus, ps) | 315.4 | 438.9 | at most 1000 |
+| the same, -Ioff (row pufcc_resolved_minus, ps) | 316.8 | 440.6 | at most 1000 |
 | energy, 1 ns before release to 1 ns after (fJ) | 192.7 | 97.5 | |
 | supply current in the last 1 ns of equalise (uA) | 65.7 | 27.9 | |
 
@@ -90,24 +90,56 @@ minimum evaluation window is to bound.
 ## 4. The offset bench
 
 `benches/offset_pufcc.sp` (bench `offset_pufcc`) runs one ngspice session a sample on the extracted
-tile. Every step is a first power-up from 0 V with `uic`: VPWR rises in 1 ns, EQ falls at 2 ns in
-50 ps, a current Ioff flows from QB into Q from release to the read only (it rises in 10 ps from
-release), and Y is read against vdd/2 at 1 ns after release. The search is `benches/probes/bisect.ctl`,
-the bisection that the review probes used: both ends of a bracket of 10 uA are probed, the bracket
-doubles at most twice while the ends agree, and twelve bisection steps follow. Each step changes Ioff
-with `alter` on the source and never resets, so that the die stays the same. The run prints
-`offset_na` (minus the Ioff at the flip: positive favours response 1), `abs_offset_na` and
-`resolution_na`; with no flip in the last bracket it prints `bisect: no flip in the bracket` and no
-offset, so that the row has no figure and fails. The resolution is 4.88 nA without a doubling and
-19.53 nA after the last.
+tile, and `benches/flip_search.ctl` searches for the injection Ioff, from QB into Q, at which the
+response Y flips. Every run is a first power-up from 0 V with `uic`. VPWR rises in 1 ns, EQ stays
+high until 10 ns and falls in 50 ps, and Ioff flows from release on (it rises in 10 ps). Each run
+changes Ioff with `alter` on the source and never resets, so that the die stays the same.
 
-The tests of the search and their cases are listed in the table below.
+The long equalise is needed at ss_100C_1v60. The input stages of OBUF_X2 sit at the latch's trip
+point through equalise and settle for some ns, and the flip moves with them. Scratch runs of
+2026-12-20 on the mismatch-free tile (not committed) put the flip at 216, 52, -10, -15 and -16 nA for
+a release 1, 2, 3, 5 and 10 ns after the start of power-up. The steps are left free up to 100 ps until just before release, so that the equalise costs few
+of them, and are held to 5 ps after it by the breakpoints of an XSPICE triangle of 200 GHz. The
+search fails a run whose steps after release exceed 5 ps. ngspice lowers trtol to 1 once an XSPICE
+device is present. KLU solves the tile in half the time of SPARSE, to the same printed digits.
+
+The read that decides the flip comes at each corner's minimum evaluation window after EQ's half
+swing, 1.51 ns at tt_025C_1v80 and 3.06 ns at ss_100C_1v60, at or past the windows of 1.510 and
+3.051 ns that the Liberty headers state (DR25, DR30). The runs of the search are of three kinds,
+given in the table below.
+
+| run | injection | stops | response |
+|---|---|---|---|
+| end | -10 uA and +10 uA, doubled at most twice while they agree | 0.33 windows after release if V(Q) - V(QB) has resolved past vdd/2, else at the read | sign of the resolved split, or Y at the read |
+| probe | by secant, at most four | just after the late growth | sign of the late growth |
+| read | the estimate minus and plus 5 nA | at the read | Y against vdd/2 |
+
+Probes are placed on the growth of V(Q) - V(QB), which is linear in Ioff near the flip and, unlike
+the split itself, blind to a split that hangs at a constant value. The early growth, from 200 to 250
+ps after release, still sees the bracket's ends nearly linearly and places the first probes. The late
+growth, from 0.2 to 0.265 windows after release (302 to 400 ps at tt, 612 to 811 ps at ss), lies
+within a few nA of the flip. Taken at 300 to 400 ps at ss it fell 10 to 20 nA short on dies of a few
+uA (`signoff sim` runs of 2026-12-20 with 30 samples, not committed). A secant on the two late
+points nearest the flip gives the estimate, and the probes end when it moves by 25 nA or less. A
+lone late point gives the side of the flip, and the next probe goes that way by at least 20 nA and
+at most 200 nA. The two reads then certify the flip, 10 nA apart. If they read alike, the reads walk
+away from the estimate with a doubling step and halve the last pair back to 10 nA, at most six
+steps. The run prints `offset_na` (minus the Ioff at the flip, positive favouring response 1),
+`abs_offset_na`, `resolution_na` and `runs`. Without a rising flip it prints `search: no offset` and
+no figure, so that the row fails.
+
+The tests of the bench are listed in the table below. The cases on the synthetic die run the search
+on a B-source pair that regenerates with a time constant of 72 ps, with a flip, a growth zero and a
+hang of their own.
 
 | test | case |
 |---|---|
-| tests/test_probe_bisect.py | a flip inside the bracket, just outside it (found after one doubling), just inside the last doubling, beyond it (no offset); a response that falls with Ioff fails; the count of evaluations is bounded; a missing input or a failed evaluation is refused |
-| tests/test_offset_bench.py | on the linear bench, a die that reads 1 unforced has a positive `offset_na` and one that reads 0 a negative one; with the bench's own bracket, doublings and steps, a flip after the last doubling is resolved to 19.53 nA, within the 20 nA of row pufcc_resolution, and one step fewer leaves 39.06 nA (DR6) |
-| tests/test_offset_bench.py | DR9: on the schematic of TILE_PUFCC with mismatch (tt_mm, seed 7), the first step's injection and both final ends, probed again after the whole search, read as before |
+| tests/test_offset_bench.py | synthetic die: flips inside the bracket at 37.3, -2718.3 and -6543.2 nA and their negatives found in at most 8 runs; a die favouring 1 has a positive `offset_na`; a flip just beyond the first bracket is found after one doubling, one just inside the last doubling is found, one beyond it gives no offset; a response that falls with Ioff gives none |
+| tests/test_offset_bench.py | synthetic die: a split that hangs at 100 mV, whose zero at the late read lies 125 nA off the flip, is found within the resolution; a read flip 30 nA off the growth zero is walked to; the bench's half-width gives 10 nA, within the 20 nA of row pufcc_resolution, and 10.05 nA gives 20.1 nA, past it; the runs are bounded |
+| tests/test_offset_bench.py | a read before the probes' stop, an absent read-out, split or injector, vdd not given, and steps past 5 ps after release give no offset; the log reader refuses garbled numbers, a count of runs that disagrees, a duplicate figure, an error line and an offset beside a refusal |
+| tests/test_offset_bench.py | each corner's read time lies at or past the window of its Liberty header and less than 0.02 ns beyond it |
+| tests/test_offset_bench.py | DR9: on the schematic of TILE_PUFCC with mismatch (tt_mm, seed 7), the first end and the certifying pair, read again after the whole search, read as before |
+| tests/test_offset_window.py | DR25, on signoff's own deck at ss_100C_1v60: the certifying pair read again at three windows reads 0 then 1; a read 1 ns after release, as the bench first had it, still gives 0 at 100 nA above the flip |
 | tests/test_offset_sense.py | sense and scale against a hand calculation (below) |
 
 The sense check widens latch A's nfet by one finger, four to five, in a copy of the schematic
@@ -116,8 +148,8 @@ tt_025C_1v80 before and after. The hand calculation takes the two currents of th
 point, where an operating point of the equalised tile puts Q and QB (0.830 V): 25148 nA with four
 fingers and 31435 nA with five. At release the extra 6287 nA flows out of Q; an injection from QB into
 Q changes the difference of the two nodes' currents by twice itself, so the offset should move by
--3144 nA. The test measured -1553 nA, the right sign, but half the predicted size (measured over
-predicted 0.494), outside the factor of 1.5 that the check allows. It stays in as a listed miss
+-3144 nA. The test measured -1553 nA with the bisection bench and -1545 nA with the present one (pytest run of
+2026-12-20), the right sign, but half the predicted size (measured over predicted 0.49), outside the factor of 1.5 that the check allows. It stays in as a listed miss
 (`KNOWN_MISSES` of the test). A scratch schematic run of 2026-12-20 (not committed) showed why: the
 falling EQ edge pulls Q and QB together from 0.830 V to 0.643 V at its end, and they return to
 0.809 V 50 ps later; at those voltages the added finger carries far less than at the trip point,
@@ -130,21 +162,33 @@ mismatch at the trip point; systematic offset and sigma are both in these units,
 
 The rows were measured by `signoff run signoff/toss.toml` of 2026-12-20 on the extracted tile with
 wire resistance. The 30 samples use seeds 1 to 30 at both corners, so that sample k is the same die at
-tt and at ss. The figures and goals are given in the table below.
+tt and at ss. The figures and goals are given in the table below, beside those of the bisection bench
+(`signoff run` of 2026-12-20 on 0c90d3b), which released at 2 ns and read Y 1 ns after release.
 
-| figure | tt_025C_1v80 | ss_100C_1v60 | limit |
-|---|---|---|---|
-| systematic offset, mismatch off (`offset_na`, nA) | -7.3 | -236.8 | stretch: abs at most 100 |
-| offset sigma of 30 samples (nA) | 3241.0 | 3443.7 | at least 20 |
-| mean of the 30 samples (nA) | -338.1 | -551.4 | |
-| samples reading 1 unforced | 13 of 30 | 14 of 30 | |
-| resolution (nA) | 4.88 | 4.88 | at most 20 |
-| goal: systematic / sigma | 0.0023 | 0.069 | at most 0.1 |
-| goal: resolution / sigma | 0.0015 | 0.0014 | at most 0.02 |
+| figure | tt_025C_1v80 | ss_100C_1v60 | bisection bench, tt / ss | limit |
+|---|---|---|---|---|
+| systematic offset, mismatch off (`offset_na`, nA) | -2.7 | +15.3 | -7.3 / -236.8 | stretch: abs at most 100 |
+| row pufcc_offset_bound_tt / _ss (abs, nA) | 2.7 | 15.3 | not a row | at most 300 |
+| offset sigma of 30 samples (nA) | 3244.4 | 3389.5 | 3241.0 / 3443.7 | at least 20 |
+| mean of the 30 samples (nA) | -322.6 | -366.3 | -338.1 / -551.4 | |
+| samples reading 1 unforced | 13 of 30 | 16 of 30 | 13 / 14 of 30 | |
+| resolution (nA) | 10 | 10 | 4.88 / 4.88 | at most 20 |
+| goal: systematic / sigma | 0.00084 | 0.0045 | 0.0023 / 0.069 | at most 0.1 |
+| goal: resolution / sigma | 0.0031 | 0.0030 | 0.0015 / 0.0014 | at most 0.02 |
+| transient runs a die | 6 to 8 | 6 to 8 | 14 to 18 | |
 
-Both goals are met at both corners. The stretch row pufcc_systematic_ss is missed (236.8 nA against
-100 nA), which gates nothing. The offsets of the same die at the two corners correlate with a
-coefficient of 0.979, and 29 of the 30 dies have the same sign at both.
+Both goals are met at both corners, and the stretch row pufcc_systematic_ss, missed with 236.8 nA by
+the bisection bench, is met. The offsets of the same die at the two corners correlate with a
+coefficient of 0.979, and 27 of the 30 dies have the same sign at both. Of the 62 dies, 8 took 6 runs,
+25 took 7 and 27 took 8, and each was certified by its first two reads.
+
+The second method (DR25) reads the certifying pair of the mismatch-free tile again at three windows
+(9.18 ns after EQ's half swing at ss_100C_1v60): it still reads 0 at -20.3 nA and 1 at -10.3 nA
+(tests/test_offset_window.py). The bisection bench's read, 1 ns after release, is biased at ss. On the
+settled tile of the same deck (a scratch run of 2026-12-20, not committed) it still read Y below
+vdd/2 at 134.7 nA and above it at 184.7 nA, about 165 nA above the flip, where the window's read turns
+at -15.3 nA. The rest of its 236.8 nA came from releasing before OBUF_X2 had settled (section 4). At
+tt_025C_1v80 the two benches agree within 5 nA.
 
 The first routing, with both tracks over the pfets, Q nearer the band of gate contacts and QB nearer
 the VPWR rail, EQ contacted at one end and one TAPCAP in the tile, measured -1120.6 nA at tt against a
@@ -154,37 +198,25 @@ that extraction (scratch, not committed) gave about 600 nA each to the rail capa
 each net a rail beside it at the same distance on both of its tracks, swaps the tracks twice, and
 contacts EQ beside a Q column and beside a QB column; the tile's two wires have the same length.
 
-The remaining offset at ss is in the wiring capacitance. The schematic tile reads -2.4 nA at
-ss_100C_1v60 (a `signoff sim --schematic` of 2026-12-20). Scratch runs on edited copies of the
-extraction of 2026-12-20 (not committed) read -246.6 nA with every wire resistance set to 0.01 ohm and
-+26.9 nA with every wire capacitance removed. Of the wire capacitance, Q has 3.10 fF to VGND and 2.02
-fF to VPWR, QB 2.34 fF and 3.01 fF, and Q and QB 3.43 fF between them. Removing the rail capacitance
-alone read +46.4 nA, removing that between Q and QB -51.3 nA, and removing the coupling to EQ, to the
-buffer's inner nodes or to Y left the offset within 10 nA. Adding 0.1 to 0.3 fF from Q to ground moved
-it by only 20 nA a tenth of a femtofarad, and moving the second swap from column 21 to column 23, so
-that each net runs on both tracks for nearly the same length, read -12.2 nA at tt and -227.1 nA at ss.
-So no single imbalance of load explains the ss offset; it was not pursued further in this step.
-
 ## 6. The planted faults
 
-The locked fault `pufcc_feedback_cut` (tests/faults/pufcc_feedback_cut.patch) gives the drains of A
-nets of their own, one per island, in layout and schematic alike, so that LVS still matches and Q
-keeps only its charge after release. signoff's faults check caught it on pufcc_forced in the run of
-2026-12-20 (`forced_frac` 3.4e-6 at tt).
+The faults of PUFCC_X1 are planted in schematic and layout alike, so that LVS still matches, and
+signoff's faults check caught each of them in the run of 2026-12-20, as given in the table below.
 
-The locked fault `pufcc_finger_dropped` (tests/faults/pufcc_finger_dropped.patch) leaves the gate of
-the first nfet finger of A unjoined from its run, so that it floats, and the schematic gives A's nfet
-three fingers and a fourth whose gate is a net of its own; drc and lvs pass on the patched copy (a
-`signoff run --only drc,lvs,pex` of 2026-12-20). Its locked form, fails = "goals:pufcc_offset_ratio_tt",
-is refused by signoff 1.6c ("'goals' is not a check that can catch a fault"), and the row
-toss:faults:pufcc_finger_dropped stays in signoff/pending with a reason starting 'tool:'. The fault
-`pufcc_finger_dropped_ratio` of signoff/toss.toml plants the same patch and runs `make offset-ratio`,
-the project's own check of the goal: `signoff sim` of offset_pufcc at tt_025C_1v80 with its 30 samples,
-then `benches/offset_ratio.py`, which forms the goal's ratio from the rows in `values.csv` and the
-goal's formula and bound in the locked limits. In the run of 2026-12-20 the clean copy gave 0.0023,
-the goal's own figure, and the patched copy 0.763 (systematic +2058.1 nA, sigma 2697.8 nA), so the
-fault was caught. tests/test_offset_ratio.py holds the check to a ratio just past 0.1 both ways, to
-the rows' order, and to missing, garbled, duplicate and schematic rows, which it refuses.
+| fault | what it plants | caught by | figure on the patched copy |
+|---|---|---|---|
+| `pufcc_feedback_cut` (locked) | the drains of A on nets of their own, so that Q keeps only its charge after release | `spec:pufcc_forced` | 3.4e-6 of vdd at tt |
+| `pufcc_feedback_cut_cell` | the same patch, on the bare cell | `spec:pufcc_cell_forced` | 0.40 of vdd at tt |
+| `pufcc_finger_dropped` (locked) | the gate of A's first nfet finger left off its run, so that A pulls down with three fingers against B's four | `spec:pufcc_offset_bound_tt` | 2058.3 nA against 300 |
+| `pufcc_equaliser_held` | a pfet of 13 x 0.42/0.15 across Q and QB over the switch, its gates on the switch's gate lines, so that it conducts while the cell evaluates | `spec:pufcc_resolved_plus` | no split of 0.9 vdd at either corner |
+
+The held equaliser is the case of DR26. On its patched tile the forced outcomes still pass
+(`forced_frac` 0.999999 at tt_025C_1v80 and 0.99999 at ss_100C_1v60 in a `signoff sim` of
+2026-12-20), because OBUF_X2 turns the split that the pfet leaves into a full Y, and only the resolve
+rows catch it. The healthy tile resolves in 315.4 and 316.8 ps at tt_025C_1v80 and 438.9 and 440.6 ps
+at ss_100C_1v60 (rows pufcc_resolved_plus and pufcc_resolved_minus, at most 1000 ps). A fault that
+names a spec row simulates that row alone on its patched copy, and its build remakes only the cells
+that its patch draws (PUFCC_X1 and TILE_PUFCC).
 
 ## 7. The model
 
@@ -197,20 +229,24 @@ after `signoff run`, and requires Y to equal the outcomes that force_pufcc gave 
 ## 8. Time
 
 Every bench sets `num_threads=1`, so each ngspice run uses one thread. signoff's logs give wall
-seconds for each check (report.json), not CPU time. The CPU time of each corner's offset rows was
-measured apart, with `signoff sim signoff/toss.toml offset_pufcc --corner C -j 1` under bash `time`
-on 2026-12-20, and the fault's command with `make offset-ratio` in a patched copy. The times are given
-in the table below.
+seconds for each check, not CPU time. The CPU time of each corner's offset rows was measured apart,
+with `signoff sim signoff/toss.toml offset_pufcc --corner C -j 1`, and that of each fault with its
+build and its `signoff run --only =spec --items=ROW -j 1`, the command that the faults check runs, in
+a patched copy of the tree, each under `/usr/bin/time` on 2026-12-20 with nothing else running. The
+times are given in the table below.
 
-| what | runs | CPU (min) | wall in `signoff run` of 2026-12-20 |
+| what | runs a die | CPU (s), this change | before (bisection bench, stand-in fault) |
 |---|---|---|---|
-| offset rows at tt_025C_1v80 (systematic, 30 samples) | 31 | 7.0 | spec check: 125 s for all rows |
-| offset rows at ss_100C_1v60 (systematic, 30 samples) | 31 | 6.7 | in the 125 s above |
-| fault pufcc_finger_dropped_ratio, `make offset-ratio` once | 31 | 8.4 | faults check: 163 s for all faults |
+| offset rows at tt_025C_1v80 (systematic and 30 samples, 31 dies) | 6 to 8 | 163.1 | 420 |
+| offset rows at ss_100C_1v60 (31 dies) | 6 to 8 | 240.0 | 402 |
+| fault `pufcc_finger_dropped`: build, then row pufcc_offset_bound_tt | 8 | 8.1 + 10.0 | 1008 (`make offset-ratio` in two copies) |
+| fault `pufcc_equaliser_held`: build, then row pufcc_resolved_plus | | 8.0 + 42.6 | not planted |
+| fault `pufcc_feedback_cut`: build, then row pufcc_forced | | 7.1 + 34.4 | |
+| fault `pufcc_feedback_cut_cell`: build, then row pufcc_cell_forced | | 7.5 + 8.0 | |
 
-signoff runs the fault's command on a clean copy and on the patched one, so the fault costs about 17
-CPU-minutes besides the builds of the two copies. The whole `signoff run signoff/toss.toml` took 289 s
-wall and 30.7 CPU-minutes (user) on 8 cores. The CI times are in section 9.
+The builds remake PUFCC_X1 and TILE_PUFCC only, where they remade all twelve cells before (P17). The
+"before" column is from the measurements of 2026-12-20 on the bisection bench (7.0 and 6.7 CPU-minutes
+for the rows, 8.4 for one `make offset-ratio`, run in a clean and a patched copy).
 
 ## 9. CI time
 
@@ -218,9 +254,11 @@ wall and 30.7 CPU-minutes (user) on 8 cores. The CI times are in section 9.
 wall and 36.6 minutes of CPU time (35.5 user, 1.1 system), within the 60 minutes and 100 CPU-minutes
 of the specification. Of the wall time, `signoff run` took 150 s for signoff/devices.toml and 910 s
 for signoff/toss.toml, whose spec check took 384 s and faults check 524 s. Before the offset step
-(768724b) the same run took 366 s wall and 9.4 CPU-minutes.
+(768724b) the same run took 366 s wall and 9.4 CPU-minutes. The last run before the certified search
+(f6531ea, with the Liberty step and the routed block) took 2605 s wall and 79.1 CPU-minutes.
 
 ## 10. Not done here
 
-Liberty of PUFCC_X1 and its place in the routed block are the Liberty step. The ss systematic
-offset of 236.8 nA (the stretch row) is explained only in part (section 5).
+The offset rows, faults and views of PUFSA_X1 and PUFBF_X1 are the next issues. Our row cells on a
+row with no row beyond stay a listed miss ("Release 2, part 1: the row frame and the support cells",
+section 7).

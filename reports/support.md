@@ -142,7 +142,35 @@ the same day, not committed), so the replica is kept. The probe's netlist carrie
 wall and 394 s of CPU time (356 s user, 38 s system). Of the wall time, `signoff run` took 120 s for
 signoff/devices.toml and 16 s for signoff/toss.toml.
 
-## 7. Not done here
+## 7. Rows with no row beyond (DR28)
+
+signoff's abutment check puts every row cell beside five kit cells (nand2_1, dfxtp_1, fill_1,
+tapvpwrvgnd_1 and inv_1, listed in `library.abuts`) and passes, "no violation on 155 side-by-side
+junctions in 16 rows" (`signoff run signoff/toss.toml --only abutment` of 2026-12-20). It always
+places rows above and below the row it checks, so no junction lies on a row whose VGND or VPWR edge
+is free, as on a core's first or last row or a single row.
+
+The project's own check stands in there. tests/cases/outer_rows.py places each row cell between the
+kit's tapvpwrvgnd_1 and inv_1, both flips, on a single row and on the outer rows of two-row stacks,
+and tests/test_outer_rows.py runs the kit's KLayout deck (sky130A_mr.drc) on the result. The markers
+of the pytest run of 2026-12-20 are given in the table below.
+
+| cell | nsdm.2 | psdm.2 | nwell.2a |
+|---|---|---|---|
+| TAPCAP | 16 | 16 | 16 |
+| TIE, EVDRV_X2, OBUF_X2, PUFCC_X1, each | 16 | 16 | 0 |
+| the kit's nand2_1 in the same place | 0 | 0 | 0 |
+
+The implant markers lie at each junction with a kit cell. The kit's implants go on 0.19 um past its
+rails while ours stop on the cell boundary, so the two meet over a neck of 0.19 um (for example
+nsdm.2 between (0.46, 10.25) and (0.46, 10.44) on a single flipped row). A drawing inside the
+boundary cannot widen the neck, and cutting our bands back from the side edges would leave notches
+of 0.19 um on the inner rows, where DR5 put the bands. The nwell markers are the kit's nwell
+overhangs on both sides of TAPCAP, 0.54 um apart against 1.27 um. Both are listed misses of the
+test, and the row `release2:outer_rows` of signoff/pending keeps the case open. A block that places
+our cells only on inner rows, or an own site for them (the architecture's fallback), avoids it.
+
+## 8. Not done here
 
 Liberty, the routed block and the Verilog models' specify delays are the next step. The PUF cells,
 their tiles and their rows are open in signoff/pending.
