@@ -278,8 +278,9 @@ one CI run, a probe of the search and kit cells abutted outside signoff.
      - Only the two certifying reads run to the window; probes stop after the late growth; the
        characteriser extrapolates the window from resolved offsets; a fault's build remakes only
        the cells that its patch draws.
-     - ``.ci/run`` pinned to two cores, with the CPU of each offset row and fault in "PUFCC_X1: the
-       cell, its tile, the forced-outcome proof and the offset", section 8.
+     - ``.ci/run`` on a clean clone of 939b1ed pinned to two cores: 1254 s wall and 32.0
+       CPU-minutes; the CPU of each offset row and fault in "PUFCC_X1: the cell, its tile, the
+       forced-outcome proof and the offset", sections 8 and 9.
    * - DR30
      - The plan gave a window for the slowest corner only, and a read inside the tt window can bias
        the tt offset past the 300 nA of ``pufcc_offset_bound_tt``.

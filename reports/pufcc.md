@@ -250,12 +250,16 @@ for the rows, 8.4 for one `make offset-ratio`, run in a clean and a patched copy
 
 ## 9. CI time
 
-`.ci/run` on a clean clone of 930aed0 with an empty HOME, pinned with `taskset -c 0,1`, took 1186 s
-wall and 36.6 minutes of CPU time (35.5 user, 1.1 system), within the 60 minutes and 100 CPU-minutes
-of the specification. Of the wall time, `signoff run` took 150 s for signoff/devices.toml and 910 s
-for signoff/toss.toml, whose spec check took 384 s and faults check 524 s. Before the offset step
-(768724b) the same run took 366 s wall and 9.4 CPU-minutes. The last run before the certified search
-(f6531ea, with the Liberty step and the routed block) took 2605 s wall and 79.1 CPU-minutes.
+`.ci/run` on a clean clone of 939b1ed with an empty HOME, pinned with `taskset -c 0,1`, took 1254 s
+wall and 32.0 minutes of CPU time (30.4 user, 1.6 system), within the 60 minutes and 100 CPU-minutes
+of the specification and the 42 CPU-minutes that leave each of the two remaining bit cells its share
+of 22. Of the wall time, pytest took 349 s, `signoff run` 122 s for signoff/devices.toml (faults
+check 90 s) and 353 s for signoff/toss.toml (spec check 243 s, faults check 107 s). The verdicts
+were SIGNOFF PASS and SIGNOFF OPEN, the open items all on rows of PUFSA_X1 and PUFBF_X1.
+
+The last run before the certified search, on f6531ea, took 2605 s wall and 79.1 CPU-minutes, with
+devices.toml at 221 s and toss.toml at 1641 s. On 930aed0, when the offset step first landed, the
+run took 1186 s wall and 36.6 CPU-minutes, and before it (768724b) 366 s and 9.4 CPU-minutes.
 
 ## 10. Not done here
 
