@@ -179,8 +179,8 @@ tt and at ss. The figures and goals are given in the table below, beside those o
 
 Both goals are met at both corners, and the stretch row pufcc_systematic_ss, missed with 236.8 nA by
 the bisection bench, is met. The offsets of the same die at the two corners correlate with a
-coefficient of 0.979, and 27 of the 30 dies have the same sign at both. Of the 62 dies, 8 took 6 runs,
-25 took 7 and 27 took 8, and each was certified by its first two reads.
+coefficient of 0.979, and 27 of the 30 dies have the same sign at both. Of the 62 dies, 10 took 6
+runs, 25 took 7 and 27 took 8, and each was certified by its first two reads.
 
 The second method (DR25) reads the certifying pair of the mismatch-free tile again at three windows
 (9.18 ns after EQ's half swing at ss_100C_1v60): it still reads 0 at -20.3 nA and 1 at -10.3 nA
@@ -256,6 +256,8 @@ of the specification and the 42 CPU-minutes that leave each of the two remaining
 of 22. Of the wall time, pytest took 349 s, `signoff run` 122 s for signoff/devices.toml (faults
 check 90 s) and 353 s for signoff/toss.toml (spec check 243 s, faults check 107 s). The verdicts
 were SIGNOFF PASS and SIGNOFF OPEN, the open items all on rows of PUFSA_X1 and PUFBF_X1.
+The same run on 1a93be2, which changed only this report and the review table, took 1296 s wall and
+33.2 CPU-minutes (31.6 user, 1.6 system), with the same figures and verdicts.
 
 The last run before the certified search, on f6531ea, took 2605 s wall and 79.1 CPU-minutes, with
 devices.toml at 221 s and toss.toml at 1641 s. On 930aed0, when the offset step first landed, the
