@@ -82,7 +82,7 @@ and the flip points of this cell lie between -62 and -248 nA. The estimate is wi
 
 Near the flip point the latch regenerates exponentially, so the delay follows t = t0 + tau ln(1/d)
 at a net offset d. Each table point is run at the flip estimate plus and minus sigma/100, sigma/300
-and sigma/1000 (34.4, 11.5 and 3.44 nA at ss_100C_1v60), and each side and output edge is fitted
+and sigma/1000 (33.9, 11.3 and 3.39 nA at ss_100C_1v60), and each side and output edge is fitted
 by least squares on ln d and extrapolated to r. An error e of the estimate puts the runs at d + e
 and d - e, so the plus and minus delays of one edge differ by about 2 tau e / d. Their difference is
 regressed on 1/d, with ln(1/d) beside it to take up unequal taus, which gives e, and the offsets
@@ -105,13 +105,13 @@ fails.
 
 The residual limit follows from the study above, in which the extrapolation moved by 20 to 25 times
 the middle run's residual. The regression for e takes the delay as linear in e / d, which holds to
-2 % of e at a quarter of the smallest offset. The figures of `make lib` of 2026-12-20 that these
-limits hold are given in the table below.
+2 % of e at a quarter of the smallest offset. The figures of the `make lib` of 2026-12-20 that wrote
+the committed Liberty files (build/lib/puf_arcs.json) are given in the table below.
 
 | corner | tau (ps) | largest residual (% of tau) | largest tau difference (%) | largest e (nA) | smallest offset (nA) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 62.2 to 69.5 | 0.057 | 0.12 | 0.22 | 3.24 |
-| ss_100C_1v60 | 133.2 to 148.8 | 0.012 | 0.05 | 0.21 | 3.44 |
+| ss_100C_1v60 | 133.2 to 148.8 | 0.012 | 0.04 | 0.21 | 3.39 |
 
 The extrapolation was compared once with the bisection characteriser of commit f6531ea, whose
 `make lib` of 2026-12-20 gave the Liberty files committed before it. That characteriser found the
@@ -207,12 +207,14 @@ printed figure came out the same to all digits, and the eight sessions took 142 
 The tests of tests/test_puf_arcs.py take about 1.9 CPU-minutes. `.ci/run` rebuilds the Liberty
 files and the routed block. Its runs on clean clones with an empty HOME, pinned to two cores
 (`taskset -c 0,1`), are given in the table below. Both ended SIGNOFF PASS (devices) and SIGNOFF
-OPEN (toss), and both predate the extrapolating characteriser.
+OPEN (toss). The first two predate the extrapolating characteriser.
 
 | commit | wall (s) | CPU (min, user + system) | signoff/devices.toml (s) | signoff/toss.toml (s) |
 |---|---|---|---|---|
 | c914e8d | 2127 | 64.0 | 169 | 1377 |
 | 60121da | 2746 | 83.0 | 270 | 1699 |
+| 939b1ed | 1254 | 32.0 | 122 | 353 |
+| badb3b6 | 1244 | 31.8 | 120 | 386 |
 
 Nothing else of the project ran during the run of 60121da. During the second half of the run of
 c914e8d, another run used two other cores. The two runs did the same work but for one test of about
