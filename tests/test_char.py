@@ -188,6 +188,48 @@ def test_the_header_states_the_window_once_and_its_offsets():
     assert "extrapolated" in header and f"{offsets[0]:.4g}, {offsets[1]:.4g} and {offsets[2]:.4g} nA" in header
 
 
+# ---- Minimum evaluation window --------------------------------------------------------
+
+WINDOW_S = 3.051e-9
+DELAYS   = [f"max_{side}_{event}_delay" for event in puf.EVENTS for side in puf.SIDES]
+
+
+def moved(table: dict, key: str, first: bool) -> dict:
+    rest = {name: value for name, value in table.items() if name != key}
+    return {key: table[key], **rest} if first else {**rest, key: table[key]}
+
+
+def unequal_summary(point: str, delay: str, first: bool) -> dict:
+    """The ss summary with every delay unequal and under 2.8 ns, but WINDOW_S at one point and name."""
+    _, summary = char.puf_cell(plan.CELLS[-1], SS, puf_done(SS))
+    points = summary["points"]
+    for k, key in enumerate(points):
+        extrapolated = [name for name in points[key] if name.startswith("max_") and name.endswith("_delay")]
+        assert sorted(extrapolated) == sorted(DELAYS)
+        for m, name in enumerate(DELAYS):
+            points[key][name] = (2.7 + 0.02 * k + 0.004 * m) * 1e-9
+    points[point][delay] = WINDOW_S
+
+    # the greatest met first or last, among the points and within its point
+    points[point] = moved(points[point], delay, first)
+    summary["points"] = moved(points, point, first)
+    return summary
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["first", "last"])
+@pytest.mark.parametrize("point, delay", [
+    ("1_0", "max_plus_rise_delay"),    # Q rising, off point 0_0
+    ("0_0", "max_minus_rise_delay"),   # QB rising
+    ("0_0", "max_plus_fall_delay"),    # QB falling
+    ("1_1", "max_minus_fall_delay"),   # Q falling
+    ("0_1", "max_minus_rise_delay"),   # QB rising, as in the committed ss Liberty
+])
+def test_the_window_is_the_greatest_delay(point, delay, first):
+    summary = unequal_summary(point, delay, first)
+    assert list(summary["points"]).index(point) == (0 if first else 3)
+    assert char.window_ns(summary) == 1e9 * WINDOW_S
+
+
 # ---- Missing or garbled input --------------------------------------------------------
 
 def echo_deck(*lines):
