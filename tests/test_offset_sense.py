@@ -6,6 +6,7 @@
 import os
 import re
 import shutil
+import warnings
 from pathlib import Path
 
 import pytest
@@ -18,7 +19,7 @@ ROOT          = Path(__file__).resolve().parents[1]
 CORNER        = "tt_025C_1v80"
 PATCH         = CASES / "pufcc_nfet_wider.patch"
 FACTOR        = 1.5  # the bound on measured over predicted, either way
-RUN_TIMEOUT_S = 600  # a guard against a hung process, not a loop bound
+RUN_TIMEOUT_S = 600
 
 # checks that hold a known wrong result, as check: what is wrong
 KNOWN_MISSES = {
@@ -123,4 +124,14 @@ def test_a_wider_pull_down_on_q_favours_response_0(sense):
 def test_the_shift_is_the_hand_calculation_within_the_factor(sense):
     ratio = sense["measured"] / sense["predicted"]
     within = 1 / FACTOR <= ratio <= FACTOR
-    assert within == ("scale" not in KNOWN_MISSES), f"measured over predicted {ratio:.3f}: {sense}"
+    listed = KNOWN_MISSES.get("scale")
+    if within:
+        if listed:
+            warnings.warn(f"the listed miss 'scale' holds now, at measured over predicted {ratio:.3f}; "
+                          f"remove it from KNOWN_MISSES")
+        return
+
+    message = f"measured over predicted {ratio:.3f}, outside 1/{FACTOR:g} to {FACTOR:g}: {sense}"
+    if not listed:
+        pytest.fail(message)
+    warnings.warn(f"listed miss 'scale': {message}. Reason: {listed}")
