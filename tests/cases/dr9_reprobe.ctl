@@ -10,8 +10,8 @@
 setplot const
 let again = vector(3)
 let again[0] = -bracket_na
-let again[1] = c_lo
-let again[2] = c_hi
+let again[1] = pair_low_na
+let again[2] = pair_high_na
 let k = 0
 repeat 3
   let i_na = again[k]
