@@ -8,8 +8,8 @@
 
 * State vectors live in the const plot, so that every tran plot can be destroyed after its read.
 setplot const
-let lo_na = -bracket_na
-let hi_na = bracket_na
+let low_na = -bracket_na
+let high_na = bracket_na
 let edge_na = bracket_na
 let low_response = 0
 let phase = 0
@@ -44,7 +44,7 @@ let step_na = 2 * half_width_na
 let in_order = (t_early0 gt t_rel) * (t_early1 gt t_early0) * (t_late0 ge t_early1)
 let in_order = in_order * (t_late1 gt t_late0) * (t_probe ge t_late1) * (t_read gt t_probe)
 if in_order = 0
-  echo search: the growth, probe and read times are not in order
+  echo "search: the growth, probe and read times are not in order"
   let done = 1
 end
 
@@ -55,9 +55,9 @@ repeat $&run_bound
   if done = 0
     * ---- Injection of this run ------------------------------------------------
     let run_phase = phase
-    let i_na = lo_na
+    let i_na = low_na
     if run_phase = 1
-      let i_na = hi_na
+      let i_na = high_na
     end
     if run_phase = 2
       let i_na = next_na
@@ -172,13 +172,13 @@ repeat $&run_bound
 
     * The end, probe and read lines are parsed by the tests, so keep their form.
     if run_phase lt 2
-      echo end i_na = $&i_na resp = $&response resolved = $&resolved
+      echo end i_na = $&i_na response = $&response resolved = $&resolved
     end
     if run_phase = 2
       echo probe i_na = $&i_na early = $&early_growth late = $&late_growth split = $&split_late1
     end
     if run_phase ge 3
-      echo read i_na = $&i_na resp = $&response v_read = $&v_read
+      echo read i_na = $&i_na response = $&response v_read = $&v_read
     end
 
     * ---- Usable growth, kept when nearer the flip ------------------------------
@@ -248,12 +248,12 @@ repeat $&run_bound
     if growth = 1
       if run_phase = 2
         if response = 1
-          let hi_na = i_na
+          let high_na = i_na
         else
-          let lo_na = i_na
+          let low_na = i_na
         end
       end
-      let next_na = (lo_na + hi_na) / 2
+      let next_na = (low_na + high_na) / 2
       let by_late = 0
       if early_count >= 2
         if early_near_growth <> early_far_growth
@@ -262,11 +262,11 @@ repeat $&run_bound
           let next_na = early_near_na - early_near_growth * early_run / early_rise
         end
       end
-      if next_na <= lo_na
-        let next_na = (lo_na + hi_na) / 2
+      if next_na <= low_na
+        let next_na = (low_na + high_na) / 2
       end
-      if next_na >= hi_na
-        let next_na = (lo_na + hi_na) / 2
+      if next_na >= high_na
+        let next_na = (low_na + high_na) / 2
       end
       if late_count >= 2
         if late_near_growth <> late_far_growth
@@ -403,8 +403,8 @@ repeat $&run_bound
           echo search: no flip in the bracket
           let done = 1
         else
-          let lo_na = 2 * lo_na
-          let hi_na = 2 * hi_na
+          let low_na = 2 * low_na
+          let high_na = 2 * high_na
           let edge_na = 2 * edge_na
           let doublings = doublings + 1
         end
@@ -428,6 +428,6 @@ if found = 1
   print flip_na offset_na abs_offset_na resolution_na runs
 else
   echo search: no offset
-  print lo_na hi_na runs
+  print low_na high_na runs
 end
 .endc

@@ -235,8 +235,8 @@ def test_steps_past_t_max_after_release_fail(tmp_path):
 
 # ---- The log reader ------------------------------------------------------------
 
-GOOD = ("end i_na = -10000 resp = 0 resolved = 1\nend i_na = 10000 resp = 1 resolved = 1\n"
-        "read i_na = 32.3 resp = 0 v_read = 0\nread i_na = 42.3 resp = 1 v_read = 1.8\n"
+GOOD = ("end i_na = -10000 response = 0 resolved = 1\nend i_na = 10000 response = 1 resolved = 1\n"
+        "read i_na = 32.3 response = 0 v_read = 0\nread i_na = 42.3 response = 1 v_read = 1.8\n"
         "flip_na = 37.3\noffset_na = -37.3\nabs_offset_na = 37.3\nresolution_na = 10\nruns = 4\n")
 
 
@@ -303,9 +303,9 @@ def test_one_die_probed_again_reads_the_same(tmp_path):
     result = search(log.split("again i_na")[0])
     assert result is not None, log
 
-    ends = re.findall(r"^end i_na = (\S+) resp = (\S+) ", log, re.M)
+    ends = re.findall(r"^end i_na = (\S+) response = (\S+) ", log, re.M)
     reads = {round(number(i_na), 3): number(v_read) for i_na, _, v_read in
-             re.findall(r"^read i_na = (\S+) resp = (\S+) v_read = (\S+)$", log, re.M)}
+             re.findall(r"^read i_na = (\S+) response = (\S+) v_read = (\S+)$", log, re.M)}
     again = re.findall(r"^again i_na = (\S+) v_read = (\S+)$", log, re.M)
     assert len(again) == 3, log
     half = 1.8 / 2
