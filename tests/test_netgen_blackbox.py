@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/devices.toml"
 CELLS = tomllib.loads((ROOT / CONFIG).read_text())["library"]["cells"]
-RUN_TIMEOUT_S = 120  # a guard against a hung process, not a loop bound
+RUN_TIMEOUT_S = 120
 
 # black-box unique matches, cell to reason
 KNOWN_MISSES = {}

@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "NM8_1X8"
-RUN_TIMEOUT_S = 120  # a guard against a hung process, not a loop bound
+RUN_TIMEOUT_S = 120
 
 
 def traced(cmd, home):

@@ -20,7 +20,7 @@ from toss.cells import rows
 CELLS         = sorted(rows.CELLS)
 KIT_DECK      = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 KIT_CELL      = "sky130_fd_sc_hd__nand2_1"
-RUN_TIMEOUT_S = 300  # a guard against a hung process, not a loop bound
+RUN_TIMEOUT_S = 300
 
 # One rule of each section the deck is asked to run. A section that did not run declares none
 # of its rules, so a clean report could otherwise hide it.

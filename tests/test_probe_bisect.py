@@ -22,7 +22,7 @@ BRACKET_NA      = 100
 MAX_DOUBLINGS   = 2
 BISECT_STEPS    = 10
 MAX_EVALUATIONS = 2 * (MAX_DOUBLINGS + 1) + BISECT_STEPS
-RUN_TIMEOUT_S   = 60    # a guard against a hung process, not a loop bound
+RUN_TIMEOUT_S   = 60
 
 # tests that assert a known wrong result, as (test id, what is wrong)
 KNOWN_MISSES = []

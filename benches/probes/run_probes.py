@@ -21,7 +21,7 @@ ROOT          = HERE.parents[1]
 SHARED        = ["bisect.ctl", "cc_cell.sp"]
 SAMPLES       = 20   # seeds 1 to SAMPLES
 WORKERS       = 2    # ngspice processes at once
-RUN_TIMEOUT_S = 600  # a guard against a hung process, not a loop bound
+RUN_TIMEOUT_S = 600
 
 # corner: model sections with mismatch off and on, temp C, vdd V
 CORNERS = {
