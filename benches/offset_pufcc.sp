@@ -6,6 +6,9 @@
 
 * The models, the corner, {vdd}, the sample's seed and the extracted netlist of TILE_PUFCC (ports
 * EQ Q QB Y VPWR VGND) are supplied by signoff. Every run is a first power-up from 0 V with uic.
+
+* Release comes at 10 ns, because at ss the input stages of OBUF_X2 settle for some ns and move
+* the flip.
 .param t_power = 1n
 .param t_rel   = 10n
 .param t_edge  = 50p
@@ -19,10 +22,8 @@
 .param window_tt = 1.51n
 .param window_ss = 3.06n
 
-* Growth of V(Q) - V(QB) after release. The early one places the first probes from the bracket's
-* ends, which it still sees nearly linearly. The late one, and the stop of an end, are fractions of
-* the window, because the latch regenerates more slowly at ss, where a growth taken 300 to 400 ps
-* after release put the flip 10 to 20 nA short on dies of a few uA.
+* Growth of V(Q) - V(QB) after release. The late growth and the stop of an end are fractions of
+* the window, because the latch regenerates more slowly at ss.
 .param t_early0   = {t_rel + 200p}
 .param t_early1   = {t_rel + 250p}
 .param late0_frac = 0.2
@@ -49,10 +50,6 @@
 .csparam half_width_na=half_width_na min_spacing_na=min_spacing_na late_step_na=late_step_na
 .csparam settle_na=settle_na max_walks=max_walks
 .csparam early_frac=early_frac late_frac=late_frac resolved_frac=resolved_frac
-
-* Release comes late because at ss_100C_1v60 the input stages of OBUF_X2, held at the latch's
-* trip point, settle for some ns and carry the flip with them: on the mismatch-free tile it lay at
-* 216, 52, -10, -15 and -16 nA for a release 1, 2, 3, 5 and 10 ns after the start of power-up.
 
 * KLU solves the tile in half the time of SPARSE, to the same printed digits.
 .option klu
@@ -96,7 +93,8 @@ if $temp = 100
   end
 end
 if t_window = 0
-  echo offset bench: no evaluation window for this corner
+  echo offset bench: no evaluation window at $temp C and $&vdd V
+  quit 1
 end
 let t_read = t_rel + t_edge / 2 + t_window
 let t_late0 = t_rel + late0_frac * t_window

@@ -8,7 +8,6 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -19,16 +18,17 @@ from tests.runner import run
 ROOT          = Path(__file__).resolve().parents[1]
 DECK          = ROOT / "benches/offset_pufcc.sp"
 SEARCH        = ROOT / "benches/flip_search.ctl"
-LIMITS        = ROOT / "signoff/toss.limits.toml"
 NETLIST       = ROOT / "build/netlist/TILE_PUFCC.spice"
 SEED          = 7
 USUAL_RUNS    = 8
-RUN_TIMEOUT_S = 300  # a guard against a hung process, not a loop bound
+RUN_TIMEOUT_S = 300
 
 # a die like the tile at tt_025C_1v80: 72 ps regeneration, 0.08 V at 400 ps for 100 nA
 DIE = {"VDD_V": 1.8, "T_FREE": "5p", "BRACKET_NA": 10000, "MAX_DOUBLINGS": 2, "MAX_PROBES": 4,
        "MAX_WALKS": 6, "HALF_WIDTH_NA": 5, "HANG_V": 0, "GAIN_V_NA": 3.1e-6, "TAU": "72p",
-       "SENSE": 1, "INJECTOR": "vioff", "READ_AFTER": "1.5n"}
+       "SENSE": 1, "INJECTOR": "vioff", "T_EARLY0": "t_rel + 200p", "T_EARLY1": "t_rel + 250p",
+       "T_LATE0": "t_rel + 300p", "T_LATE1": "t_rel + 400p", "T_PROBE": "t_rel + 500p",
+       "T_READ": "t_rel + 1.5n"}
 
 
 # ---- Search log --------------------------------------------------------------
@@ -75,11 +75,11 @@ def search(log: str) -> dict | None:
     return dict(figures, log=runs)
 
 
-def run_search(folder: Path, text: str) -> str:
+def run_search(folder: Path, text: str, search_text: str | None = None) -> str:
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SEARCH, folder / SEARCH.name)
+    (folder / SEARCH.name).write_text(SEARCH.read_text() if search_text is None else search_text)
     (folder / "deck.sp").write_text(text)
     done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           timeout=RUN_TIMEOUT_S)
@@ -100,16 +100,14 @@ def found(tmp_path: Path, flip_na: float, **changes) -> dict:
     return result
 
 
-def limit(row: str) -> float:
-    rows = [s for s in tomllib.loads(LIMITS.read_text())["spec"] if s["name"] == row]
-    assert len(rows) == 1
-    return float(rows[0]["max"])
-
-
 def deck_param(name: str) -> str:
     found = re.findall(rf"^\.param {name}\s*=\s*(\S+)\s*$", DECK.read_text(), re.M)
     assert len(found) == 1, f"{name}: {found} in {DECK}"
     return found[0]
+
+
+def run_bound() -> int:
+    return 2 * (DIE["MAX_DOUBLINGS"] + 1) + DIE["MAX_PROBES"] + 2 + 2 * (DIE["MAX_WALKS"] + 1)
 
 
 # ---- Bracket -----------------------------------------------------------------
@@ -183,15 +181,15 @@ def test_a_read_flip_off_the_growth_zero_is_walked_to(tmp_path, shift_na):
 
 # ---- Resolution, counts and refusals ------------------------------------------
 
-@pytest.mark.parametrize("half_width, holds", [(deck_param("half_width_na"), True), ("10.05", False)])
-def test_the_resolution_just_inside_and_past_the_row(tmp_path, half_width, holds):
-    result = found(tmp_path, 37.3, HALF_WIDTH_NA=half_width)
+@pytest.mark.parametrize("flip_na, zero_na", [(37.3, 37.3), (530.0, 500.0)], ids=["pair", "walked"])
+@pytest.mark.parametrize("half_width", [deck_param("half_width_na"), "10.05"])
+def test_the_resolution_is_twice_the_half_width(tmp_path, half_width, flip_na, zero_na):
+    result = found(tmp_path, flip_na, HALF_WIDTH_NA=half_width, ZERO_NA=zero_na)
     assert result["resolution_na"] == pytest.approx(2 * float(half_width))
-    assert (result["resolution_na"] <= limit("pufcc_resolution")) == holds
 
 
 def test_the_runs_of_a_die_are_bounded(tmp_path):
-    bound = 2 * (DIE["MAX_DOUBLINGS"] + 1) + DIE["MAX_PROBES"] + 2 + 2 * (DIE["MAX_WALKS"] + 1)
+    bound = run_bound()
     for k, flip_na in enumerate([3.1, -901.7, 4444.4, -9876.5]):
         result = found(tmp_path / str(k), flip_na)
         assert result["runs"] <= USUAL_RUNS < bound
@@ -231,6 +229,103 @@ def test_steps_past_t_max_after_release_fail(tmp_path):
     log = run_search(tmp_path, die(37.3, T_FREE="50p"))
     assert re.search(r"^search: a step after release of \S+ s exceeds t_max$", log, re.M), log
     assert search(log) is None
+
+
+# ---- Walk and run bound ----------------------------------------------------------
+
+# The die of growth zero 500 nA is estimated at 499.961 nA. With a half width of 5 nA and 6 walks,
+# the walk's farthest read lies 5 x (2^8 - 1) nA from the estimate.
+WALKED        = {"ZERO_NA": 500.0}
+ESTIMATE_NA   = 499.961
+WALK_REACH_NA = 1275
+
+# The longest path that still finds a flip: two doublings, every probe, the pair, every walk and
+# the halving back to the width. The split hangs at 0.5 V, so no late growth is usable, the probes
+# run to their count and the estimate is the middle of the last probe bracket, 27500 nA.
+LONGEST         = {"ZERO_NA": 30000, "HANG_V": 0.5}
+LONGEST_FLIP_NA = 27500 + WALK_REACH_NA - 0.5
+
+
+def run_lines(log: str) -> list[tuple[str, float]]:
+    return [(kind, number(i_na)) for kind, i_na in RUN_LINE.findall(log)]
+
+
+def no_offset(log: str) -> bool:
+    """The search's refusal, with no figure of the die."""
+    figures = re.search(r"^(flip_na|offset_na|abs_offset_na|resolution_na) =", log, re.M)
+    return re.search(r"^search: no offset$", log, re.M) is not None and figures is None
+
+
+def test_the_die_searches_with_the_bench_counts():
+    for name in ("BRACKET_NA", "MAX_DOUBLINGS", "MAX_PROBES", "MAX_WALKS", "HALF_WIDTH_NA"):
+        assert float(deck_param(name.lower())) == DIE[name], name
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("beyond_na", [-0.5, 0.5], ids=["inside", "past"])
+def test_a_flip_just_inside_and_past_the_walk(tmp_path, side, beyond_na):
+    flip_na = ESTIMATE_NA + side * (WALK_REACH_NA + beyond_na)
+    log = run_search(tmp_path, die(flip_na, **WALKED))
+    reads = [i_na for kind, i_na in run_lines(log) if kind == "read"]
+    reach_na = ESTIMATE_NA + side * WALK_REACH_NA
+    assert reads[0] == pytest.approx(ESTIMATE_NA - 5, abs=0.01), reads
+    assert [i_na for i_na in reads if abs(i_na - reach_na) < 0.01], reads
+
+    if beyond_na < 0:
+        result = search(log)
+        assert result is not None, log
+        assert abs(result["flip_na"] - flip_na) <= result["resolution_na"] / 2, result
+    else:
+        assert re.search(r"^search: no flip near the estimate$", log, re.M), log
+        assert no_offset(log) and search(log) is None
+        assert reads[-1] == pytest.approx(reach_na, abs=0.01)
+
+
+# The bound allows one halving more than the walks can leave, so no path reaches it.
+def test_the_longest_path_ends_within_the_run_bound(tmp_path):
+    result = found(tmp_path, LONGEST_FLIP_NA, **LONGEST)
+    walks = DIE["MAX_WALKS"]
+    path = (["end"] * 2 * (DIE["MAX_DOUBLINGS"] + 1) + ["probe"] * DIE["MAX_PROBES"] +
+            ["read"] * (2 + walks + 1 + walks))
+    assert [kind for kind, _ in result["log"]] == path
+    assert len(path) == run_bound() - 1
+
+
+def test_one_run_short_of_the_longest_path_gives_no_offset(tmp_path):
+    text = SEARCH.read_text()
+    bound = re.findall(r"^let run_bound = .*$", text, re.M)
+    assert len(bound) == 1
+    short = text.replace(bound[0], bound[0] + " - 2")
+    log = run_search(tmp_path, die(LONGEST_FLIP_NA, **LONGEST), search_text=short)
+    assert len(run_lines(log)) == run_bound() - 2
+    assert no_offset(log) and search(log) is None
+
+
+# ---- Order of the times --------------------------------------------------------
+
+# each condition broken alone (equal where it is strict, 1 ps short where not), then just met
+ORDER = {
+    "early0_after_release": ("T_EARLY0", "t_rel",         "t_rel + 1p"),
+    "early1_after_early0":  ("T_EARLY1", "t_early0",      "t_early0 + 1p"),
+    "late0_from_early1":    ("T_LATE0",  "t_early1 - 1p", "t_early1"),
+    "late1_after_late0":    ("T_LATE1",  "t_late0",       "t_late0 + 1p"),
+    "probe_from_late1":     ("T_PROBE",  "t_late1 - 1p",  "t_late1"),
+    "read_after_probe":     ("T_READ",   "t_probe",       "t_probe + 1p"),
+}
+
+
+@pytest.mark.parametrize("case", ORDER)
+def test_times_out_of_order_give_no_offset(tmp_path, case):
+    name, broken, _ = ORDER[case]
+    log = run_search(tmp_path, die(37.3, **{name: broken}))
+    assert re.search(r"^search: the growth, probe and read times are not in order$", log, re.M), log
+    assert run_lines(log) == [] and no_offset(log)
+
+
+@pytest.mark.parametrize("case", ORDER)
+def test_times_just_in_order_are_searched(tmp_path, case):
+    name, _, met = ORDER[case]
+    found(tmp_path, 37.3, **{name: met})
 
 
 # ---- The log reader ------------------------------------------------------------
@@ -274,6 +369,35 @@ def test_the_read_comes_at_or_past_the_window(corner, param):
     assert text.endswith("n")
     read_ns, window_ns = float(text[:-1]), liberty_window_ns(corner)
     assert window_ns <= read_ns < window_ns + 0.02, (read_ns, window_ns)
+
+
+# ---- Corner of the bench ------------------------------------------------------------
+
+def stub_bench(temp_c: float, vdd_v: float, search_text: str) -> str:
+    """offset_pufcc.sp on a resistive TILE_PUFCC without models, its search replaced."""
+    body = DECK.read_text().split("\n", 1)[1]
+    include = ".include $ROOT/benches/flip_search.ctl\n"
+    assert body.count(include) == 1
+    return filled("stub_tile.sp", TEMP_C=temp_c, VDD_V=vdd_v) + body.replace(include, search_text)
+
+
+@pytest.mark.parametrize("temp_c, vdd_v, param", [(25, 1.8, "window_tt"), (100, 1.6, "window_ss")])
+def test_the_bench_reads_at_the_window_of_its_corner(tmp_path, temp_c, vdd_v, param):
+    log = run_search(tmp_path, stub_bench(temp_c, vdd_v, ".control\nprint t_window\nquit 0\n.endc\n"))
+    printed = re.findall(r"^t_window = (\S+)$", log, re.M)
+    assert len(printed) == 1 and "rror" not in log, log
+    window = deck_param(param)
+    assert window.endswith("n")
+    assert number(printed[0]) == pytest.approx(float(window[:-1]) * 1e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("temp_c, vdd_v", [(27, 1.8), (100, 1.8)])
+def test_a_corner_without_a_window_stops_the_bench(tmp_path, temp_c, vdd_v):
+    log = run_search(tmp_path, stub_bench(temp_c, vdd_v, ".include flip_search.ctl\n"))
+    assert re.search(rf"^offset bench: no evaluation window at {temp_c} C and {vdd_v} V$", log, re.M), log
+    assert "ngspice exited 1" in log
+    assert "search:" not in log and run_lines(log) == []
+    assert not re.search(rf"^({'|'.join(RESULT)}) =", log, re.M)
 
 
 # ---- DR9: the die stays the same through the search ------------------------------

@@ -7,7 +7,7 @@
 .temp 25
 .param vdd=@VDD_V@
 .param t_rel=1n t_edge=50p t_step=5p t_max=5p t_free=@T_FREE@
-.param t_early0={t_rel + 200p} t_early1={t_rel + 250p}
+.param t_early0={@T_EARLY0@} t_early1={@T_EARLY1@}
 .param bracket_na=@BRACKET_NA@ max_doublings=@MAX_DOUBLINGS@ max_probes=@MAX_PROBES@ max_walks=@MAX_WALKS@
 .param half_width_na=@HALF_WIDTH_NA@ min_spacing_na=20 late_step_na=200 settle_na=25
 .param early_frac=0.6 late_frac=0.2 resolved_frac=0.5
@@ -31,10 +31,10 @@ set num_threads=1
 set readnode = y
 set splitnode = split
 set injectors = ( @INJECTOR@ )
-let t_late0 = t_rel + 300p
-let t_late1 = t_rel + 400p
-let t_probe = t_rel + 500p
-let t_read = t_rel + @READ_AFTER@
+let t_late0 = @T_LATE0@
+let t_late1 = @T_LATE1@
+let t_probe = @T_PROBE@
+let t_read = @T_READ@
 .endc
 .include flip_search.ctl
 .end
