@@ -50,7 +50,8 @@ end
 
 * phase 0 low end, 1 high end, 2 probe, 3 and 4 the certifying pair, 5 walk down, 6 walk up,
 * 7 halve the pair, 9 ended
-let run_bound = 2 * (max_doublings + 1) + max_probes + 2 + 2 * (max_walks + 1)
+* the longest path: every doubling, every probe, the pair, every walk and the halving back
+let run_bound = 2 * (max_doublings + 1) + max_probes + 2 + 2 * max_walks + 1
 repeat $&run_bound
   if done = 0
     * ---- Injection of this run ------------------------------------------------

@@ -107,7 +107,7 @@ def deck_param(name: str) -> str:
 
 
 def run_bound() -> int:
-    return 2 * (DIE["MAX_DOUBLINGS"] + 1) + DIE["MAX_PROBES"] + 2 + 2 * (DIE["MAX_WALKS"] + 1)
+    return 2 * (DIE["MAX_DOUBLINGS"] + 1) + DIE["MAX_PROBES"] + 2 + 2 * DIE["MAX_WALKS"] + 1
 
 
 # ---- Bracket -----------------------------------------------------------------
@@ -281,23 +281,22 @@ def test_a_flip_just_inside_and_past_the_walk(tmp_path, side, beyond_na):
         assert reads[-1] == pytest.approx(reach_na, abs=0.01)
 
 
-# The bound allows one halving more than the walks can leave, so no path reaches it.
 def test_the_longest_path_ends_within_the_run_bound(tmp_path):
     result = found(tmp_path, LONGEST_FLIP_NA, **LONGEST)
     walks = DIE["MAX_WALKS"]
     path = (["end"] * 2 * (DIE["MAX_DOUBLINGS"] + 1) + ["probe"] * DIE["MAX_PROBES"] +
             ["read"] * (2 + walks + 1 + walks))
     assert [kind for kind, _ in result["log"]] == path
-    assert len(path) == run_bound() - 1
+    assert len(path) == run_bound()
 
 
 def test_one_run_short_of_the_longest_path_gives_no_offset(tmp_path):
     text = SEARCH.read_text()
     bound = re.findall(r"^let run_bound = .*$", text, re.M)
     assert len(bound) == 1
-    short = text.replace(bound[0], bound[0] + " - 2")
+    short = text.replace(bound[0], bound[0] + " - 1")
     log = run_search(tmp_path, die(LONGEST_FLIP_NA, **LONGEST), search_text=short)
-    assert len(run_lines(log)) == run_bound() - 2
+    assert len(run_lines(log)) == run_bound() - 1
     assert no_offset(log) and search(log) is None
 
 

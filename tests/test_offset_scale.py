@@ -106,8 +106,8 @@ def test_a_missing_file_of_the_run_fails(tmp_path, missing):
         signoff_run(tmp_path)
 
 
-LOG = ("end i_na = -10000 resp = 0 resolved = 1\nend i_na = 10000 resp = 1 resolved = 1\n"
-       "read i_na = -2.28 resp = 0 v_read = 0\nread i_na = 7.72 resp = 1 v_read = 1.8\n"
+LOG = ("end i_na = -10000 response = 0 resolved = 1\nend i_na = 10000 response = 1 resolved = 1\n"
+       "read i_na = -2.28 response = 0 v_read = 0\nread i_na = 7.72 response = 1 v_read = 1.8\n"
        "flip_na = 2.72\noffset_na = -2.72\nabs_offset_na = 2.72\nresolution_na = 10\nruns = 4\n")
 
 
