@@ -74,18 +74,17 @@ FLIP_RUNS     = 3
 FLIP_TIMES_NS = {"tt_025C_1v80": (0.1, 0.15), "ss_100C_1v60": (0.2, 0.3)}
 
 # Delay runs at the flip point plus and minus sigma / OFFSET_DIVISORS, each RUN_NS past EQ at 0 V,
-# which leaves at least 3 tau of the latch after the slowest crossing at the smallest offset. The delay
-# follows t0 + tau ln(1 / offset) only once the bit resolves well after EQ has fallen. From sigma / 10
-# at tt with the 0.25 ns edge, the middle run lay 1 to 2 % of tau off the line and the extrapolation
-# came out up to 2.4 % long.
+# which leaves at least 3 tau of the latch after the slowest crossing at the smallest offset. The
+# offsets are small because the delay follows t0 + tau ln(1 / offset) only once the bit resolves well
+# after EQ has fallen.
 OFFSET_DIVISORS = (100, 300, 1000)
 RUN_NS          = {"tt_025C_1v80": 1.2, "ss_100C_1v60": 2.0}
 
 # Limits of the extrapolation. A bend of the law shows as the middle run's residual, and moves the
 # delay at the residual offset by 20 to 25 times as much, so the residual is held within 0.2 % of
-# tau (the runs here leave at most 0.06 %). The plus and minus taus of one edge must agree within
-# 0.5 %, because the layout is symmetric. The regression that finds the flip error takes the delay
-# as linear in error / offset, which holds to 2 % of the error at a quarter of the smallest offset.
+# tau. The plus and minus taus of one edge must agree within 0.5 %, because the layout is
+# symmetric. The regression that finds the flip error takes the delay as linear in error / offset,
+# which holds to 2 % of the error at a quarter of the smallest offset.
 FIT_TOLERANCE    = 0.002
 TAU_TOLERANCE    = 0.005
 FLIP_ERROR_LIMIT = 0.25
