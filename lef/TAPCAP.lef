@@ -6,7 +6,7 @@ MACRO TAPCAP
   CLASS CORE WELLTAP ;
   FOREIGN TAPCAP ;
   ORIGIN 0.000 0.000 ;
-  SIZE 0.920 BY 2.720 ;
+  SIZE 1.840 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN VGND
@@ -15,7 +15,7 @@ MACRO TAPCAP
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 0.920 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -24,15 +24,15 @@ MACRO TAPCAP
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 0.920 2.960 ;
+        RECT 0.000 2.480 1.840 2.960 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 0.920 0.085 ;
-        RECT 0.000 2.635 0.920 2.805 ;
-        RECT 0.375 -0.085 0.545 0.850 ;
-        RECT 0.375 1.525 0.545 2.805 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.000 2.635 1.840 2.805 ;
+        RECT 0.835 -0.085 1.005 0.850 ;
+        RECT 0.835 1.525 1.005 2.805 ;
   END
 END TAPCAP
 

@@ -13,7 +13,7 @@ import gdstk
 import pytest
 
 from tests.cases import outer_rows
-from tests.cases.outer_rows import ArrangementError, write
+from tests.cases.outer_rows import GRID, HEIGHT, ArrangementError, write
 from tests.runner import run
 from toss.cells import rows
 
@@ -26,20 +26,18 @@ RUN_TIMEOUT_S = 300  # a guard against a hung process, not a loop bound
 # of its rules, so a clean report could otherwise hide it.
 SECTIONS = {"feol": "nsdm.2", "beol": "m1.2", "offgrid": "nsdm_OFFGRID"}
 
-NECK = ("the kit's implants go on 0.19 um past its rails and ours stop on the cell boundary, "
-        "so a 0.19 um neck is left at each junction of a row with no row beyond. No drawing "
-        "inside the boundary can close it, and signoff's abutment check never builds such a row")
+NECK = ("the kit's tap draws its implants 0.19 um past its rails and ours stop on the cell "
+        "boundary, so a 0.19 um neck is left at each junction with it on a row with no row beyond. "
+        "No drawing inside the boundary can close it, and signoff's abutment check never builds "
+        "such a row")
 
-# outer-row results that are known to be wrong, as cell: (rules flagged, reason)
+# outer-row results that are known to be wrong, as (neighbours, cell): (rules flagged, reason)
 KNOWN_MISSES = {
-    "EVDRV_X2": ({"nsdm.2", "psdm.2"}, NECK),
-    "OBUF_X2":  ({"nsdm.2", "psdm.2"}, NECK),
-    "PUFCC_X1": ({"nsdm.2", "psdm.2"}, NECK),
-    "TIE":      ({"nsdm.2", "psdm.2"}, NECK),
-    "TAPCAP":   ({"nsdm.2", "psdm.2", "nwell.2a"},
-                 NECK + ". The kit's nwell also goes 0.19 um past VPWR and its sides, so across "
-                 "TAPCAP (0.92 um) the two overhangs are 0.54 um apart, under the 1.27 um of "
-                 "nwell.2a"),
+    ("tap", "EVDRV_X2"): ({"nsdm.2", "psdm.2"}, NECK),
+    ("tap", "OBUF_X2"):  ({"nsdm.2", "psdm.2"}, NECK),
+    ("tap", "PUFCC_X1"): ({"nsdm.2", "psdm.2"}, NECK),
+    ("tap", "TIE"):      ({"nsdm.2", "psdm.2"}, NECK),
+    ("tap", "TAPCAP"):   ({"nsdm.2", "psdm.2"}, NECK),
 }
 
 VALUE = re.compile(r"^(edge-pair|edge|polygon|box|text): \(.+\)$")
@@ -81,8 +79,8 @@ def markers(report: Path, top: str) -> dict[str, list[str]]:
     return found
 
 
-def kit_drc(tmp_path: Path, cell: str) -> dict[str, list[str]]:
-    gds, top = write(cell, tmp_path)
+def kit_drc(tmp_path: Path, cell: str, beside: str) -> dict[str, list[str]]:
+    gds, top = write(cell, tmp_path, beside)
     report = tmp_path / f"{top}.lyrdb"
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set"
@@ -105,35 +103,72 @@ def summary(found):
 # ---- Outer rows --------------------------------------------------------------
 
 def test_known_misses_are_row_cells():
-    assert set(KNOWN_MISSES) <= set(CELLS)
+    for beside, cell in KNOWN_MISSES:
+        assert beside in outer_rows.SEQUENCES and cell in CELLS, (beside, cell)
 
 
+@pytest.mark.parametrize("beside", sorted(outer_rows.SEQUENCES))
 @pytest.mark.parametrize("cell", CELLS)
-def test_outer_rows_beside_kit_cells(tmp_path, cell):
-    found = kit_drc(tmp_path, cell)
+def test_outer_rows_beside_kit_cells(tmp_path, beside, cell):
+    found = kit_drc(tmp_path, cell, beside)
     clean = not found
-    assert clean == (cell not in KNOWN_MISSES), summary(found)
+    assert clean == ((beside, cell) not in KNOWN_MISSES), summary(found)
     if not clean:
-        assert set(found) == KNOWN_MISSES[cell][0], summary(found)
+        assert set(found) == KNOWN_MISSES[beside, cell][0], summary(found)
 
 
-def test_kit_cell_in_place_of_ours_is_clean(tmp_path):
-    found = kit_drc(tmp_path, KIT_CELL)
+@pytest.mark.parametrize("beside", sorted(outer_rows.SEQUENCES))
+def test_kit_cell_in_place_of_ours_is_clean(tmp_path, beside):
+    found = kit_drc(tmp_path, KIT_CELL, beside)
     assert not found, summary(found)
 
 
 # ---- Arrangement -------------------------------------------------------------
 
-def test_every_row_holds_the_cell_twice_beside_kit_cells(tmp_path):
-    gds, top = write("TIE", tmp_path)
+def rows_of(gds: Path, top: str) -> dict[float, tuple[bool, list[str]]]:
+    """Rows of the top cell by their lower edge, each as (flipped, cell names from the left)."""
+    cell = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == top)
+    found = {}
+    for ref in cell.references:
+        flipped = ref.x_reflection != math.isclose(ref.rotation, math.pi)
+        y = round(ref.origin[1] - (HEIGHT if flipped else 0), 4)
+        (x0, _), (x1, _) = ref.bounding_box()
+        found.setdefault(y, []).append((x0 + x1, flipped, ref.cell.name))
+    rows = {}
+    for y, refs in found.items():
+        refs.sort()
+        assert len({flipped for _, flipped, _ in refs}) == 1, f"row at {y} is flipped in part"
+        rows[y] = (refs[0][1], [name for _, _, name in refs])
+    return rows
+
+
+@pytest.mark.parametrize("beside, rows_built, kit", [
+    ("tap",   12, {outer_rows.TAP, outer_rows.INV}),
+    ("logic", 6,  {outer_rows.INV}),
+])
+def test_every_row_holds_the_cell_twice_beside_kit_cells(tmp_path, beside, rows_built, kit):
+    gds, top = write("TIE", tmp_path, beside)
     library = gdstk.read_gds(str(gds))
     cell = next(c for c in library.cells if c.name == top)
     names = [ref.cell.name for ref in cell.references]
-    rows_built = len(outer_rows.SEQUENCES) * sum(len(flips) for flips in outer_rows.ARRANGEMENTS)
-    assert rows_built == 12
+    sequences = outer_rows.SEQUENCES[beside]
+    assert len(sequences) * sum(len(flips) for flips in outer_rows.ARRANGEMENTS) == rows_built
     assert len(names) == 5 * rows_built
     assert names.count("TIE") == 2 * rows_built
-    assert {c.name for c in library.cells} == {top, "TIE", outer_rows.TAP, outer_rows.INV}
+    assert {c.name for c in library.cells} == {top, "TIE"} | kit
+
+
+def test_tapcap_stands_between_two_inv1_under_an_outer_vpwr_rail(tmp_path):
+    gds, top = write("TAPCAP", tmp_path, "logic")
+    rows = rows_of(gds, top)
+    between = 0
+    for y, (flipped, names) in rows.items():
+        beyond = y - HEIGHT if flipped else y + HEIGHT  # lower edge of a row past VPWR
+        if any(abs(other - beyond) < GRID for other in rows):
+            continue
+        between += sum(1 for k in range(1, len(names) - 1)
+                       if names[k] == "TAPCAP" and names[k - 1] == names[k + 1] == outer_rows.INV)
+    assert between == 8
 
 
 def test_a_misplaced_mirror_is_caught(tmp_path, monkeypatch):
@@ -153,6 +188,11 @@ def test_a_misplaced_mirror_is_caught(tmp_path, monkeypatch):
 def test_a_missing_cell_gds_is_named(tmp_path):
     with pytest.raises(ArrangementError, match=r"TIE\.gds of TIE does not exist"):
         write("TIE", tmp_path, gds_dir=tmp_path / "gds")
+
+
+def test_unknown_neighbours_are_named(tmp_path):
+    with pytest.raises(ArrangementError, match="no rows beside 'fill'"):
+        write("TIE", tmp_path, "fill")
 
 
 def test_a_missing_lef_size_is_named(tmp_path):

@@ -29,11 +29,18 @@ GRID   = 0.0005  # half of the 1 nm database unit
 # another arrangement beyond its outer rail.
 GAP = 5.0
 
-# instances of a row as (cell, mirrored about its own vertical axis), None for the cell under test
-SEQUENCES = [
-    [(TAP, False), (None, False), (INV, False), (None, True), (TAP, False)],
-    [(INV, False), (None, True), (TAP, False), (None, False), (INV, False)],
-]
+# Instances of a row as (cell, mirrored about its own vertical axis), None for the cell under test.
+# Beside the kit's tap the cell has inv_1 on its other side. Between two inv_1 it stands as it does
+# in a block that takes TAPCAP as its tap, where a macro cuts the rows.
+SEQUENCES = {
+    "tap": [
+        [(TAP, False), (None, False), (INV, False), (None, True), (TAP, False)],
+        [(INV, False), (None, True), (TAP, False), (None, False), (INV, False)],
+    ],
+    "logic": [
+        [(INV, False), (None, False), (INV, False), (None, True), (INV, False)],
+    ],
+}
 
 # rows from the bottom as flipped (MX) or not
 ARRANGEMENTS = [
@@ -153,14 +160,19 @@ def check_row(placed, y):
 
 # ---- Arrangement -------------------------------------------------------------
 
-def write(cell: str, folder: Path, gds_dir: Path = GDS_DIR,
+def write(cell: str, folder: Path, beside: str = "tap", gds_dir: Path = GDS_DIR,
           lef_dir: Path = LEF_DIR) -> tuple[Path, str]:
-    """GDS of the outer-row arrangements of `cell` in `folder`, with its top cell name.
+    """GDS of the outer-row arrangements of `cell` beside the kit cells of SEQUENCES[beside].
 
-    A cell named with the kit's prefix is taken from the kit in place of one of ours.
+    Returns the file, written in `folder`, and its top cell name. A cell named with the kit's
+    prefix is taken from the kit in place of one of ours.
     """
+    if beside not in SEQUENCES:
+        raise ArrangementError(f"no rows beside '{beside}', only {', '.join(SEQUENCES)}")
+    sequences = SEQUENCES[beside]
     from_kit = cell.startswith(KIT_PREFIX)
-    wanted = {TAP, INV} | ({cell} if from_kit else set())
+    wanted = {part for sequence in sequences for part, _ in sequence if part}
+    wanted |= {cell} if from_kit else set()
     cells = kit_cells(wanted)
     sizes = {name: lef_size(pdk_root() / KIT_LEF, name) for name in wanted}
     if not from_kit:
@@ -169,10 +181,10 @@ def write(cell: str, folder: Path, gds_dir: Path = GDS_DIR,
     frames = {name: frame(cells[name], sizes[name]) for name in cells}
 
     # rows
-    name = f"OUTER_{cell}"
+    name = f"OUTER_{cell}_{beside.upper()}"
     top = gdstk.Cell(name)
     y = 0.0
-    for sequence in SEQUENCES:
+    for sequence in sequences:
         for flips in ARRANGEMENTS:
             for flip in flips:
                 x, placed = 0.0, []
@@ -203,10 +215,10 @@ def write(cell: str, folder: Path, gds_dir: Path = GDS_DIR,
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python -m tests.cases.outer_rows CELL FOLDER")
+    if len(sys.argv) not in (3, 4):
+        sys.exit(f"usage: python -m tests.cases.outer_rows CELL FOLDER [{'|'.join(SEQUENCES)}]")
     try:
-        out, _ = write(sys.argv[1], Path(sys.argv[2]))
+        out, _ = write(sys.argv[1], Path(sys.argv[2]), *sys.argv[3:])
     except ArrangementError as error:
         sys.exit(f"outer_rows: {error}")
     print(out)
