@@ -1,6 +1,6 @@
 // ==============================================================================
 // TILE_PUFCC.v
-// One PUFCC_X1 bit with its tap and output buffer
+// One PUFCC_X1 bit with its end caps and output buffer
 // ==============================================================================
 
 `timescale 1ns / 1ps
@@ -15,7 +15,8 @@ module TILE_PUFCC (EQ, Q, QB, Y, VPWR, VGND);
 
   parameter RESPONSE = 1'b0;
 
-  PUFCC_X1 #(.RESPONSE(RESPONSE)) bit0 (.EQ(EQ), .Q(Q), .QB(QB), .VPWR(VPWR), .VGND(VGND));
   TAPCAP tap0 (.VPWR(VPWR), .VGND(VGND));
+  PUFCC_X1 #(.RESPONSE(RESPONSE)) bit0 (.EQ(EQ), .Q(Q), .QB(QB), .VPWR(VPWR), .VGND(VGND));
   OBUF_X2 obuf0 (.A(Q), .AB(QB), .Y(Y), .VPWR(VPWR), .VGND(VGND));
+  TAPCAP tap1 (.VPWR(VPWR), .VGND(VGND));
 endmodule

@@ -1,6 +1,6 @@
 # ==============================================================================
 # tile.py
-# One bit as it ships: taps, bit cell, OBUF_X2
+# One bit as it ships: end caps, bit cell, OBUF_X2
 # ==============================================================================
 
 import copy
@@ -96,15 +96,17 @@ class Tile:
 
 
 def tile_pufcc(t):
-    """TAPCAP, PUFCC_X1, TAPCAP, and OBUF_X2 mirrored so that its A faces the bit; Q to A, QB to AB.
+    """TAPCAP, PUFCC_X1, OBUF_X2 mirrored so that its A faces the bit, TAPCAP; Q to A, QB to AB.
 
-    The bit is over 15 um wide, so it has a tap on either side (LU.2, LU.3).
+    The two taps are the end caps of the row, so a slice of tiles has no tap column inside it.
+    The bit's farthest n diffusion (its equalise switch) is then 11.99 um from a p-tap and its
+    farthest p diffusion 7.76 um from an n-tap, inside the 15 um of LU.2 and LU.3.
     """
     tile = Tile(t, "TILE_PUFCC")
     tile.add("TAPCAP")
     tile.add("PUFCC_X1")
-    tile.add("TAPCAP")
     tile.add("OBUF_X2", mirrored=True)
+    tile.add("TAPCAP")
     height = t.nm("site.height_um")
     mc = t.nm("mcon.size_um")
     side = t.nm("mcon.met1_end_encl_um")

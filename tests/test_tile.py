@@ -1,0 +1,51 @@
+# ==============================================================================
+# test_tile.py
+# TILE_PUFCC: end caps and the slice's met2 lines
+# ==============================================================================
+
+import pytest
+
+from tests.rowcells import T, labels, top
+from tests.test_layout import shapes
+from tests.test_rowcells import box, width
+from toss.export.gds import export
+from toss.tiles import tile
+
+PITCH  = 0.46
+HEIGHT = 2.72
+LINES  = 1 + 8  # EQ and the slice's outputs
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    path = tmp_path_factory.mktemp("tile") / "TILE_PUFCC.gds"
+    return top(export(tile.tile_pufcc(T), path))
+
+
+def test_the_taps_are_the_end_caps(built):
+    w, cap = width(built), T.count("row.tapcap_sites") * PITCH
+    taps = [box(p) for p in shapes(built, "tap")]
+    assert len(taps) == 4
+    assert sum(1 for x0, _, x1, _ in taps if x1 <= cap) == 2
+    assert sum(1 for x0, _, x1, _ in taps if x0 >= w - cap) == 2
+
+
+def met2_lines(cell):
+    return sorted({box(p) for p in shapes(cell, "met2") if box(p)[3] - box(p)[1] == pytest.approx(HEIGHT)})
+
+
+def test_met2_lines_on_site_edges_inside_the_tile(built):
+    w = width(built)
+    lines = met2_lines(built)
+    assert len(lines) == LINES
+    for x0, y0, x1, y1 in lines:
+        centre = (x0 + x1) / 2
+        assert centre / PITCH == pytest.approx(round(centre / PITCH)), (x0, x1)
+        assert 0 <= x0 and x1 <= w and (y0, y1) == (0, HEIGHT), (x0, x1)
+
+
+def test_eq_and_y_labelled_on_their_lines(built):
+    found = labels(built, "met2")
+    assert sorted(found) == ["EQ", "Y"]
+    for net, (x, _) in found.items():
+        assert any(x0 < x < x1 for x0, _, x1, _ in met2_lines(built)), net
