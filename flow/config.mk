@@ -34,8 +34,10 @@ export DONT_USE_CELLS   += $(TOSS_CELLS)
 export DIE_AREA  = 0 0 40 40
 export CORE_AREA = 2.76 2.72 37.26 35.36
 
-# The platform's config.mk sets TAP_CELL_NAME with a plain = after this file is read, and its
-# tapcell.tcl places no end caps, so TAPCAP is forced here and serves as both.
+# Any block that holds these cells takes TAPCAP as its tap, never the kit's tapvpwrvgnd_1, whose
+# implants leave a 0.19 um neck beside our cells on a row with no row beyond. The platform's
+# config.mk sets TAP_CELL_NAME with a plain = after this file is read, and its tapcell.tcl places
+# no end caps, so TAPCAP is forced here and serves as both.
 override export TAP_CELL_NAME = TAPCAP
 export TAPCELL_TCL            = $(FLOW_DIR)/tapcell.tcl
 export POST_TAPCELL_TCL       = $(FLOW_DIR)/pairs.tcl

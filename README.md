@@ -37,6 +37,10 @@ which are committed; signoff's rebuilt check holds the LEF and Liberty equal. `m
 `build/block/`. `make probes RUN=name` and `make probes-dr20 RUN=name` run the schematic probes of
 the review cases, outside CI.
 
+A block that holds these cells must take TAPCAP as its tap and end cap cell, never the kit's
+tapvpwrvgnd_1, whose implants leave a 0.19 um neck beside each of our cells on a row with no row
+beyond.
+
 ## 3. Tools the project needs
 
 `signoff` is the project's sign-off. It runs DRC (the kit's KLayout deck and Magic's full rules), LVS
