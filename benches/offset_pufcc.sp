@@ -14,10 +14,10 @@
 .param t_free  = 100p
 
 * Minimum evaluation window of each CI corner, at or just past the one its Liberty header states
-* (1.510 ns and 3.051 ns). The read that decides the flip comes that long after EQ's half swing, so
+* (1.527 ns and 3.098 ns). The read that decides the flip comes that long after EQ's half swing, so
 * that a weak bit has resolved.
-.param window_tt = 1.51n
-.param window_ss = 3.06n
+.param window_tt = 1.53n
+.param window_ss = 3.10n
 
 * Growth of V(Q) - V(QB) after release. The early one places the first probes from the bracket's
 * ends, which it still sees nearly linearly. The late one, and the stop of an end, are fractions of

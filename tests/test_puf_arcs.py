@@ -20,10 +20,10 @@ NETLIST = ROOT / "build/extracted/PUFCC_X1.spice"
 SLEW_NS = 0.05
 LOAD_FF = 1.0
 
-# Offset sigma of TILE_PUFCC from the certified search, signoff run of 2026-12-20, and the stated
+# Offset sigma of TILE_PUFCC from the certified search, signoff run on commit 8ea0b56, and the stated
 # probability that a 32-bit block holds an unresolved bit. Residual = P sqrt(2 pi) / 64 sigma,
 # computed here apart from toss.char.
-SIGMA_NA    = {"tt_025C_1v80": 3244.4, "ss_100C_1v60": 3389.5}
+SIGMA_NA    = {"tt_025C_1v80": 2538.3, "ss_100C_1v60": 2465.7}
 PROBABILITY = 1e-6
 
 CORNERS = {"tt_025C_1v80": ("tt", 25, 1.8), "ss_100C_1v60": ("ss", 100, 1.6)}

@@ -27,7 +27,7 @@ module PUFCC_X1 (EQ, Q, QB, VPWR, VGND);
 
   // toss__tt_025C_1v80.lib at 0.05 ns and 0.001 pF
   specify
-    (EQ => Q) = (0.288, 0.238);
-    (EQ => QB) = (0.289, 0.238);
+    (EQ => Q) = (0.304, 0.253);
+    (EQ => QB) = (0.304, 0.253);
   endspecify
 endmodule

@@ -60,8 +60,9 @@ TYPICAL_CORNER = "tt_025C_1v80"
 SLOW_CORNER    = "ss_100C_1v60"
 
 # Offset sigma of PUFCC_X1 on TILE_PUFCC, extracted with RC, 30 samples, from the certified search:
-# signoff run signoff/toss.toml of 2026-12-20 (rows pufcc_sigma_tt and pufcc_sigma_ss).
-SIGMA_NA = {"tt_025C_1v80": 3244.4, "ss_100C_1v60": 3389.5}
+# signoff run signoff/toss.toml on commit 8ea0b56, the tile with its taps as end caps (rows
+# pufcc_sigma_tt and pufcc_sigma_ss).
+SIGMA_NA = {"tt_025C_1v80": 2538.3, "ss_100C_1v60": 2465.7}
 
 # Flip point: a secant on the growth of V(Q) - V(QB) between FLIP_TIMES_NS after EQ has reached
 # 0 V, from FLIP_START_NA, over FLIP_RUNS short runs. The growth must still be linear in the offset
