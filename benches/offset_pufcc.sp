@@ -30,7 +30,7 @@
 .param late1_frac = 0.265
 .param probe_frac = 0.33
 
-* The bracket is about three sigma of the tile's offset at tt.
+* The bracket is a few sigma of the tile's offset at tt.
 .param bracket_na     = 10000
 .param max_doublings  = 2
 .param max_probes     = 4

@@ -102,9 +102,11 @@ def test_regression_recovers_a_known_flip_error(tau_minus):
 
 
 def test_a_corrected_flip_error_leaves_the_extrapolation_exact():
-    result = puf.extrapolate(point(SS, error=0.3), SS, "test")
-    assert result["flip_error_na"] == pytest.approx(0.3, rel=5e-3)
-    assert result["flip_na"] == pytest.approx(-60.3, abs=2e-3)
+    # The error is a share of the smallest offset, so that the case keeps its size when sigma moves.
+    error = 0.09 * min(puf.offsets_na(plan.SIGMA_NA[SS.name]))
+    result = puf.extrapolate(point(SS, error=error), SS, "test")
+    assert result["flip_error_na"] == pytest.approx(error, rel=5e-3)
+    assert result["flip_na"] == pytest.approx(-60 - error, abs=2e-3)
     assert result["max_plus_rise_delay"] == pytest.approx(exact(SS), abs=0.5e-12)
     assert result["max_minus_fall_delay"] == pytest.approx(exact(SS, FALL), abs=0.5e-12)
 
