@@ -7,8 +7,9 @@ Design review of toss-array
 The plan of toss-array was reviewed before any design work by reviewers who had only the requirements
 and the plan, and later changes to the architecture were reviewed in the same way. Each finding was
 shown with a failing case, and the plan was then fixed. This page keeps the result. The first three
-rounds were held on the plan, the fourth on the first bit cell as it had landed. The fifth section
-lists cases that the project's own runs found.
+rounds were held on the plan, the fourth on the first bit cell as it had landed, and the fifth on
+the plan of the slices and the array. The sixth section lists cases that the project's own runs
+found.
 
 Severity is high where a shipped bit could read wrongly or a gate could pass a broken design, medium
 where a reported figure or a run would be wrong, and low where only cost or planning is affected. A
@@ -64,8 +65,8 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - high
      - Template bands of psdm along VPWR and nsdm along VGND, 0.19 um wide, with no tap in them
        (``implant.band_um``).
-     - signoff abutment in ``signoff run signoff/toss.toml``: 84 side-by-side junctions in 13 rows
-       of TAPCAP, TIE, EVDRV_X2 and OBUF_X2 with three kit cells, no violation.
+     - signoff abutment in ``signoff run signoff/toss.toml`` on d15fb9e: 155 side-by-side
+       junctions in 17 rows of every row cell with five kit cells, no violation.
    * - DR6
      - A fixed search bracket clips silently, so a fault gives edge values and a sigma of zero.
      - high
@@ -81,7 +82,7 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - medium
      - Every bench starts at first power-up, VPWR ramping from 0 with ``uic``.
      - force_pufcc starts so, and the patched copy of ``pufcc_feedback_cut`` simulates and misses
-       ``pufcc_forced`` (3.4e-6 at tt_025C_1v80) instead of crashing.
+       ``pufcc_forced`` (2.8e-6 at tt_025C_1v80 on d15fb9e) instead of crashing.
    * - DR8
      - A current from QB into Q cannot force a butterfly, whose stable states have Q1 = Q2.
      - high
@@ -168,10 +169,9 @@ specification before it was locked (DR19 to DR24).
      - Liberty's maximum delay of a PUF arc is taken at the residual offset of a stated
        unresolved-bit probability per 32-bit block, and published as the minimum evaluation window.
      - tests/test_puf_arcs.py: PUFCC_X1's arc at the residual offset (P = 1e-6), extrapolated in
-       Liberty, against a second simulation that searches at it, 2729.5 ps in Liberty and 2729.7 ps
-       in the test at ss_100C_1v60; window 3.051 ns ("Release 2, part 3: Liberty of the row cells",
-       section 3). Open for PUFSA_X1 and PUFBF_X1:
-       ``release2:views:liberty``.
+       Liberty, against a second simulation that searches at it, 2771.9 ps in Liberty and 2772.1 ps
+       in the test at ss_100C_1v60 on d15fb9e; window 3.098 ns ("Release 2, part 3: Liberty of the
+       row cells", section 3). Open for PUFSA_X1 and PUFBF_X1: ``release2:views:liberty``.
    * - DR19
      - The feedback-cut fault passes the force proof when Q is held by charge and OBUF restores Y.
      - high
@@ -186,17 +186,19 @@ specification before it was locked (DR19 to DR24).
      - AB drives a replica of the A input stage with the same load, drawn mirrored.
      - Schematic probe of run 2026-12-19-dr20 ("Release 2, part 1: the row frame and the support
        cells", section 5): the dummy gate shifted the offset by 9.8 nA (0.003 sigma) at tt_025C_1v80
-       and -20.8 nA at ss_100C_1v60 against the replica. The tile with the replica reads -7.3 nA at
-       tt_025C_1v80 and -236.8 nA at ss_100C_1v60 (rows ``pufcc_systematic_tt`` and ``_ss``).
+       and -20.8 nA at ss_100C_1v60 against the replica. The tile with the replica reads -25.1 nA
+       at tt_025C_1v80 and +4.6 nA at ss_100C_1v60 (rows ``pufcc_systematic_tt`` and ``_ss`` on
+       d15fb9e).
    * - DR21
      - An offset in nA changes with the corner, so a ratio over the tt sigma hides an ss miss, and a
        DC injection during PUFSA's gap integrates into the offset.
      - high
      - Systematic and sigma rows for each CI corner with a ratio goal each, resolution at most 0.02
        sigma, injection only while the cell evaluates.
-     - The locked rows and goals of PUFCC_X1 in ``signoff run signoff/toss.toml``: ratios 0.0023 at
-       tt_025C_1v80 and 0.069 at ss_100C_1v60, resolution 0.0015 and 0.0014 sigma; sigma at ss was
-       1.06 of sigma at tt. Open for PUFSA_X1: ``toss:spec:pufsa_*``, ``release3:target``.
+     - The locked rows and goals of PUFCC_X1 in ``signoff run signoff/toss.toml`` on d15fb9e:
+       ratios 0.0099 at tt_025C_1v80 and 0.0019 at ss_100C_1v60, resolution 0.0039 and 0.0041
+       sigma; sigma at ss is 0.97 of sigma at tt. Open for PUFSA_X1: ``toss:spec:pufsa_*``,
+       ``release3:target``.
    * - DR22
      - The plan allowed 120 minutes of CI, where the specification allows 60.
      - high
@@ -214,8 +216,8 @@ specification before it was locked (DR19 to DR24).
        177 mV).
      - high
      - The row is taken at 1 uA, where a 16-finger gate leaves 20 mV and a 4-finger gate 343 mV.
-     - Row ``pufcc_equalised`` on the drawn tile: 1.19 mV at tt_025C_1v80 and 17.74 mV at
-       ss_100C_1v60 with a switch of 13 x 0.60/0.15.
+     - Row ``pufcc_equalised`` on the drawn tile: 1.19 mV at tt_025C_1v80 and 17.66 mV at
+       ss_100C_1v60 with a switch of 13 x 0.60/0.15 (d15fb9e).
 
 4. Findings on the first bit cell
 ---------------------------------
@@ -240,7 +242,7 @@ one CI run, a probe of the search and kit cells abutted outside signoff.
      - The reads that decide the flip come after each corner's minimum evaluation window. Release
        also waits 10 ns, because OBUF_X2's input stages settle for some ns at ss and move the flip
        with them (P15).
-     - Row ``pufcc_systematic_ss``: 15.3 nA in ``signoff run signoff/toss.toml``.
+     - Row ``pufcc_systematic_ss``: 4.6 nA in ``signoff run signoff/toss.toml`` on d15fb9e.
        tests/test_offset_window.py: the certifying pair, read again at three windows, reads 0 then
        1, and a read 1 ns after release still gives 0 at 100 nA above the flip.
    * - DR26
@@ -258,9 +260,11 @@ one CI run, a probe of the search and kit cells abutted outside signoff.
      - The finger-drop fault fails the binding row ``pufcc_offset_bound_tt`` (one nominal search),
        and the search places its probes by a secant on the growth of V(Q) - V(QB) and certifies
        the flip with two reads, at most 8 runs a die in the usual case.
-     - Fault ``pufcc_finger_dropped`` caught by ``spec:pufcc_offset_bound_tt``; every one of the 62
-       dies of the offset rows took 6 to 8 runs; tests/test_offset_bench.py on a synthetic die
-       (bracket, doublings, no flip, a hanging split, a read flip off the growth zero, counts).
+     - Fault ``pufcc_finger_dropped`` caught by ``spec:pufcc_offset_bound_tt`` (1987.7 nA on
+       d15fb9e); 61 of the 62 dies of the offset rows took 6 to 8 runs and one took 15 (section 5 of
+       "PUFCC_X1: the cell, its tile, the forced-outcome proof and the offset");
+       tests/test_offset_bench.py on a synthetic die (bracket, doublings, no flip, a hanging split, a
+       read flip off the growth zero, the walk's reach, the run bound, the order of the times).
    * - DR28
      - Beside the kit's tapvpwrvgnd_1 and inv_1, on a row with no row beyond, the kit's KLayout
        deck flags nsdm.2 and psdm.2 at the junction of every one of our row cells, which stop their
@@ -286,11 +290,78 @@ one CI run, a probe of the search and kit cells abutted outside signoff.
        the tt offset past the 300 nA of ``pufcc_offset_bound_tt``.
      - medium
      - Each CI corner's Liberty states its window, and the bench states its read time for each
-       (1.51 ns at tt_025C_1v80, 3.06 ns at ss_100C_1v60).
+       (1.53 ns at tt_025C_1v80, 3.10 ns at ss_100C_1v60).
      - tests/test_offset_bench.py: each read time lies at or past the window in the Liberty header
-       of its corner, and less than 0.02 ns beyond it.
+       of its corner, and less than 0.02 ns beyond it; the bench reads at the window of its corner
+       and stops with a message at a corner that has none (27 C).
 
-5. Findings of the project's runs
+5. Findings on the slices and the array
+---------------------------------------
+
+One reviewer held the plan of the slices and the array against the requirements (DR31 to DR35), on a
+stand-in slice of eight RC-extracted TILE_PUFCC copies driven by the extracted EVDRV_X2 over a met2 EQ
+line, forced as 0xAA at tt and ss. Checked and found sound on the same stand-in: the floating
+injection disturbs no neighbour through the rails, EVDRV_X2 releases the eight bits within 1 ps of
+each other, and the rails drop about 1 mV along a tile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR31
+     - A foot row and eight tile rows make nine rows, alternately flipped from VGND at the bottom,
+       so the slice's top rail is VPWR and not VGND as the plan said.
+     - low
+     - The sentence is struck and the slice keeps nine rows. A VPWR outer rail beside kit cells is
+       DR33's case, and inside a block the macro stands within its halo.
+     - signoff drc on each slice. Open: ``release2:SLICE8_PUFCC``, ``release2:SLICE8_PUFSA``,
+       ``release2:SLICE8_PUFBF``.
+   * - DR32
+     - Two patterns (0xAA and 0x55) give every bit one of two codes, so a wiring that keeps each
+       bit's parity passes, for example Y3 carrying bit 5 (575 wrong permutations).
+     - high
+     - Four runs, 0xAA, 0x55, 0xCC and 0xF0, give every bit its own code and both outcomes, and the
+       planted fault swaps bits 3 and 5, which only 0xCC and 0xF0 tell apart.
+     - Locked rows ``slice8_pufcc_read``, ``slice8_pufsa_read``, ``slice8_pufbf_read`` and fault
+       ``slice8_outputs_swapped``. Open: ``toss:spec:slice8_*``,
+       ``toss:faults:slice8_outputs_swapped``.
+   * - DR33
+     - A macro's halo can end a row on a VPWR outer rail, and TAPCAP of 2 sites between two kit
+       cells there flags nwell.2a, since the kit's nwell overhangs leave a 0.54 um notch over it.
+     - medium
+     - TAPCAP is 4 sites wide, so that the overhangs leave 1.46 um, and a block that holds these
+       cells takes TAPCAP as its tap cell (README, flow/config.mk).
+     - tests/test_outer_rows.py: TAPCAP between two inv_1 under an outer VPWR rail is clean in the
+       kit's KLayout deck, where a two-site TAPCAP flagged 8 nwell.2a. The routed block takes TAPCAP
+       as tap and end cap and passes ``routed`` (8 of 8) in ``signoff run signoff/toss.toml`` on
+       d15fb9e.
+   * - DR34
+     - Each tile row was TAPCAP, bit, TAPCAP, OBUF_X2, so a column of taps stood inside the slice,
+       where the template puts taps in the slice's end-caps.
+     - medium
+     - Each tile is TAPCAP, bit, OBUF_X2, TAPCAP, so that the taps are the end-caps at both ends of
+       every row. PUFCC_X1's farthest diffusion, the switch's n diffusion midway between the taps,
+       is then 11.99 um from a tap, not the 7.9 um estimated, still inside 15 um.
+     - signoff drc on TILE_PUFCC (Magic's LU.2 and LU.3) and tests/test_tile.py (taps at both
+       ends). The offset rows of PUFCC_X1 on the new tile in ``signoff run signoff/toss.toml`` on
+       d15fb9e: systematic -25.1 and +4.6 nA, sigma 2538.3 and 2465.7 nA at tt_025C_1v80 and
+       ss_100C_1v60, against -2.7, +15.3, 3244.4 and 3389.5 nA on 8b288b6. Open for the slices:
+       ``release2:SLICE8_PUFCC``.
+   * - DR35
+     - An RC-extracted slice costs about 13 tile runs (52 CPU-s a run at ss with 10 ns of
+       equalise), so twelve read runs take about 10 CPU-minutes, where 4 were planned.
+     - low
+     - The slices are extracted with ``c``, because the read proves wiring and not offset, and the
+       read bench need not equalise for 10 ns.
+     - ``.ci/run`` pinned to two cores, the slices' rows timed. Open: ``release2:SLICE8_PUFCC``,
+       ``release2:SLICE8_PUFSA``, ``release2:SLICE8_PUFBF``.
+
+6. Findings of the project's runs
 ---------------------------------
 
 The project's own runs found the following cases. The probe runs are reported in "Cases from the
@@ -370,8 +441,8 @@ forced-outcome proof and the offset".
      - high
      - Tracks L and H, one beside each rail at the same distance, swapped twice; EQ contacted beside
        a Q column and beside a QB column; the tile's wires of equal length.
-     - Goals ``pufcc_offset_ratio_tt`` (0.0023) and ``_ss`` (0.069) in ``signoff run
-       signoff/toss.toml``.
+     - Goals ``pufcc_offset_ratio_tt`` (0.0099) and ``_ss`` (0.0019) in ``signoff run
+       signoff/toss.toml`` on d15fb9e.
    * - P10
      - The sense check: latch A's nfet one finger wider moves ``offset_na`` by -1553 nA, half the
        -3144 nA that its DC currents at the trip point predict, outside the factor of 1.5 allowed.
@@ -379,14 +450,17 @@ forced-outcome proof and the offset".
      - None in the bench: the falling EQ edge pulls Q and QB to 0.64 V for about 50 ps, where a
        finger carries far less, while the injection stays constant, so ``offset_na`` is the
        balancing current of early evaluation. Systematic offset and sigma share these units.
-     - tests/test_offset_sense.py, a listed miss (``KNOWN_MISSES``).
+     - tests/test_offset_sense.py, a listed miss (``KNOWN_MISSES``) that pytest reports as a
+       warning (0.491 on d15fb9e). The scale itself is held by tests/test_offset_scale.py: a fixed
+       1 uA from QB into Q written in the deck moves the flip by -999.996 nA on d15fb9e, and a
+       doubled injection fails it.
    * - P11
      - The stretch row ``pufcc_systematic_ss`` was missed: -236.8 nA against 100 nA at
        ss_100C_1v60, where the schematic read -2.4 nA.
      - low
      - Found in DR25 and P15: the read came before the window and release before OBUF_X2 had
        settled.
-     - Row ``pufcc_systematic_ss``: 15.3 nA in ``signoff run signoff/toss.toml``.
+     - Row ``pufcc_systematic_ss``: 4.6 nA in ``signoff run signoff/toss.toml`` on d15fb9e.
    * - P12
      - signoff's logic check refused the forced-outcome proof on TILE_PUFCC as the stand-in for
        PUFCC_X1, since that bench does not instantiate the bare cell.
@@ -424,10 +498,10 @@ forced-outcome proof and the offset".
        of the flip on dies of a few uA, so the certifying reads missed it and the search walked.
      - medium
      - The late growth and the end's stop are fractions of the corner's window (0.2, 0.265 and
-       0.33), 610 to 808 ps at ss; the early growth stays at 200 to 250 ps, which still sees the
-       bracket's ends linearly.
-     - Offset rows of ``signoff run signoff/toss.toml``: 62 dies, each certified by its first two
-       reads.
+       0.33), 620 to 822 ps for the late growth at ss with the bench's 3.10 ns; the early growth
+       stays at 200 to 250 ps, which still sees the bracket's ends linearly.
+     - Offset rows of ``signoff run signoff/toss.toml`` on d15fb9e: 61 of 62 dies certified by
+       their first two reads, one walked 80 nA to its flip.
    * - P17
      - Every planted fault's ``make layout`` remade all twelve cells, 23 to 34 s each, because every
        cell depended on every generator file, and the contact fault of the proofs patched the

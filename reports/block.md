@@ -22,8 +22,8 @@ The ports are given in the table below.
 ## 2. Flow
 
 The block is built by OpenROAD-flow-scripts on its sky130hd platform, configured by
-`flow/config.mk`. `make -C flow` brings the five GDS up to date through the project's own rules, runs
-ORFS in an empty `build/block/`, and copies the results to `build/block/6_final.odb` and
+`flow/config.mk`. `make -C flow` brings the five GDS up to date through the project's own rules,
+runs ORFS in an empty `build/block/`, and copies the results to `build/block/6_final.odb` and
 `build/block/6_final.gds`. The library enters as additional views, listed in the table below.
 
 | view | file |
@@ -52,22 +52,22 @@ database, and `make -C flow picture` draws `reports/block.png` with KLayout in b
 
 ## 3. Figures
 
-The figures are from one run of 2026-12-20 on a clean clone of commit 0be21b5 with an empty HOME, into
-which the characteriser's working copy of `lib/toss__tt_025C_1v80.lib` of that day was copied. `make
-block` on the committed Liberty of the same day gave the same size, cell counts and tap distance
-(`make -C flow figures`). The command was
+The size, cell counts and timing are those of `make block` on d15fb9e (within `make test`, eight
+cores), after TAPCAP grew from two sites to four, read with `make -C flow figures` and from the
+flow's final report. The run times are those of the run of 2026-12-20 on a clean clone of commit
+0be21b5 with an empty HOME, with TAPCAP two sites wide. Its command was
 `taskset -c 0,1 /usr/bin/time -v make -C flow NUM_CORES=2`, first with nothing built and then again
 after `make -C flow clean`. Both gave the same routed database, as did a run with eight threads.
 
-The size of the block is given in the table below.
+The size of the block is given in the table below, with the figures of 0be21b5 beside it.
 
-| figure | value |
-|---|---|
-| die | 40.00 x 40.00 um, 1600.0 um2 |
-| core | 34.50 x 32.64 um, 1126.1 um2 |
-| cells without fill | 543.0 um2, 48 % of the core |
-| cells of the library | 355.3 um2 |
-| widest distance to a tap in the row | 13.80 um |
+| figure | value | on 0be21b5 |
+|---|---|---|
+| die | 40.00 x 40.00 um, 1600.0 um2 | the same |
+| core | 34.50 x 32.64 um, 1126.1 um2 | the same |
+| cells without fill | 638.1 um2, 57 % of the core | 543.0 um2, 48 % |
+| cells of the library | 450.4 um2 | 355.3 um2 |
+| widest distance to a tap in the row | 13.80 um | the same |
 
 The cells are counted in the table below.
 
@@ -77,15 +77,16 @@ The cells are counted in the table below.
 | OBUF_X2 | library | 4 | 80.08 |
 | EVDRV_X2 | library | 1 | 10.01 |
 | TIE | library | 1 | 5.00 |
-| TAPCAP | library, 14 taps and 24 end caps | 38 | 95.09 |
+| TAPCAP | library, 14 taps and 24 end caps | 38 | 190.18 |
 | `sky130_fd_sc_hd__sdfrtp_1` | kit, the netlist | 4 | 125.12 |
 | `sky130_fd_sc_hd__clkbuf_4` | kit, clock tree | 3 | 22.52 |
 | `sky130_fd_sc_hd__clkdlybuf4s50_1` | kit, output port buffers | 4 | 40.04 |
-| `sky130_fd_sc_hd__fill_1`, `_2`, `_4`, `_8` | kit, fill | 92 | 583.06 |
+| `sky130_fd_sc_hd__fill_1`, `_2`, `_4`, `_8` | kit, fill, 18, 18, 16 and 34 | 86 | 488.0 |
 
-The block holds 48 cells of the library and 103 of the kit, 151 in all.
+The block holds 48 cells of the library and 97 of the kit, 145 in all. The 95.1 um2 that TAPCAP
+gained came out of the fill.
 
-The run times are given in the table below, both on two cores.
+The run times of 0be21b5 are given in the table below, both on two cores.
 
 | run | wall (s) | CPU user (s) | CPU system (s) |
 |---|---|---|---|
@@ -95,26 +96,25 @@ The run times are given in the table below, both on two cores.
 The flow alone takes 100 s of CPU time, and the stage times that ORFS logs add up to 54 s of its
 94 s of wall time.
 
-`reports/block.png` is the GDS of the same run. The bits stand in rows 1, 3, 5 and 7 from the
+`reports/block.png` is the GDS of the run on d15fb9e. The bits stand in rows 1, 3, 5 and 7 from the
 bottom, each just right of its row's end cap with its OBUF_X2 abutted on its right, and the flops,
 the clock tree and the port buffers lie to the right of them.
 
 ## 4. Timing and loads
 
-The flow's own final report, on OpenRCX extraction with the kit's tt Liberty and ours, is given in the
-table below. It is not a sign-off.
+The flow's own final report of the run on d15fb9e, on OpenRCX extraction with the kit's tt Liberty
+and ours, is given in the table below. It is not a sign-off.
 
 | figure | value |
 |---|---|
-| worst setup slack | 7.01 ns, capture3 to resp[3] |
-| worst hold slack | 2.38 ns, eq through bit2 to capture2 |
+| worst setup slack | 7.00 ns, capture0 to resp[0] |
+| worst hold slack | 2.40 ns, eq to capture1 |
 | max slew, capacitance and fanout violations | none |
-| load on Q and on QB of every bit | 2.7 to 2.8 fF, of 4 fF allowed |
-| tightest max capacitance slack | 1.21 fF |
+| tightest max capacitance slack | 1.19 fF, of 4 fF allowed |
 
-Global routing's estimate put the Q and QB nets at 4.0 to 5.8 fF, and repair_design reported seven
-capacitance violations there, which it could not buffer. It went on, and the extraction after
-detailed routing gives the loads above.
+On 0be21b5, global routing's estimate put the Q and QB nets at 4.0 to 5.8 fF, and repair_design
+reported seven capacitance violations there, which it could not buffer. It went on, and the
+extraction after detailed routing put 2.7 to 2.8 fF on each of them.
 
 ## 5. What the library's cells need from the flow
 
@@ -135,9 +135,8 @@ in them.
 
 ## 6. Sign-off
 
-`signoff run signoff/toss.toml --only routed` on the block of the run of section 3 (after `make
-layout`, which writes the schematic netlists that lvs reads) passed routed with 8 of 8 items, as
-listed in the table below.
+`signoff run signoff/toss.toml` on d15fb9e passed routed with 8 of 8 items on the block of section
+3, as listed in the table below.
 
 | item | result |
 |---|---|
@@ -152,6 +151,6 @@ antenna check found no violation. The rows toss:routed and release2:routed_block
 
 ## 7. Not done here
 
-The wires from each bit to its buffer are routed by the router and are not matched as in
-TILE_PUFCC, so the block is no source of offset figures. The block is not simulated, and its
-capture of a resolving bit is not studied.
+The wires from each bit to its buffer are routed by the router and are not matched as in TILE_PUFCC,
+so the block is no source of offset figures. The block is not simulated, and its capture of a
+resolving bit is not studied.

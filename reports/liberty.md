@@ -82,7 +82,7 @@ and the flip points of this cell lie between -62 and -248 nA. The estimate is wi
 
 Near the flip point the latch regenerates exponentially, so the delay follows t = t0 + tau ln(1/d)
 at a net offset d. Each table point is run at the flip estimate plus and minus sigma/100, sigma/300
-and sigma/1000 (33.9, 11.3 and 3.39 nA at ss_100C_1v60), and each side and output edge is fitted
+and sigma/1000 (24.7, 8.22 and 2.47 nA at ss_100C_1v60), and each side and output edge is fitted
 by least squares on ln d and extrapolated to r. An error e of the estimate puts the runs at d + e
 and d - e, so the plus and minus delays of one edge differ by about 2 tau e / d. Their difference is
 regressed on 1/d, with ln(1/d) beside it to take up unequal taus, which gives e, and the offsets
@@ -105,13 +105,14 @@ fails.
 
 The residual limit follows from the study above, in which the extrapolation moved by 20 to 25 times
 the middle run's residual. The regression for e takes the delay as linear in e / d, which holds to
-2 % of e at a quarter of the smallest offset. The figures of the `make lib` of 2026-12-20 that wrote
-the committed Liberty files (build/lib/puf_arcs.json) are given in the table below.
+2 % of e at a quarter of the smallest offset. The figures of the `make lib` on d15fb9e (within `make
+test`), which rebuilt the committed Liberty files to within signoff's rebuilt check
+(build/lib/puf_arcs.json), are given in the table below.
 
 | corner | tau (ps) | largest residual (% of tau) | largest tau difference (%) | largest e (nA) | smallest offset (nA) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 62.2 to 69.5 | 0.057 | 0.12 | 0.22 | 3.24 |
-| ss_100C_1v60 | 133.2 to 148.8 | 0.012 | 0.04 | 0.21 | 3.39 |
+| tt_025C_1v80 | 62.2 to 69.5 | 0.046 | 0.13 | 0.22 | 2.54 |
+| ss_100C_1v60 | 133.2 to 148.8 | 0.009 | 0.02 | 0.21 | 2.47 |
 
 The extrapolation was compared once with the bisection characteriser of commit f6531ea, whose
 `make lib` of 2026-12-20 gave the Liberty files committed before it. That characteriser found the
@@ -129,16 +130,18 @@ are of that size.
 
 ### 3.3 Figures
 
-The figures of the committed Liberty files are given in the table below (Q at 0.05 ns and 1 fF), from
-`make lib` of 2026-12-20 with the sigmas of the certified offset search (signoff run of 2026-12-20,
-rows pufcc_sigma_tt and pufcc_sigma_ss). The runs at one sigma are made at tt_025C_1v80 only, since
-the tables of ss_100C_1v60 hold the maximum. The comparison above was made with the sigmas of the
-earlier bisection search (3241.0 and 3443.7 nA), which gave windows of 1.510 and 3.048 ns.
+The figures of the committed Liberty files are given in the table below (Q at 0.05 ns and 1 fF),
+from the same `make lib`, with the sigmas of TILE_PUFCC with its taps at the row's ends (signoff run
+on 8ea0b56, rows pufcc_sigma_tt and pufcc_sigma_ss, which the run on d15fb9e repeated). The runs at
+one sigma are made at tt_025C_1v80 only, since the tables of ss_100C_1v60 hold the maximum. The
+comparison above was made with the sigmas of the earlier bisection search (3241.0 and 3443.7 nA),
+which gave windows of 1.510 and 3.048 ns. The sigmas of the tile before its taps moved (3244.4 and
+3389.5 nA) gave 1.510 and 3.051 ns, with Q at 288.5 and 237.9 ps at one sigma at tt_025C_1v80.
 
 | corner | sigma (nA) | P | r (nA) | Q rise, 1 sigma (ps) | Q fall, 1 sigma (ps) | Q rise at r (ps) | Q fall at r (ps) | minimum evaluation window (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3244.4 | 1e-6 | 1.271e-4 | 288.5 | 237.9 | 1350.4 | 1298.7 | 1.510 |
-| ss_100C_1v60 | 3389.5 | 1e-6 | 1.328e-4 | not run | not run | 2729.5 | 2677.2 | 3.051 |
+| tt_025C_1v80 | 2538.3 | 1e-6 | 9.942e-5 | 304.0 | 253.2 | 1365.8 | 1313.8 | 1.527 |
+| ss_100C_1v60 | 2465.7 | 1e-6 | 9.657e-5 | not run | not run | 2771.9 | 2719.7 | 3.098 |
 
 The window is set by the slowest table point, 0.05 ns of EQ slew with 4 fF on each output. A slower
 EQ edge gives shorter delays from its 50 % point, because the switch releases the pair at about
@@ -159,15 +162,15 @@ tile, the forced-outcome proof and the offset", section 9.
 The PUF arcs are compared with a second simulation in tests/test_puf_arcs.py, a deck of its own that
 finds the flip point on V(Q) against vdd/2 by a 36-step bisection from +-10000 nA, computes the
 residual offset itself and runs the arc at r, not extrapolated. The comparison in the table below is
-from the pytest run of 2026-12-20 on the committed Liberty files. The Liberty files of the bisection
+from the pytest run on d15fb9e on the committed Liberty files. The Liberty files of the bisection
 characteriser held 2728.4 and 2674.6 ps at ss_100C_1v60 (with a sigma of 3443.7 nA).
 
 | corner | offset | Liberty Q rise / fall (ps) | second simulation (ps) | allowed |
 |---|---|---|---|---|
-| ss_100C_1v60 | r, 1.328e-4 nA | 2729.5 / 2677.2 | 2729.7 / 2677.4 | 0.5 % |
-| tt_025C_1v80 | 1 sigma | 288.5 / 237.9 | 288.5 / 237.9 | 2 % |
+| ss_100C_1v60 | r, 9.657e-5 nA | 2771.9 / 2719.7 | 2772.1 / 2719.8 | 0.5 % |
+| tt_025C_1v80 | 1 sigma | 304.0 / 253.2 | 304.0 / 253.2 | 2 % |
 
-Q's rise and fall differ by 2 % at ss_100C_1v60 and 19 % at tt_025C_1v80, so a swapped edge fails
+Q's rise and fall differ by 2 % at ss_100C_1v60 and 17 % at tt_025C_1v80, so a swapped edge fails
 too. tests/test_liberty_views.py requires each Verilog specify delay to be its stated table point,
 and the internal energy of EVDRV_X2 and OBUF_X2 plus the load's C vdd^2 to lie within 5 % of the
 drive bench's energy (73.0 fJ at tt_025C_1v80). It also charges EQ of PUFCC_X1 through 20 kohm,
@@ -178,8 +181,8 @@ Liberty file at tt_025C_1v80, within the 15 % allowed.
 
 The Verilog models of EVDRV_X2, OBUF_X2 and PUFCC_X1 are written by the same generator, with specify
 delays from the tt_025C_1v80 tables at a stated point: 0.0531 ns and 0.0126 pF for the buffers, and
-0.05 ns and 1 fF for PUFCC_X1, whose specify delays are therefore the typical ones (0.289 ns and
-0.238 ns). The model of PUFCC_X1 reads x on Q and QB while EQ is high.
+0.05 ns and 1 fF for PUFCC_X1, whose specify delays are therefore the typical ones (0.304 ns and
+0.253 ns). The model of PUFCC_X1 reads x on Q and QB while EQ is high.
 
 ## 6. Run time
 

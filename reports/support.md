@@ -45,7 +45,7 @@ L = 0.15 um.
 
 | cell | circuit | devices (W in um) | sites | LEF class |
 |---|---|---|---|---|
-| TAPCAP | n-tap to VPWR, p-tap to VGND, end cap | none | 2 | CORE WELLTAP |
+| TAPCAP | n-tap to VPWR, p-tap to VGND, end cap | none | 4 | CORE WELLTAP |
 | TIE | HI from a pfet whose gate is LO, LO from an nfet whose gate is HI | n 0.42, p 0.42 | 4 | CORE |
 | EVDRV_X2 | A to Y, two inverters | input n 0.42, p 0.64; output 3 x n 0.435, 3 x p 0.665 | 8 | CORE |
 | OBUF_X2 | A to Y as EVDRV_X2; AB into a mirrored replica of both stages | twice EVDRV_X2's | 16 | CORE |
@@ -54,15 +54,18 @@ The input stage of the buffers has the kit's buf_2 sizes, and the output stage t
 buf_2's 2 x 0.65 and 2 x 1.0 um, in three fingers because of the hvtp band. The two stages are
 separate diffusion islands one column apart, since each gate contact needs a free source column beside
 its gate. OBUF_X2 is mirror-symmetric about its centre on every layer but the pin shape of Y; the
-replica's output carries the same via pad without a pin. There is no decoupling in TAPCAP: its two
-sites hold only the tap column.
+replica's output carries the same via pad without a pin. There is no decoupling in TAPCAP: its four
+sites hold only the tap column, in the middle. TAPCAP is four sites wide, where one would hold the
+taps, because a block's row can end on an outer VPWR rail (a macro's halo ends rows too), and there
+the nwell overhangs of two kit cells on either side of a narrower TAPCAP leave a notch under the
+1.27 um of nwell.2a: 0.54 um over two sites, 1.46 um over four (DR33, section 7).
 
 The areas beside the kit's cells are given in the table below, from lvs of `signoff run
-signoff/toss.toml` on 2026-12-19.
+signoff/toss.toml` on 2026-12-19, and for TAPCAP of four sites on d15fb9e.
 
 | cell | area (um2) | kit cell | kit area (um2) | ratio |
 |---|---|---|---|---|
-| TAPCAP | 2.50 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.25 | 2.0 |
+| TAPCAP | 5.00 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.25 | 4.0 |
 | TIE | 5.00 | sky130_fd_sc_hd__conb_1 | 3.75 | 1.33 |
 | EVDRV_X2 | 10.01 | sky130_fd_sc_hd__buf_2 | 5.00 | 2.0 |
 | OBUF_X2 | 20.02 | sky130_fd_sc_hd__buf_2 | 5.00 | 4.0 |
@@ -146,29 +149,37 @@ signoff/devices.toml and 16 s for signoff/toss.toml.
 
 signoff's abutment check puts every row cell beside five kit cells (nand2_1, dfxtp_1, fill_1,
 tapvpwrvgnd_1 and inv_1, listed in `library.abuts`) and passes, "no violation on 155 side-by-side
-junctions in 16 rows" (`signoff run signoff/toss.toml --only abutment` of 2026-12-20). It always
-places rows above and below the row it checks, so no junction lies on a row whose VGND or VPWR edge
-is free, as on a core's first or last row or a single row.
+junctions in 17 rows" (`signoff run signoff/toss.toml` on d15fb9e). Its arrangement has VGND on
+both outer rails and no tapvpwrvgnd_1 on either outer row (build/signoff/toss/abutment/placed.gds),
+so it never judges one of our cells beside that tap on an outer row, nor TAPCAP between two kit
+cells under an outer VPWR rail. A block's outer rows are not only its core's first and last: every
+row that a macro and its halo cut ends on an outer rail too.
 
-The project's own check stands in there. tests/cases/outer_rows.py places each row cell between the
-kit's tapvpwrvgnd_1 and inv_1, both flips, on a single row and on the outer rows of two-row stacks,
-and tests/test_outer_rows.py runs the kit's KLayout deck (sky130A_mr.drc) on the result. The markers
-of the pytest run of 2026-12-20 are given in the table below.
+The project's own check stands in there. tests/cases/outer_rows.py places each row cell on a single
+row, both flips, and on the outer rows of two-row stacks, in two kinds of row: between the kit's
+tapvpwrvgnd_1 and inv_1, and between two inv_1. tests/test_outer_rows.py runs the kit's KLayout deck
+(sky130A_mr.drc) on the result. The markers of the pytest run on d15fb9e are given in the table
+below, with those of TAPCAP two sites wide (a copy of the tree with `row.tapcap_sites` at 2).
 
-| cell | nsdm.2 | psdm.2 | nwell.2a |
-|---|---|---|---|
-| TAPCAP | 16 | 16 | 16 |
-| TIE, EVDRV_X2, OBUF_X2, PUFCC_X1, each | 16 | 16 | 0 |
-| the kit's nand2_1 in the same place | 0 | 0 | 0 |
+| cell | beside the tap: nsdm.2 | psdm.2 | nwell.2a | between two inv_1 |
+|---|---|---|---|---|
+| TAPCAP, four sites | 16 | 16 | 0 | clean |
+| TAPCAP, two sites | 16 | 16 | 16 | 8 nwell.2a |
+| TIE, EVDRV_X2, OBUF_X2, PUFCC_X1, each | 16 | 16 | 0 | clean |
+| the kit's nand2_1 in the same place | 0 | 0 | 0 | clean |
 
-The implant markers lie at each junction with a kit cell. The kit's implants go on 0.19 um past its
-rails while ours stop on the cell boundary, so the two meet over a neck of 0.19 um (for example
+The implant markers lie at each junction with the kit's tap. The kit's implants go on 0.19 um past
+its rails while ours stop on the cell boundary, so the two meet over a neck of 0.19 um (for example
 nsdm.2 between (0.46, 10.25) and (0.46, 10.44) on a single flipped row). A drawing inside the
 boundary cannot widen the neck, and cutting our bands back from the side edges would leave notches
-of 0.19 um on the inner rows, where DR5 put the bands. The nwell markers are the kit's nwell
-overhangs on both sides of TAPCAP, 0.54 um apart against 1.27 um. Both are listed misses of the
-test, and the row `release2:outer_rows` of signoff/pending keeps the case open. A block that places
-our cells only on inner rows, or an own site for them (the architecture's fallback), avoids it.
+of 0.19 um on the inner rows, where DR5 put the bands. These are listed misses of the test, and the
+row `release2:outer_rows` of signoff/pending keeps the case open. A block that holds our cells
+therefore takes TAPCAP as its tap cell, never tapvpwrvgnd_1 (README, flow/config.mk).
+
+The nwell markers of the two-site TAPCAP were the kit's nwell overhangs, 0.19 um past VPWR and past
+the cells' sides, 0.54 um apart over TAPCAP against the 1.27 um of nwell.2a (for example the edge
+pair (4.41, 25.69) to (3.87, 25.88)). Over four sites they are 1.46 um apart, and the rows between
+two inv_1 are clean (DR33).
 
 ## 8. Not done here
 
