@@ -301,6 +301,16 @@ were SIGNOFF PASS and SIGNOFF OPEN, the open items all on rows of PUFSA_X1 and P
 run on 1a93be2, which changed only this report and the review table, took 1296 s wall and
 33.2 CPU-minutes (31.6 user, 1.6 system), with the same figures and verdicts.
 
+After TAPCAP grew to four sites and the tile's taps moved to its ends, with the search's new tests,
+`.ci/run` on a clean clone of 8b38680, run the same way on 2026-12-20, took 915 s wall and
+23.0 CPU-minutes (21.8 user, 1.2 system). Of the wall time, pytest took 288 s, `signoff run` 75 s
+for signoff/devices.toml and 239 s for signoff/toss.toml. The verdicts were SIGNOFF PASS and SIGNOFF
+OPEN, the open items all on rows of PUFSA_X1, PUFBF_X1 and the slices. A clean clone of 8b288b6, the
+commit before, run the same way on the same machine just after it, took 869 s wall and
+22.0 CPU-minutes (20.8 user, 1.2 system), with pytest at 248 s, so the change added 1.1
+CPU-minutes. Most of it is the outer-row test, whose rows between two inv_1 took it from 34 to 66
+CPU-s (each file alone, one core).
+
 The last run before the certified search, on f6531ea, took 2605 s wall and 79.1 CPU-minutes, with
 devices.toml at 221 s and toss.toml at 1641 s. On 930aed0, when the offset step first landed, the
 run took 1186 s wall and 36.6 CPU-minutes, and before it (768724b) 366 s and 9.4 CPU-minutes.
@@ -308,5 +318,7 @@ run took 1186 s wall and 36.6 CPU-minutes, and before it (768724b) 366 s and 9.4
 ## 10. Not done here
 
 The offset rows, faults and views of PUFSA_X1 and PUFBF_X1 are the next issues. Our row cells on a
-row with no row beyond stay a listed miss ("Release 2, part 1: the row frame and the support cells",
-section 7).
+row with no row beyond, beside the kit's tapvpwrvgnd_1, stay a listed miss ("Release 2, part 1: the
+row frame and the support cells", section 7). The systematic offset at tt_025C_1v80 moved from -2.7
+to -25.1 nA when the taps moved to the tile's ends, and its cause was not traced. The sense check's
+scale stays a listed miss (section 4).
