@@ -281,7 +281,7 @@ def test_a_flip_just_inside_and_past_the_walk(tmp_path, side, beyond_na):
         assert reads[-1] == pytest.approx(reach_na, abs=0.01)
 
 
-def test_the_longest_path_ends_within_the_run_bound(tmp_path):
+def test_the_longest_path_takes_the_whole_run_bound(tmp_path):
     result = found(tmp_path, LONGEST_FLIP_NA, **LONGEST)
     walks = DIE["MAX_WALKS"]
     path = (["end"] * 2 * (DIE["MAX_DOUBLINGS"] + 1) + ["probe"] * DIE["MAX_PROBES"] +

@@ -12,6 +12,7 @@ import pytest
 from tests.cases import CASES, filled
 from tests.runner import run
 from tests.test_offset_bench import number, search
+from tests.test_offset_scale import signoff_run
 
 ROOT   = Path(__file__).resolve().parents[1]
 RUNS   = ROOT / "build/signoff/toss/spec/offset_pufcc"
@@ -19,14 +20,6 @@ CORNER = "ss_100C_1v60"
 VDD_V  = 1.6
 
 pytestmark = pytest.mark.after_signoff
-
-
-def signoff_run() -> tuple[str, str]:
-    """The deck and the log of signoff's mismatch-free offset run at ss_100C_1v60."""
-    folder = RUNS / CORNER
-    for name in ("run.sp", "run.log", "cells.spice"):
-        assert (folder / name).is_file(), f"{folder / name} is missing: run signoff run signoff/toss.toml"
-    return (folder / "run.sp").read_text(), (folder / "run.log").read_text()
 
 
 def window_s(deck: str) -> float:
@@ -56,7 +49,7 @@ def late_reads(tmp_path: Path, deck: str, injections_na: list[float], after_s: l
 
 def test_the_flip_holds_at_three_times_the_window(tmp_path):
     """The second method: the certifying pair, read again at three windows, still reads 0 then 1."""
-    deck, log = signoff_run()
+    deck, log = signoff_run(RUNS / CORNER)
     result = search(log)
     assert result is not None, log
     low = result["flip_na"] - result["resolution_na"] / 2
@@ -69,7 +62,7 @@ def test_the_flip_holds_at_three_times_the_window(tmp_path):
 
 def test_the_old_read_shows_its_bias(tmp_path):
     """A read 1 ns after release, as the bench first had it, still gives 0 100 nA above the flip."""
-    deck, log = signoff_run()
+    deck, log = signoff_run(RUNS / CORNER)
     result = search(log)
     assert result is not None, log
     above = result["flip_na"] + 100

@@ -159,10 +159,12 @@ hang of their own.
 The scale test is the second method for the size of the injection, because it passes neither through
 the search's `alter` nor through the window source. The source flows from release on, as the
 injection does: from power-up it would hold Q above QB through equalise by its drop across the
-switch, and change the die (a DC 1 uA from 0 s moved the flip by -1160 nA on the tile of 8b288b6).
-On the run of d15fb9e the flip moved from +25.08 nA to -974.92 nA, by -999.996 nA against the
-resolution of 10 nA, in 7 runs. With the injection doubled in a copy of the search (`i_na * 2e-9`)
-the same test on the tile of 8b288b6 moved the flip by -501.4 nA and failed.
+switch, and change the die (a DC 1 uA from 0 s moved the flip by -1160 nA on the tile of 8b288b6, a
+scratch run of 2026-12-20, not committed). On the run of d15fb9e the flip moved from +25.08 nA to
+-974.92 nA, by -999.996 nA against the resolution of 10 nA, in 7 runs. With the injection doubled in
+a copy of the search (`i_na * 2e-9`, scratch runs of 2026-12-20, not committed) the same test moved
+the flip by -512.5 nA on the netlist of d15fb9e and by -501.4 nA on that of 8b288b6, and failed both
+times.
 
 The sense check widens latch A's nfet by one finger, four to five, in a copy of the schematic
 (tests/cases/pufcc_nfet_wider.patch), and runs the bench through `signoff sim --schematic` at
@@ -213,13 +215,14 @@ first two reads.
 
 The sigma fell by 22 % at tt and 27 % at ss when the taps moved, which is more than the wiring
 explains: Q and QB lost 0.18 and 0.19 fF of their 9.5 and 9.7 fF. Magic numbers the devices of the
-new tile in another order (the first, X0, is B's pfet in the old extraction and A's in the new), and
-ngspice draws the kit's mismatch instance by instance as it reads the netlist, so seed k gives other
-dies than before. The two sigmas are therefore two draws of 30, whose standard error is about 13 %.
-A draw of 30 other dies on the old tile (seed base 7919) gave 3985 nA at tt ("toss-array:
-architecture", Facts seen on this machine). The windows grew by 17 and 47 ps because the smaller
-sigma lowers the residual offset. The systematic offset at tt moved from -2.7 to -25.1 nA, still a
-hundredth of sigma; its cause was not traced.
+new tile in another order (the first, X0, is B's pfet in the old extraction and A's in the new). If
+ngspice draws the kit's mismatch instance by instance in netlist order, seed k now gives another die
+than before, and the two sigmas are two draws of 30, whose standard error is about 13 %. No run
+compared the same die on both tiles, so this explanation is not shown. A draw of 30 other dies on
+the old tile (seed base 7919) gave 3985 nA at tt ("toss-array: architecture", Facts seen on this
+machine). The windows grew by 17 and 47 ps because the smaller sigma lowers the residual offset. The
+systematic offset at tt moved from -2.7 to -25.1 nA, still a hundredth of sigma; its cause was not
+traced.
 
 The second method (DR25) reads the certifying pair of the mismatch-free tile again at three windows
 (9.30 ns after EQ's half swing at ss_100C_1v60): on the run of d15fb9e it still reads 0 at -9.58 nA
