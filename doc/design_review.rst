@@ -337,9 +337,9 @@ each other, and the rails drop about 1 mV along a tile.
      - TAPCAP is 4 sites wide, so that the overhangs leave 1.46 um, and a block that holds these
        cells takes TAPCAP as its tap cell (README, flow/config.mk).
      - tests/test_outer_rows.py: TAPCAP between two inv_1 under an outer VPWR rail is clean in the
-       kit's KLayout deck, where a two-site TAPCAP flagged 8 nwell.2a. The routed block takes TAPCAP
-       as tap and end cap and passes ``routed`` (8 of 8) in ``signoff run signoff/toss.toml`` on
-       d15fb9e.
+       kit's KLayout deck, where a two-site TAPCAP flagged 8 nwell.2a (a scratch copy with the
+       template key at 2, not committed). The routed block takes TAPCAP as tap and end cap and
+       passes ``routed`` (8 of 8) in ``signoff run signoff/toss.toml`` on d15fb9e.
    * - DR34
      - Each tile row was TAPCAP, bit, TAPCAP, OBUF_X2, so a column of taps stood inside the slice,
        where the template puts taps in the slice's end-caps.

@@ -159,7 +159,8 @@ The project's own check stands in there. tests/cases/outer_rows.py places each r
 row, both flips, and on the outer rows of two-row stacks, in two kinds of row: between the kit's
 tapvpwrvgnd_1 and inv_1, and between two inv_1. tests/test_outer_rows.py runs the kit's KLayout deck
 (sky130A_mr.drc) on the result. The markers of the pytest run on d15fb9e are given in the table
-below, with those of TAPCAP two sites wide (a copy of the tree with `row.tapcap_sites` at 2).
+below, with those of TAPCAP two sites wide (a scratch copy of the tree with `row.tapcap_sites` at 2,
+not committed).
 
 | cell | beside the tap: nsdm.2 | psdm.2 | nwell.2a | between two inv_1 |
 |---|---|---|---|---|
