@@ -32,7 +32,7 @@ MODELS    := EVDRV_X2 OBUF_X2 PUFCC_X1
 # taken up by a later lvs.
 .DELETE_ON_ERROR:
 
-.PHONY: all layout lib views block signoff signed test pytest tools venv probes probes-dr20 clean
+.PHONY: all layout lib views block signoff signed test pytest tools venv probes probes-dr20 probes-sa clean
 all: signoff
 
 # ---- Tools and Python ---------------------------------------------------------
@@ -122,6 +122,9 @@ probes: tools
 
 probes-dr20: tools build/netlist/OBUF_X2.spice
 	$(PYTHON) benches/probes/run_probes.py --run $(RUN) --case dr20
+
+probes-sa: tools
+	$(PYTHON) benches/probes/run_probes.py --run $(RUN) --case sa
 
 clean:
 	rm -rf build

@@ -39,6 +39,18 @@ SAMPLED = {
     "cc_offset.sp":   ("tt_025C_1v80",),
 }
 
+# decks with their own includes or sample count
+INCLUDES      = {"sa_offset.sp": ["bisect.ctl", "sa_cell.sp"]}
+SAMPLE_COUNTS = {"sa_offset.sp": 30}
+
+
+def includes(deck: str) -> list:
+    return INCLUDES.get(deck, SHARED)
+
+
+def sample_count(deck: str) -> int:
+    return SAMPLE_COUNTS.get(deck, SAMPLES)
+
 
 # ---- Runs --------------------------------------------------------------------
 
@@ -61,7 +73,7 @@ def run_inc(corner: str, mismatch: bool, seed: int, extra: str) -> str:
 
 def unchanged(folder: Path, deck: str, inc: str) -> bool:
     """True when folder already holds a finished run of these very inputs."""
-    names = [deck, *SHARED]
+    names = [deck, *includes(deck)]
     if not all((folder / n).is_file() for n in [*names, "run.inc", "run.log"]):
         return False
     same = all((folder / n).read_bytes() == (HERE / n).read_bytes() for n in names)
@@ -74,7 +86,7 @@ def run_one(folder: Path, deck: str, inc: str) -> str:
         return (folder / "run.log").read_text()
 
     folder.mkdir(parents=True, exist_ok=True)
-    for name in [deck, *SHARED]:
+    for name in [deck, *includes(deck)]:
         shutil.copy(HERE / name, folder / name)
     (folder / "run.inc").write_text(inc)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -139,20 +151,27 @@ def offset_jobs(base: Path, deck: str, sampled: tuple):
     stem = deck.removesuffix(".sp")
     jobs = [(base / f"{stem}_{c}_mmoff", deck, run_inc(c, False, 1, "")) for c in CORNERS]
     for corner in sampled:
-        for seed in range(1, SAMPLES + 1):
+        for seed in range(1, sample_count(deck) + 1):
             jobs.append((base / f"{stem}_{corner}_mm_s{seed:02d}", deck,
                          run_inc(corner, True, seed, "")))
     return jobs
 
 
-def run_jobs(jobs):
+def run_logs(jobs) -> list:
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        logs = list(pool.map(lambda job: run_one(*job), jobs))
+        return list(pool.map(lambda job: run_one(*job), jobs))
+
+
+def read_offsets(jobs, logs) -> dict:
     offsets = {job[0].name: flip_na(log) for job, log in zip(jobs, logs)}
     unfound = [name for name, value in offsets.items() if value is None]
     if unfound:
         raise RuntimeError(f"no offset found (no rising flip in the bracket): {', '.join(unfound)}")
     return offsets
+
+
+def run_jobs(jobs):
+    return read_offsets(jobs, run_logs(jobs))
 
 
 def sample_stats(stem: str, corner: str, offsets: dict) -> dict:
@@ -298,6 +317,117 @@ def dr20_case(base: Path) -> dict:
     return dr20_summary(run_jobs(dr20_jobs(base)))
 
 
+# ---- PUFSA tile sigma --------------------------------------------------------
+
+SA_DECK    = "sa_offset.sp"
+SA_STEM    = SA_DECK.removesuffix(".sp")
+CONFIDENCE = 0.95
+
+
+def resolve_figures(log: str) -> dict:
+    """Read time and the slower resolve of the last bracket's two ends, in ps, from an sa_offset.sp log.
+
+    A die whose ends are not resolved before the read is refused, since its flip would then be
+    set by how fast a weak bit resolves.
+    """
+    refuse_failures(log)
+    reads = re.findall(r"^read_ps = (\S+)$", log, re.M)
+    ends = re.findall(r"^resolve i_na = (\S+) resolve_ps = (\S+)$", log, re.M)
+    if len(reads) != 1 or len(ends) != 2 or len(re.findall(r"^resolve ", log, re.M)) != 2:
+        raise RuntimeError("the log has not exactly one read_ps line and two resolve lines")
+
+    read_ps = float(reads[0])
+    resolves = [float(value) for _, value in ends]
+    if not all(math.isfinite(x) for x in [read_ps, *resolves]):
+        raise ValueError("read_ps or a resolve time is not finite")
+    if min(resolves) <= 0:
+        raise RuntimeError("a resolve time is not after CLK's half swing")
+
+    slowest = max(resolves)
+    if slowest >= read_ps:
+        raise RuntimeError(f"an end of the last bracket resolves at {slowest:.0f} ps, "
+                           f"not before the read at {read_ps:.0f} ps")
+    return {"read_ps": read_ps, "slowest_resolve_ps": slowest}
+
+
+def gamma_lower(a: float, x: float) -> float:
+    """Regularised lower incomplete gamma function P(a, x), by its power series."""
+    if a <= 0:
+        raise ValueError(f"gamma_lower needs a > 0, not {a}")
+    if x <= 0:
+        return 0.0
+    term = total = 1.0 / a
+    for k in range(1, 2000):
+        term *= x / (a + k)
+        total += term
+        if term < total * 1e-17:
+            return min(1.0, total * math.exp(a * math.log(x) - x - math.lgamma(a)))
+    raise RuntimeError(f"the gamma series did not converge at a = {a}, x = {x}")
+
+
+def chi2_quantile(p: float, dof: int) -> float:
+    """x at which the chi-square distribution with dof degrees of freedom reaches p, by bisection."""
+    if not 0 < p < 1 or dof < 1:
+        raise ValueError(f"no chi-square quantile for p = {p}, dof = {dof}")
+    lo, hi = 0.0, dof + 10 * math.sqrt(2 * dof) + 10
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        if gamma_lower(dof / 2, mid / 2) < p:
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+def sigma_interval(sigma: float, count: int, confidence: float = CONFIDENCE) -> tuple:
+    """Two-sided interval of a normal sigma from a sample stdev of count values."""
+    if count < 2:
+        raise ValueError(f"no interval from {count} samples")
+    dof, tail = count - 1, (1 - confidence) / 2
+    return (sigma * math.sqrt(dof / chi2_quantile(1 - tail, dof)),
+            sigma * math.sqrt(dof / chi2_quantile(tail, dof)))
+
+
+def sa_jobs(base: Path):
+    return offset_jobs(base, SA_DECK, tuple(CORNERS))
+
+
+def sa_summary(offsets: dict, resolves: dict) -> dict:
+    """Figures of each corner from the flips and resolve figures of every run, by folder name."""
+    count = sample_count(SA_DECK)
+    out = {"samples": count, "confidence": CONFIDENCE}
+    for corner in CORNERS:
+        names = [f"{SA_STEM}_{corner}_mm_s{s:02d}" for s in range(1, count + 1)]
+        missing = [n for n in [f"{SA_STEM}_{corner}_mmoff", *names] if n not in offsets or n not in resolves]
+        if missing:
+            raise RuntimeError(f"no figures of {', '.join(missing)}")
+
+        flips = [offsets[n] for n in names]
+        sigma = statistics.stdev(flips)
+        low, high = sigma_interval(sigma, count)
+        runs = [resolves[n] for n in [f"{SA_STEM}_{corner}_mmoff", *names]]
+        out[corner] = {
+            "systematic_na": offsets[f"{SA_STEM}_{corner}_mmoff"],
+            "mean_na": statistics.fmean(flips),
+            "sigma_na": sigma,
+            "sigma_low_na": low,
+            "sigma_high_na": high,
+            "ones_unforced": sum(flip < 0 for flip in flips),
+            "slowest_resolve_ps": max(r["slowest_resolve_ps"] for r in runs),
+            "earliest_read_ps": min(r["read_ps"] for r in runs),
+            "flips_na": flips,
+        }
+    return out
+
+
+def sa_case(base: Path) -> dict:
+    jobs = sa_jobs(base)
+    logs = run_logs(jobs)
+    offsets = read_offsets(jobs, logs)
+    resolves = {job[0].name: resolve_figures(log) for job, log in zip(jobs, logs)}
+    return sa_summary(offsets, resolves)
+
+
 # ---- Printout ----------------------------------------------------------------
 
 def fmt(x, spec=".0f"):
@@ -344,11 +474,27 @@ def print_dr20(results: dict):
           f"{results['swap_difference_na']:+.1f} nA from q on A")
 
 
+def print_sa(results: dict):
+    count = results["samples"]
+    print(f"PUFSA tile schematic: flip points (nA), mismatch off and {count} dies (seeds 1 to {count}); "
+          f"sigma interval {results['confidence']:.0%} chi-square; ones read unforced (flip below 0)")
+    print(f"{'corner':14} {'sys':>7} {'mean':>7} {'sigma':>7} {'sig low':>8} {'sig high':>9} "
+          f"{'ones':>5} {'resolve ps':>11} {'read ps':>8}")
+    for corner in CORNERS:
+        r = results[corner]
+        print(f"{corner:14} {r['systematic_na']:7.1f} {r['mean_na']:7.0f} {r['sigma_na']:7.0f} "
+              f"{r['sigma_low_na']:8.0f} {r['sigma_high_na']:9.0f} {r['ones_unforced']:5d} "
+              f"{r['slowest_resolve_ps']:11.0f} {r['earliest_read_ps']:8.0f}")
+    for corner in CORNERS:
+        print(f"flips {corner}: " + " ".join(f"{x:.1f}" for x in results[corner]["flips_na"]))
+
+
 def main():
     parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("--run", required=True, help="run name, e.g. the date 2026-12-19")
-    parser.add_argument("--case", choices=("review", "dr20"), default="review",
-                        help="dr20 runs only the OBUF_X2 dummy against replica probe")
+    parser.add_argument("--case", choices=("review", "dr20", "sa"), default="review",
+                        help="dr20 runs only the OBUF_X2 dummy against replica probe, "
+                             "sa only the offset sigma of the TILE_PUFSA schematic")
     args = parser.parse_args()
     base = ROOT / "build/probes" / args.run
 
@@ -359,6 +505,16 @@ def main():
         (base / "dr20.json").write_text(json.dumps(results, indent=1))
         print_dr20(results)
         print(f"ngspice cpu time in the DR20 runs' cpu_s files: "
+              f"{results['ngspice_cpu_s_recorded']:.0f} s; runs in {base}")
+        return
+
+    # PUFSA tile alone
+    if args.case == "sa":
+        results = sa_case(base)
+        results["ngspice_cpu_s_recorded"] = cpu_seconds(base, f"{SA_STEM}_*/cpu_s")
+        (base / "sa.json").write_text(json.dumps(results, indent=1))
+        print_sa(results)
+        print(f"ngspice cpu time in the PUFSA runs' cpu_s files: "
               f"{results['ngspice_cpu_s_recorded']:.0f} s; runs in {base}")
         return
 

@@ -35,7 +35,7 @@ views` copies the LEF, Liberty and Verilog models just built into `lef/`, `lib/`
 which are committed; signoff's rebuilt check holds the LEF and Liberty equal. `make block` (that is,
 `make -C flow` after `make layout`) places and routes the block of `flow/` with ORFS into
 `build/block/`. `make probes RUN=name` and `make probes-dr20 RUN=name` run the schematic probes of
-the review cases, outside CI.
+the review cases, and `make probes-sa RUN=name` the schematic Monte Carlo of TILE_PUFSA, outside CI.
 
 A block that holds these cells must take TAPCAP as its tap and end cap cell, never the kit's
 tapvpwrvgnd_1, whose implants leave a 0.19 um neck beside each of our cells on a row with no row
@@ -75,7 +75,7 @@ The sources are laid out as in the table below.
 | `benches/force_pufcc.sp` | the forced-outcome proof and the equalise row of PUFCC_X1 on TILE_PUFCC |
 | `benches/force_pufcc_cell.sp` | the forced-outcome proof on the bare PUFCC_X1, the netlist of its Liberty |
 | `benches/offset_pufcc.sp`, `benches/flip_search.ctl` | the offset rows of PUFCC_X1 on TILE_PUFCC: the injected current at which the response flips, placed by a secant on the growth of V(Q) - V(QB) and certified by two reads after the corner's evaluation window |
-| `benches/probes/` | the schematic probes of the review cases, and `bisect.ctl`, their search |
+| `benches/probes/` | the schematic probes of the review cases and of TILE_PUFSA, and `bisect.ctl`, their search |
 | `flow/` | the routed block: its ORFS configuration, constraints, structural Verilog and hook scripts |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/`, `tests/cases/`, `tests/faults/` | the tests, the inputs that they write, the planted faults |
