@@ -202,10 +202,95 @@ gives 199.5 + 21.5 x ln(0.003 / 3.9e-8), about 441 ps for P = 1e-6. This number 
 simulated, and it applies only where the equaliser holds Q = QB before release at that corner, which
 this schematic's does not at `ss_100C_1v60`.
 
-## 6. Not run
+## 6. PUFSA_X1 on its tile, offset sigma from the schematic
+
+### 6.1 Circuit
+
+The characteriser needs the offset sigma of TILE_PUFSA at both CI corners before its layout exists,
+so it is taken here from a schematic Monte Carlo of the tile. These are schematic figures, with no
+layout and no parasitics, and they are to be quoted as such. `sa_cell.sp` holds every device of
+xschem/TILE_PUFSA.sch at its drawn size, one instance per finger (46 in all), and the devices are
+listed in the table below.
+
+| devices | role | fingers, W/L (um) |
+|---|---|---|
+| MNA, MNB | cross-coupled nfets, on TAIL | 4 each, 0.42/0.15 |
+| MPA, MPB | cross-coupled pfets | 4 each, 0.42/0.15 |
+| MPRA, MPRB | precharge of Q and QB, gate PRE_N | 2 each, 0.42/0.15 |
+| MT | tail, gate CLK | 2, 0.42/0.15 |
+| MDNA, MDPA, MDNB, MDPB | dummies, gates on QB and Q | 2 each, 0.42/0.15 |
+| OBUF_X2 | A on Q (output Y), replica input AB on QB | as xschem/OBUF_X2.sch |
+
+Every evaluation is a first power-up. VPWR ramps from 0 V in 1 ns with `uic`, PRE_N is low until
+2 ns and rises in 50 ps, and a gap of 5 ns with PRE_N high and CLK low follows. CLK then rises in
+50 ps and crosses vdd/2 at 7.075 ns. The offset is injected from QB into Q by a behavioural source
+that multiplies the dc value of Vioff by a gate rising with CLK, so that no current flows in the gap.
+`sa_offset.sp` searches the flip with `bisect.ctl` as in section 2 (+-20 uA, at most 3 doublings,
+16 steps, 0.61 nA resolution) and reads Y against vdd/2 3 ns after CLK's half swing.
+
+After the search the deck runs both ends of the last bracket again and measures the time from CLK's
+half swing to abs(V(Q) - V(QB)) reaching 0.9 vdd. These are the two reads of the search nearest
+the die's balance (each within 0.61 nA of it), so they are the last to resolve. `run_probes.py`
+refuses a die whose ends resolve at or after the read. Each corner was run with mismatch off and
+with mismatch on for seeds 1 to 30, so that seed k is the same die at both corners. The fingers of
+`sa_cell.sp` against the tile's netlist, the gating of the injection, the resolve check and the
+sigma interval are tested in tests/test_probe_sa.py.
+
+### 6.2 Figures
+
+The figures below were made on commit 53aac1b by `run_probes.py --run sa-53aac1b --case sa`, the
+recipe of `make probes-sa RUN=sa-53aac1b`, in 62 ngspice runs in 1164 s of CPU time. Every run found
+its flip without a doubling of the bracket. As elsewhere in this report a figure is the Ioff at
+which the read-out flips, so a die reads 1 unforced when its flip is negative, and the library's
+`offset_na` is minus this figure. The interval of sigma is the two-sided 95 % chi-square interval
+for 29 degrees of freedom.
+
+| corner | mismatch off (nA) | mean of 30 (nA) | sigma (nA) | sigma, 95 % interval (nA) | dies reading 1 unforced | slowest resolve (ps) |
+|---|---|---|---|---|---|---|
+| `tt_025C_1v80` | +0.3 | -394 | 7847 | 6250 to 10549 | 17 of 30 | 784 |
+| `ss_100C_1v60` | +0.3 | -266 | 4806 | 3828 to 6461 | 17 of 30 | 1200 |
+
+The read at 3000 ps after CLK's half swing is past the slowest resolve at both corners. At ss that
+was 1200 ps, for seed 20 at the lower end of its last bracket. Sigma at ss is 0.61 of sigma at tt,
+and the mismatch-off flip is within the resolution of zero at both corners, as the symmetric
+schematic requires. Both means lie less than a third of a standard error from zero.
+
+The flip points of the 30 dies are given in the table below, in nA.
+
+| seed | tt | ss | seed | tt | ss | seed | tt | ss |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -6108.1 | -3745.4 | 11 | -9962.5 | -6055.0 | 21 | 8004.5 | 4709.2 |
+| 2 | 11006.8 | 6799.0 | 12 | -4176.9 | -2483.2 | 22 | 661.3 | 350.0 |
+| 3 | 6720.9 | 4108.6 | 13 | 4953.9 | 2988.6 | 23 | 3235.2 | 1933.9 |
+| 4 | -1902.2 | -1042.2 | 14 | -3240.7 | -1943.0 | 24 | -7728.6 | -4698.8 |
+| 5 | -2986.8 | -1875.3 | 15 | -13777.2 | -8338.3 | 25 | 4156.2 | 2430.1 |
+| 6 | -602.1 | -319.5 | 16 | 13447.0 | 8301.1 | 26 | -7344.1 | -4399.1 |
+| 7 | -7212.2 | -4756.2 | 17 | 9636.5 | 5785.2 | 27 | 6290.0 | 3771.1 |
+| 8 | -5804.8 | -3451.8 | 18 | 17380.7 | 10632.6 | 28 | -11955.3 | -7481.4 |
+| 9 | -1544.5 | -963.4 | 19 | -10849.9 | -6751.4 | 29 | 3987.7 | 2406.9 |
+| 10 | -6437.7 | -4147.0 | 20 | -1415.1 | -882.3 | 30 | 1753.8 | 1150.8 |
+
+Every die flips on the same side of zero at both corners, and its ss flip is 0.53 to 0.66 of its tt
+flip. The sign was checked in separate runs after run sa-53aac1b (`build/probes/scratch_sa`, not
+committed): with the injection source removed from `sa_cell.sp`, seed 1 (flip -6108 nA at tt,
+-3745 nA at ss) read Y = vdd at both corners, and seed 2 (+11007 nA, +6799 nA) read Y below 4 uV.
+
+### 6.3 The gap
+
+In the same scratch folder the search of seed 1 was repeated with a gap of 10 ns instead of 5 ns.
+The flip moved from -6108 to -6545 nA at tt and from -3745 to -4005 nA at ss, about 0.055 of each
+corner's sigma. The injection is gated, so it cannot cause this. With no injection source, V(Q) -
+V(QB) at the end of the gap was 18.5 mV after 5 ns and 24.1 mV after 10 ns (seed 1, tt), so the
+mismatched devices move the floating pair during the gap. The figures of section 6.2 hold for a gap
+of 5 ns.
+
+## 7. Not run
 
 The probes are schematic level only, with no layout, no extraction, no common-centroid comparison
 and no noise. The mirrored butterfly's sigma at `ss_100C_1v60` was not run. Case 2 at
 `ss_100C_1v60` below 11 nA of injection, and the delay at the residual offset of the rule at any
 corner, were not run. The failure of the 4 x 0.42/0.15 equalise gate at `ss_100C_1v60` was seen in
 this probe and not studied further here (sizing, ramp rate, other corners).
+
+The PUFSA tile probe is schematic only. Its sigma with other gap lengths was not run, and the
+dependence of the flip on the gap was seen on seed 1 alone.
