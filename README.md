@@ -74,6 +74,8 @@ The sources are laid out as in the table below.
 | `benches/drive.sp` | delay and energy of EVDRV_X2 and OBUF_X2 beside the kit's buf_2 |
 | `benches/force_pufcc.sp` | the forced-outcome proof and the equalise row of PUFCC_X1 on TILE_PUFCC |
 | `benches/force_pufcc_cell.sp` | the forced-outcome proof on the bare PUFCC_X1, the netlist of its Liberty |
+| `benches/force_pufsa.sp` | the forced-outcome proof, the precharge hold, the gap current and the resolve rows of PUFSA_X1 on TILE_PUFSA |
+| `benches/force_pufsa_cell.sp` | the forced-outcome proof and the gap current on the bare PUFSA_X1 |
 | `benches/offset_pufcc.sp`, `benches/flip_search.ctl` | the offset rows of PUFCC_X1 on TILE_PUFCC: the injected current at which the response flips, placed by a secant on the growth of V(Q) - V(QB) and certified by two reads after the corner's evaluation window |
 | `benches/probes/` | the schematic probes of the review cases, and `bisect.ctl`, their search |
 | `flow/` | the routed block: its ORFS configuration, constraints, structural Verilog and hook scripts |
