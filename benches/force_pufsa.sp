@@ -18,13 +18,13 @@
 .param t_pre2    = {t_off + 0.1n}
 .param t_restore = 1n
 .param t_stop    = {t_pre2 + t_restore}
-.param i_force   = 15u
+.param i_force   = 24u
 
-* The forcing current of 15 uA stands in for a few times the offset sigma of PUFSA_X1, which is
-* not measured yet. Once it is, i_force is set to three times that sigma. The current flows only
-* while the cell evaluates, so that nothing integrates on the floating nodes of the gap, and then
-* a tenth of it flows the other way for t_hold, which a latched node rides out and a node held by
-* charge alone does not.
+* The forcing current is three times the offset sigma of 7847 nA at tt_025C_1v80 of the tile's
+* schematic Monte Carlo in "Cases from the second review of the plan" (section 6), and five times
+* its 4806 nA at ss_100C_1v60. It flows only while the cell evaluates, so that nothing integrates on
+* the floating nodes of the gap, and then a tenth of it flows the other way for t_hold, which a
+* latched node rides out and a node held by charge alone does not.
 .csparam t_pre=t_pre t_edge=t_edge t_clk=t_clk t_eval=t_eval t_read=t_read
 .csparam t_pre2=t_pre2 t_restore=t_restore t_stop=t_stop
 

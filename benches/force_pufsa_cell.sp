@@ -17,7 +17,7 @@
 .param t_hold   = 10n
 .param t_read   = {t_clk + t_eval + t_hold + 0.5n}
 .param t_stop   = {t_read + 0.1n}
-.param i_force  = 15u
+.param i_force  = 24u
 .param c_out    = 1f
 
 * The timing and the forcing current are those of force_pufsa, and i_force changes with it.
