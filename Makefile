@@ -26,7 +26,7 @@ FRAME     := $(COMMON) toss/cells/frame.py toss/cells/rows.py
 CORNERS   := tt_025C_1v80 ss_100C_1v60
 LIBS      := $(CORNERS:%=build/lib/toss__%.lib)
 EXTRACTED := $(CELLS_TOSS:%=build/extracted/%.spice)
-MODELS    := EVDRV_X2 OBUF_X2 PUFCC_X1
+MODELS    := EVDRV_X2 OBUF_X2 PUFCC_X1 PUFSA_X1
 
 # A recipe that fails leaves no target behind, so that a netlist that xschem refused is never
 # taken up by a later lvs.

@@ -13,9 +13,10 @@ from toss.char import __main__ as char
 from toss.char import buffers, plan, puf
 from toss.char.ngspice import Corner, SimError, run
 
-ROOT = Path(__file__).resolve().parents[1]
-SS   = Corner("ss_100C_1v60", "ss", 1.6, 100)
-TT   = Corner("tt_025C_1v80", "tt", 1.8, 25)
+ROOT  = Path(__file__).resolve().parents[1]
+SS    = Corner("ss_100C_1v60", "ss", 1.6, 100)
+TT    = Corner("tt_025C_1v80", "tt", 1.8, 25)
+CELLS = {cell.name: cell for cell in plan.CELLS}
 
 
 # ---- Stated figures ---------------------------------------------------------------
@@ -162,7 +163,7 @@ def test_a_flip_estimate_far_off_fails(share, fails):
 
 
 def test_slow_corner_tables_hold_the_extrapolated_delays_on_the_right_edges():
-    result, summary = char.puf_cell(plan.CELLS[-1], SS, puf_done(SS, minus_shift=30e-12))
+    result, summary = char.puf_cell(CELLS["PUFCC_X1"], SS, puf_done(SS, minus_shift=30e-12))
     q, qb = result["arcs"][("EQ", "Q")], result["arcs"][("EQ", "QB")]
     assert summary["case"] == "max"
     assert q["cell_rise"][0][0] == pytest.approx(1e9 * exact(SS))
@@ -175,15 +176,16 @@ def test_slow_corner_tables_hold_the_extrapolated_delays_on_the_right_edges():
 
 
 def test_typical_corner_takes_the_typical_case():
-    result, summary = char.puf_cell(plan.CELLS[-1], TT, puf_done(TT))
+    result, summary = char.puf_cell(CELLS["PUFCC_X1"], TT, puf_done(TT))
     assert summary["case"] == "typ"
     assert result["arcs"][("EQ", "Q")]["cell_rise"][0][0] == pytest.approx(
         1e9 * (RISE + TAU * math.log(1 / (plan.TYPICAL_SIGMAS * plan.SIGMA_NA[TT.name]))))
 
 
 def test_the_header_states_the_window_once_and_its_offsets():
-    _, summary = char.puf_cell(plan.CELLS[-1], SS, puf_done(SS))
-    header = " ".join(char.preamble(SS, summary))
+    _, summary = char.puf_cell(CELLS["PUFCC_X1"], SS, puf_done(SS))
+    _, sa_summary = char.puf_cell(CELLS["PUFSA_X1"], SS, sa_done(SS))
+    header = " ".join(char.preamble(SS, {"PUFCC_X1": summary, "PUFSA_X1": sa_summary}))
     found = re.findall(r"Minimum evaluation window\b.*?(\d+\.\d+) ns", header)
     assert found == [f"{1e9 * exact(SS):.3f}"]
     offsets = puf.offsets_na(plan.SIGMA_NA[SS.name])
@@ -203,7 +205,7 @@ def moved(table: dict, key: str, first: bool) -> dict:
 
 def unequal_summary(point: str, delay: str, first: bool) -> dict:
     """The ss summary with every delay unequal and under 2.8 ns, but WINDOW_S at one point and name."""
-    _, summary = char.puf_cell(plan.CELLS[-1], SS, puf_done(SS))
+    _, summary = char.puf_cell(CELLS["PUFCC_X1"], SS, puf_done(SS))
     points = summary["points"]
     for k, key in enumerate(points):
         extrapolated = [name for name in points[key] if name.startswith("max_") and name.endswith("_delay")]
@@ -230,6 +232,205 @@ def test_the_window_is_the_greatest_delay(point, delay, first):
     summary = unequal_summary(point, delay, first)
     assert list(summary["points"]).index(point) == (0 if first else 3)
     assert char.window_ns(summary) == 1e9 * WINDOW_S
+
+
+# ---- PUFSA_X1: falls only, the winner's dip ----------------------------------------
+
+SA      = plan.PUFSA
+SA_FALL = 1100e-12
+DIP_V   = 0.82
+
+
+def sa_point(corner, error=0.0, taus=(TAU, TAU), minus_shift=0.0, dip_v=DIP_V):
+    """Figures of one PUFSA_X1 point: the losing output's fall on t0 + tau ln(1/offset) exactly."""
+    figures = {"flip_na": 35.0}
+    for tag, offset in puf.run_offsets(corner, SA).items():
+        for side, sign, tau in (("plus", 1, taus[0]), ("minus", -1, taus[1])):
+            shift = minus_shift if side == "minus" else 0.0
+            figures[f"{tag}_{side}_offset_na"] = offset
+            figures[f"{tag}_{side}_fall_delay"] = SA_FALL + shift + tau * math.log(1 / (offset + sign * error))
+            figures[f"{tag}_{side}_fall_slew"] = 160e-12 + shift
+            figures[f"{tag}_{side}_winner_low_v"] = dip_v
+    return figures
+
+
+def sa_exact(corner, t0=SA_FALL):
+    return t0 + TAU * math.log(1 / puf.residual_na(SA.sigma_na[corner.name]))
+
+
+def sa_done(corner, **changes):
+    done = {("caps",): {"cap_PRE_N_rise": 1.7e-15, "cap_PRE_N_fall": 1.8e-15,
+                        "cap_CLK_rise": 1.1e-15, "cap_CLK_fall": 1.0e-15}, ("puf",): {}}
+    for i, j in puf.points():
+        done[("puf",)].update({puf.prefix(i, j) + name: value
+                               for name, value in sa_point(corner, **changes).items()})
+    return done
+
+
+def test_sa_extrapolation_of_an_exact_log_law_gives_its_value():
+    result = puf.extrapolate(sa_point(SS), SS, "test", SA)
+    for side in puf.SIDES:
+        assert result[f"max_{side}_fall_delay"] == pytest.approx(sa_exact(SS), rel=1e-9)
+        assert f"max_{side}_rise_delay" not in result
+    assert result["winner_low_v"] == DIP_V
+
+
+def test_sa_offsets_are_its_own():
+    assert puf.offsets_na(4000.0, SA) == pytest.approx([4.0, 4000 / 3000, 0.4])
+    assert puf.offsets_na(4000.0) == pytest.approx([40.0, 4000 / 300, 4.0])
+
+
+@pytest.mark.parametrize("share, fails", [(0.351, False), (0.349, True)])
+def test_a_winner_that_dips_through_the_threshold_fails(share, fails):
+    figures = sa_point(SS)
+    figures["d2_minus_winner_low_v"] = share * SS.vdd
+    if fails:
+        with pytest.raises(SystemExit, match="minus run at 0.4 nA dips to 0.5584 V, through the 35 %"):
+            puf.extrapolate(figures, SS, "test", SA)
+    else:
+        assert puf.extrapolate(figures, SS, "test", SA)["winner_low_v"] == pytest.approx(share * SS.vdd)
+
+
+@pytest.mark.parametrize("name, what", [("d0_plus_winner_low_v", "least winning voltage"),
+                                        ("d1_minus_fall_delay", "fall delay"),
+                                        ("d2_plus_fall_slew", "fall slew")])
+def test_sa_a_missing_figure_fails(name, what):
+    figures = sa_point(SS)
+    del figures[name]
+    with pytest.raises(SystemExit, match=f"has no {what}, it had not resolved 1.4 ns after CLK rose"):
+        puf.extrapolate(figures, SS, "test", SA)
+
+
+def test_sa_a_garbled_figure_fails(tmp_path):
+    with pytest.raises(ValueError, match="no number"):
+        run(echo_deck("fig: p00_d0_plus_winner_low_v = 0.8.2"), tmp_path, ["p00_d0_plus_winner_low_v"])
+
+
+@pytest.mark.parametrize("share, fails", [(0.2, False), (0.3, True)])
+def test_sa_a_flip_estimate_far_off_fails(share, fails):
+    figures = sa_point(SS, error=share * min(puf.offsets_na(SA.sigma_na[SS.name], SA)))
+    if fails:
+        with pytest.raises(SystemExit, match="flip estimate is off"):
+            puf.extrapolate(figures, SS, "test", SA)
+    else:
+        result = puf.extrapolate(figures, SS, "test", SA)
+        assert result["flip_error_na"] == pytest.approx(share * 0.4, rel=0.05)
+
+
+@pytest.mark.parametrize("taus, fails", [((1.006 * TAU, TAU), True), ((TAU, 1.006 * TAU), True),
+                                         ((1.004 * TAU, TAU), False), ((TAU, 1.004 * TAU), False)])
+def test_sa_unequal_taus_fail_in_either_order(taus, fails):
+    if fails:
+        with pytest.raises(SystemExit, match="tau of the fall differs"):
+            puf.extrapolate(sa_point(SS, taus=taus), SS, "test", SA)
+    else:
+        puf.extrapolate(sa_point(SS, taus=taus), SS, "test", SA)
+
+
+@pytest.mark.parametrize("factor, fails", [(0.99, False), (1.01, True)])
+def test_sa_a_middle_point_off_the_line_fails_past_the_tolerance(factor, fails):
+    xs = [math.log(1 / offset) for offset in puf.offsets_na(SA.sigma_na[SS.name], SA)]
+    mean = sum(xs) / 3
+    leverage = 1 / 3 + (sorted(xs)[1] - mean) ** 2 / sum((x - mean) ** 2 for x in xs)
+    figures = sa_point(SS)
+    for side in puf.SIDES:
+        figures[f"d1_{side}_fall_delay"] += factor * plan.FIT_TOLERANCE * TAU / (1 - leverage)
+    if fails:
+        with pytest.raises(SystemExit, match="fall delays are not on t0"):
+            puf.extrapolate(figures, SS, "test", SA)
+    else:
+        result = puf.extrapolate(figures, SS, "test", SA)
+        assert result["fit_residual_minus_fall"] == pytest.approx(factor * plan.FIT_TOLERANCE * TAU, rel=1e-6)
+
+
+def test_sa_tables_hold_the_falls_on_the_right_outputs():
+    result, summary = char.puf_cell(CELLS["PUFSA_X1"], SS, sa_done(SS, minus_shift=30e-12))
+    q, qb = result["arcs"][("CLK", "Q")], result["arcs"][("CLK", "QB")]
+    assert summary["case"] == "max"
+    assert q["type"] == qb["type"] == "rising_edge" and q["sense"] == ""
+    assert not {"cell_rise", "rise_transition"} & (set(q) | set(qb))
+    assert q["cell_fall"][1][1] == pytest.approx(1e9 * sa_exact(SS, SA_FALL + 30e-12))
+    assert qb["cell_fall"][1][1] == pytest.approx(1e9 * sa_exact(SS))
+    assert q["fall_transition"][0][1] == pytest.approx(0.19)
+    assert qb["fall_transition"][0][1] == pytest.approx(0.16)
+    assert result["caps"] == {"PRE_N": (1.7e-15, 1.8e-15), "CLK": (1.1e-15, 1.0e-15)}
+
+
+def test_sa_typical_corner_takes_the_typical_case():
+    result, _ = char.puf_cell(CELLS["PUFSA_X1"], TT, sa_done(TT))
+    assert result["arcs"][("CLK", "QB")]["cell_fall"][0][0] == pytest.approx(
+        1e9 * (SA_FALL + TAU * math.log(1 / (plan.TYPICAL_SIGMAS * SA.sigma_na[TT.name]))))
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["first", "last"])
+@pytest.mark.parametrize("point, name", [("0_1", "max_plus_fall_delay"), ("1_0", "max_minus_fall_delay")])
+def test_sa_the_window_is_the_greatest_fall(point, name, first):
+    _, summary = char.puf_cell(CELLS["PUFSA_X1"], SS, sa_done(SS))
+    for k, key in enumerate(summary["points"]):
+        for m, delay in enumerate(("max_plus_fall_delay", "max_minus_fall_delay")):
+            summary["points"][key][delay] = (1.2 + 0.02 * k + 0.004 * m) * 1e-9
+    summary["points"][point][name] = 1.414e-9
+    summary["points"][point] = moved(summary["points"][point], name, first)
+    summary["points"] = moved(summary["points"], point, first)
+    assert char.window_ns(summary) == pytest.approx(1.414)
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["first", "last"])
+def test_the_least_winner_voltage_is_stated(first):
+    _, summary = char.puf_cell(CELLS["PUFSA_X1"], SS, sa_done(SS))
+    for k, key in enumerate(summary["points"]):
+        summary["points"][key]["winner_low_v"] = 0.83 + 0.01 * k
+    summary["points"]["1_1"]["winner_low_v"] = 0.8176
+    summary["points"] = moved(summary["points"], "1_1", first)
+    assert char.winner_low_v(summary) == 0.8176
+    header = " ".join(char.preamble(SS, {"PUFCC_X1": char.puf_cell(CELLS["PUFCC_X1"], SS, puf_done(SS))[1],
+                                         "PUFSA_X1": summary}))
+    assert "winning output dips to 51.1 % of vdd" in header
+
+
+@pytest.mark.parametrize("dip_v, said", [(0.72, "below the library's 50 % and 80 % thresholds."),
+                                         (0.82, "below the library's 80 % threshold."),
+                                         (1.3, "(its least value in any run). Each delay")])
+def test_the_header_names_the_thresholds_that_the_winner_crosses(dip_v, said):
+    _, summary = char.puf_cell(CELLS["PUFCC_X1"], SS, puf_done(SS))
+    _, sa_summary = char.puf_cell(CELLS["PUFSA_X1"], SS, sa_done(SS, dip_v=dip_v))
+    header = " ".join(char.preamble(SS, {"PUFCC_X1": summary, "PUFSA_X1": sa_summary}))
+    assert said in header
+
+
+def test_the_header_states_the_sa_window_once_under_its_own_name():
+    _, summary = char.puf_cell(CELLS["PUFCC_X1"], SS, puf_done(SS))
+    _, sa_summary = char.puf_cell(CELLS["PUFSA_X1"], SS, sa_done(SS))
+    header = " ".join(char.preamble(SS, {"PUFCC_X1": summary, "PUFSA_X1": sa_summary}, ["PUFSA_X1"]))
+    found = re.findall(r"minimum evaluation window of PUFSA_X1\b.*?(\d+\.\d+) ns", header)
+    assert found == [f"{1e9 * sa_exact(SS):.3f}"]
+    assert "The netlist of PUFSA_X1 is the schematic's" in header
+    assert "at the flip point plus and minus 4, 1.333 and 0.4 nA" in header
+
+
+def test_a_schematic_netlist_is_told_from_an_extraction(tmp_path):
+    schematic, extracted = tmp_path / "a.spice", tmp_path / "b.spice"
+    schematic.write_text("** sch_path: /x/PUFSA_X1.sch\n.subckt PUFSA_X1 PRE_N CLK Q QB VPWR VGND\n.ends\n")
+    extracted.write_text("* PUFSA_X1, extracted by Magic\n.subckt PUFSA_X1 PRE_N CLK Q QB VPWR VGND\n.ends\n")
+    assert char.schematic(schematic) and not char.schematic(extracted)
+
+
+# ---- The PUFSA_X1 deck --------------------------------------------------------------
+
+def test_sa_deck_precharges_then_clocks():
+    netlist = ROOT / "build/netlist/PUFSA_X1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: make layout")
+    order = buffers.ports(netlist, "PUFSA_X1")
+    text = puf.arc_deck(CELLS["PUFSA_X1"], order, TT, netlist)
+    assert "VPRE_N p_pre_n 0 pwl(0 0 1.5n 0 1.58333n 1.8)" in text
+    assert "VCLK p_clk 0 pwl(0 0 2.0n 0 2.08333n 1.8)" in text
+    assert "alter @VCLK[pwl] = [ 0 0 2.0n 0 2.41667n 1.8 ]" in text
+    # two windows a point, the second from the first estimate
+    assert text.count("let flip_next = flip_na + 10") == 4
+    assert "trig v(p_clk) val=0.9 rise=1 targ v(p_qb) val=0.36 fall=last" in text
+    assert "meas tran winner_low min v(p_q) from=2n" in text
+    assert "rise_delay" not in text
 
 
 # ---- Missing or garbled input --------------------------------------------------------
@@ -285,6 +486,6 @@ def test_an_unsettled_output_fails(name, value, fails):
     figures = {"out_low_0_0": 0.0, "out_high_6_6": 1.6, name: value}
     if fails:
         with pytest.raises(SystemExit, match="not settled"):
-            char.settled(plan.CELLS[2], SS, figures)
+            char.settled(CELLS["EVDRV_X2"], SS, figures)
     else:
-        char.settled(plan.CELLS[2], SS, figures)
+        char.settled(CELLS["EVDRV_X2"], SS, figures)

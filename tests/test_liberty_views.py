@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_liberty_views.py
-# Verilog specify and energy against the Liberty tables
+# Verilog specify, energy and pin capacitance against the Liberty tables
 # ==============================================================================
 
 import os
@@ -26,6 +26,13 @@ def cell_text(corner: str, cell: str) -> str:
     return text[start:end if end > 0 else len(text)]
 
 
+def pin_text(text: str, pin: str) -> str:
+    """pin (pin) of one cell's text, up to the next pin."""
+    block = text[text.index(f"pin ({pin})"):]
+    end = block.find("\n    pin (", 1)
+    return block if end < 0 else block[:end]
+
+
 def table(text: str, pin: str, kind: str) -> list[list[float]]:
     """The first `kind` table under pin (pin) of one cell's text."""
     block = text[text.index(f"pin ({pin})"):]
@@ -35,10 +42,14 @@ def table(text: str, pin: str, kind: str) -> list[list[float]]:
     return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
 
 
-def specify(cell: str) -> dict[tuple[str, str], tuple[float, float]]:
+def specify(cell: str) -> dict[tuple[str, str], tuple[float | None, float]]:
+    """(rise, fall) of each path; a clocked output's one delay is its fall, with no rise."""
     text = (ROOT / f"verilog/{cell}.v").read_text()
-    return {(a, b): (float(rise), float(fall)) for a, b, rise, fall in
-            re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)}
+    delays = {(a, b): (float(rise), float(fall)) for a, b, rise, fall in
+              re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)}
+    delays.update({(a, b): (None, float(fall)) for a, b, fall in
+                   re.findall(r"\(posedge (\w+) => \((\w+) : !?RESPONSE\)\) = ([\d.]+);", text)})
+    return delays
 
 
 # ---- Specify delays are table points ----------------------------------------------
@@ -47,6 +58,7 @@ def specify(cell: str) -> dict[tuple[str, str], tuple[float, float]]:
     ("EVDRV_X2", [("A", "Y")], DRIVE_POINT),
     ("OBUF_X2", [("A", "Y")], DRIVE_POINT),
     ("PUFCC_X1", [("EQ", "Q"), ("EQ", "QB")], (0, 0)),
+    ("PUFSA_X1", [("CLK", "Q"), ("CLK", "QB")], (0, 0)),
 ])
 def test_specify_is_the_stated_table_point(cell, arcs, point):
     delays = specify(cell)
@@ -55,7 +67,10 @@ def test_specify_is_the_stated_table_point(cell, arcs, point):
     i, j = point
     for pin, out in arcs:
         rise, fall = delays[(pin, out)]
-        assert rise == pytest.approx(table(text, out, "cell_rise")[i][j], abs=5e-4)
+        if rise is None:
+            assert "cell_rise" not in pin_text(text, out)
+        else:
+            assert rise == pytest.approx(table(text, out, "cell_rise")[i][j], abs=5e-4)
         assert fall == pytest.approx(table(text, out, "cell_fall")[i][j], abs=5e-4)
 
 
@@ -82,48 +97,57 @@ def test_internal_energy_plus_the_load_is_the_drive_bench(drive, cell, figure):
     assert total_fj == pytest.approx(drive[figure], rel=0.05)
 
 
-# ---- EQ capacitance against an RC charge ------------------------------------------
+# ---- Pin capacitance against an RC charge -------------------------------------------
 
-RC_DECK = """* eq through a resistor
+RC_DECK = """* pin through a resistor
 .lib {lib} tt
 .temp 25
 .include {netlist}
 Vpwr vpwr 0 1.8
 Vs s 0 pwl(0 0 1n 0 1.001n 1.8 5n 1.8 5.001n 0)
-R1 s eqin {ohms}
-XP eqin q qb vpwr 0 PUFCC_X1
+R1 s pin 20k
+XP {nets}
 Cq q 0 4.29f
 Cqb qb 0 4.29f
 .control
 set num_threads=1
 tran 1p 9n 0 1p
-meas tran t_rise when v(eqin)=0.9 rise=1
-meas tran t_fall when v(eqin)=0.9 fall=1
-let c_rise = (t_rise - 1n) / ({ohms} * ln(2))
-let c_fall = (t_fall - 5n) / ({ohms} * ln(2))
+meas tran q_rise integ i(Vs) from=0.9n to=4.9n
+meas tran q_fall integ i(Vs) from=4.9n to=9n
+let c_rise = -q_rise / 1.8
+let c_fall = q_fall / 1.8
 print c_rise c_fall
 .endc
 .end
 """
 
 
-def test_eq_capacitance_matches_an_rc_charge(tmp_path):
-    # signoff does not re-simulate PUFCC_X1's pins, since a bench stands in for its arcs. Through
-    # 20 kohm the 50 % time of a step is 0.69 R C. The two ways agree within 7 % at tt (8.56 and
-    # 9.34 fF against 9.15 and 9.29 fF in Liberty, run of 2026-12-20); rise and fall differ by 2 %,
-    # which neither resolves, so only a wrong unit or a factor of 2 is caught.
-    netlist = ROOT / "build/extracted/PUFCC_X1.spice"
+# signoff does not re-simulate the PUF cells' pins, since a bench stands in for their arcs. The pin
+# is charged through a resistor from a step rather than by a ramp, the other input held low as in
+# the characteriser, and the charge of each edge over vdd is its capacitance. At tt (pytest run of
+# 2026-12-20, PUFSA_X1 on its schematic netlist) the two ways gave 9.15 and 9.32 fF against 9.15
+# and 9.29 fF in Liberty for EQ, 1.79 and 1.78 fF against 1.78 and 1.78 fF for PRE_N, and 1.15 and
+# 1.13 fF against 1.13 and 1.10 fF for CLK. Rise and fall differ by 2 to 3 %, which 5 % does not
+# resolve, but PRE_N and CLK are told apart. The 50 % time of the RC charge is no measure here: the
+# gates' Miller charge moves it by 20 % either way on PUFSA_X1.
+@pytest.mark.parametrize("cell, pin, nets", [
+    ("PUFCC_X1", "EQ", "pin q qb vpwr 0 PUFCC_X1"),
+    ("PUFSA_X1", "PRE_N", "pin 0 q qb vpwr 0 PUFSA_X1"),
+    ("PUFSA_X1", "CLK", "0 pin q qb vpwr 0 PUFSA_X1"),
+])
+def test_pin_capacitance_matches_an_rc_charge(tmp_path, cell, pin, nets):
+    netlist = ROOT / f"build/extracted/{cell}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: run `make lib` first")
     lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    (tmp_path / "rc.sp").write_text(RC_DECK.format(lib=lib, netlist=netlist, ohms="20e3"))
+    (tmp_path / "rc.sp").write_text(RC_DECK.format(lib=lib, netlist=netlist, nets=nets))
     done = run(["ngspice", "-b", "rc.sp"], tmp_path, 300)
     assert done.returncode == 0, done.stdout[-2000:]
     measured = {edge: float(value) * 1e12 for edge, value in
                 re.findall(r"^c_(rise|fall) = ([-\d.e+]+)", done.stdout, re.M)}
     assert set(measured) == {"rise", "fall"}, done.stdout[-2000:]
-    text = cell_text(TT, "PUFCC_X1")
+    print(f"{cell} {pin}: {measured} pF")
+    block = pin_text(cell_text(TT, cell), pin)
     for edge in ("rise", "fall"):
-        block = text[text.index("pin (EQ)"):]
         table_pf = float(re.search(rf"{edge}_capacitance : ([\d.e+-]+);", block).group(1))
-        assert measured[edge] == pytest.approx(table_pf, rel=0.15), (edge, measured, table_pf)
+        assert measured[edge] == pytest.approx(table_pf, rel=0.05), (edge, measured, table_pf)

@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_puf_arcs.py
-# PUFCC_X1's Liberty arcs against a second simulation
+# PUF arcs of the Liberty files against a second simulation
 # ==============================================================================
 
 import math
@@ -33,10 +33,12 @@ CORNERS = {"tt_025C_1v80": ("tt", 25, 1.8), "ss_100C_1v60": ("ss", 100, 1.6)}
 TOLERANCE = {"tt_025C_1v80": 0.02, "ss_100C_1v60": 0.005}
 
 
-def liberty_point(corner: str, pin: str, table: str) -> float:
-    """Value at the first index of both axes of one PUFCC_X1 table of the committed Liberty file."""
+def liberty_point(corner: str, pin: str, table: str, cell_name: str = "PUFCC_X1") -> float:
+    """Value at the first index of both axes of one table of a cell in the committed Liberty file."""
     text = (ROOT / f"lib/toss__{corner}.lib").read_text()
-    cell = text[text.index("cell (PUFCC_X1)"):]
+    start = text.index(f"cell ({cell_name})")
+    end = text.find("\n  cell (", start)
+    cell = text[start:end if end > 0 else len(text)]
     block = cell[cell.index(f"pin ({pin})"):]
     table_text = block[block.index(f"{table} ("):]
     index_1 = re.search(r'index_1 \("([^"]*)"\)', table_text).group(1)
@@ -85,3 +87,56 @@ def test_q_arcs_match_a_second_simulation(tmp_path, corner, sigmas, steps):
     print(f"{corner}: offset {offset_na:.6g} nA, table {table}, second simulation {measured}")
     for edge in ("rise", "fall"):
         assert measured[edge] == pytest.approx(table[edge], rel=tolerance), (edge, measured, table)
+
+
+# ---- PUFSA_X1 -----------------------------------------------------------------------
+
+SA_DECK    = ROOT / "tests/cases/pufsa_arc.sp"
+SA_NETLIST = ROOT / "build/extracted/PUFSA_X1.spice"
+
+# Offset sigma of TILE_PUFSA, the stand-in of 4000 nA that toss.char states until the tile's
+# schematic Monte Carlo is in.
+SA_SIGMA_NA = {"tt_025C_1v80": 4000.0, "ss_100C_1v60": 4000.0}
+
+# The cell evaluates from CLK at 2 ns, after PRE_N has risen at 1.5 ns; Q's fall is timed from CLK
+# at 50 % to Q at 20 %, and its transition is the 35-20 % time times four.
+SA_TOLERANCE = 0.005
+
+
+def sa_second_simulation(tmp_path: Path, corner: str, offset_na: float, steps: int) -> dict[str, float]:
+    if not SA_NETLIST.is_file():
+        pytest.fail(f"{SA_NETLIST} is missing: run `make lib` first")
+    process, temp, vdd = CORNERS[corner]
+    read_ns = 8.0
+    deck = SA_DECK.read_text()
+    for name, value in {"lib": Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice",
+                        "process": process, "temp": temp, "vdd": vdd, "netlist": SA_NETLIST,
+                        "t_clk_high": 2 + SLEW_NS / 0.6, "load_ff": LOAD_FF, "offset_na": offset_na,
+                        "steps": steps, "t_read": read_ns, "t_read_stop": read_ns + 0.05,
+                        "half": vdd / 2, "near": 0.35 * vdd, "low": 0.2 * vdd}.items():
+        deck = deck.replace("{" + name + "}", str(value))
+    (tmp_path / "arc.sp").write_text(deck)
+    done = run(["ngspice", "-b", "arc.sp"], tmp_path, 900)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    figures = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("arc: "):
+            name, value = line[5:].split("=")
+            figures[name.strip()] = float(value)
+    assert {"q_fall_ns", "q_slew_ns", "qb_low_v", "qb_end_v"} <= set(figures), done.stdout[-2000:]
+    # QB wins: it dips but never reaches the 35 % threshold, and it is back at VPWR at the read
+    assert figures["qb_low_v"] > 0.35 * vdd and figures["qb_end_v"] > 0.9 * vdd, figures
+    return {"cell_fall": figures["q_fall_ns"] * 1e9, "fall_transition": figures["q_slew_ns"] * 1e9}
+
+
+def test_pufsa_q_fall_matches_a_second_simulation(tmp_path):
+    # Q falls in the runs below the flip point. Q and QB are mirror images, so this comparison cannot
+    # tell one output's table from the other's; test_char holds the sides apart. A swapped edge has
+    # no cell_fall table, and the delay and the transition differ sevenfold.
+    corner = "ss_100C_1v60"
+    offset_na = PROBABILITY * math.sqrt(2 * math.pi) / 64 * SA_SIGMA_NA[corner]
+    table = {kind: liberty_point(corner, "Q", kind, "PUFSA_X1") for kind in ("cell_fall", "fall_transition")}
+    measured = sa_second_simulation(tmp_path, corner, offset_na, 36)
+    print(f"{corner}: offset {offset_na:.6g} nA, table {table}, second simulation {measured}")
+    for kind in table:
+        assert measured[kind] == pytest.approx(table[kind], rel=SA_TOLERANCE), (kind, measured, table)

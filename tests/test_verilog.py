@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_verilog.py
-# Functional models of the support cells under Icarus
+# Functional models of the support cells and PUFSA_X1 under Icarus
 # ==============================================================================
 
 from pathlib import Path
@@ -70,3 +70,42 @@ def test_model_under_icarus(tmp_path, cell):
         values = dict(item.split("=") for item in row)
         for net, want in EXPECTED[cell](values).items():
             assert values[net] == want, (cell, values)
+
+
+# ---- PUFSA_X1: precharge, evaluate, hold ------------------------------------------
+
+# (PRE_N, CLK) in turn, each held 1 ns, with Q and QB as (RESPONSE = 1, RESPONSE = 0)
+SA_STEPS = [
+    ("00", ("11", "11")),    # precharge
+    ("10", ("11", "11")),    # the gap: PRE_N high, CLK low
+    ("11", ("10", "01")),    # evaluate
+    ("10", ("10", "01")),    # held after CLK falls
+    ("11", ("10", "01")),    # a second CLK edge changes nothing
+    ("00", ("11", "11")),    # precharge again
+    ("01", ("xx", "xx")),    # CLK high while PRE_N is low
+    ("11", ("xx", "xx")),    # PRE_N rising while CLK is high leaves it unknown
+    ("10", ("xx", "xx")),
+    ("00", ("11", "11")),
+]
+
+
+def sa_bench(response: int) -> str:
+    lines = ["`timescale 1ns / 1ps", "module tb;", "  reg pre_n = 1'b0, clk = 1'b0;", "  wire q, qb;",
+             "  supply1 vpwr;", "  supply0 vgnd;",
+             f"  PUFSA_X1 #(.RESPONSE(1'b{response})) dut (.PRE_N(pre_n), .CLK(clk), .Q(q), .QB(qb), "
+             ".VPWR(vpwr), .VGND(vgnd));", "  initial begin"]
+    for inputs, _ in SA_STEPS:
+        lines += [f"    {{pre_n, clk}} = 2'b{inputs};", '    #1 $display("tb: %b%b", q, qb);']
+    return "\n".join(lines + ["    $finish;", "  end", "endmodule", ""])
+
+
+@pytest.mark.parametrize("response", [1, 0])
+def test_pufsa_model_precharges_evaluates_and_holds(tmp_path, response):
+    (tmp_path / "tb.v").write_text(sa_bench(response))
+    done = run(["iverilog", "-o", "tb.vvp", "tb.v", str(ROOT / "verilog/PUFSA_X1.v")], tmp_path, 60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = run(["vvp", "-n", "tb.vvp"], tmp_path, 60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("tb:")]
+    expected = [outputs[1 - response] for _, outputs in SA_STEPS]
+    assert rows == expected, list(zip([inputs for inputs, _ in SA_STEPS], rows, expected))

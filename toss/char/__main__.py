@@ -7,6 +7,7 @@ import argparse
 import json
 import os
 import resource
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -35,12 +36,12 @@ def jobs_of(corner: Corner, cell: plan.Cell, netlist: Path, runs: Path) -> list[
     order = buffers.ports(netlist, cell.name)
     base = runs / corner.name / cell.name
     jobs = []
-    if cell.name == plan.PUF_CELL:
+    if cell.name in plan.PUF_CELLS:
         jobs.append((("caps",), buffers.static_deck(cell, order, corner, netlist, leakage=False),
                      base / "static", buffers.static_names(cell, leakage=False)))
         # one session for the whole table, because loading the kit's models takes 10 CPU-s
         jobs.append((("puf",), puf.arc_deck(cell, order, corner, netlist), base / "puf",
-                     puf.arc_names(corner)))
+                     puf.arc_names(corner, plan.PUF_CELLS[cell.name])))
         return jobs
     if cell.inputs or cell.outputs:
         jobs.append((("static",), buffers.static_deck(cell, order, corner, netlist),
@@ -138,7 +139,8 @@ def logic_cell(cell: plan.Cell, corner: Corner, done: dict) -> dict:
 
 
 def puf_cell(cell: plan.Cell, corner: Corner, done: dict) -> tuple[dict, dict]:
-    """Caps and EQ-to-Q/QB tables: typical offset at the typical corner, residual at the others."""
+    """Caps and release-to-Q/QB tables: typical offset at the typical corner, residual at the others."""
+    bit = plan.PUF_CELLS[cell.name]
     static = done[("caps",)]
     figures = done[("puf",)]
     points = {}
@@ -147,24 +149,24 @@ def puf_cell(cell: plan.Cell, corner: Corner, done: dict) -> tuple[dict, dict]:
         label = (f"{cell.name} at {plan.PUF_SLEW_NS[i]} ns and {plan.PUF_LOAD_PF[j]} pF, "
                  f"{corner.name}")
         own = {name[len(head):]: value for name, value in figures.items() if name.startswith(head)}
-        points[f"{i}_{j}"] = dict(own, **puf.extrapolate(own, corner, label))
+        points[f"{i}_{j}"] = dict(own, **puf.extrapolate(own, corner, label, bit))
     case = "typ" if corner.name == plan.TYPICAL_CORNER else "max"
 
     def grid(side: str, event: str, kind: str) -> list[list[float]]:
         return [[1e9 * points[f"{i}_{j}"][f"{case}_{side}_{event}_{kind}"]
                  for j in range(len(plan.PUF_LOAD_PF))] for i in range(len(plan.PUF_SLEW_NS))]
 
-    common = dict(template="puf_2x2", slew_ns=plan.PUF_SLEW_NS, load_pf=plan.PUF_LOAD_PF, sense="non_unate")
-    arcs = {("EQ", "Q"): dict(common, cell_rise=grid("plus", "rise", "delay"),
-                              cell_fall=grid("minus", "fall", "delay"),
-                              rise_transition=grid("plus", "rise", "slew"),
-                              fall_transition=grid("minus", "fall", "slew")),
-            ("EQ", "QB"): dict(common, cell_rise=grid("minus", "rise", "delay"),
-                               cell_fall=grid("plus", "fall", "delay"),
-                               rise_transition=grid("minus", "rise", "slew"),
-                               fall_transition=grid("plus", "fall", "slew"))}
-    result = {"caps": {"EQ": (static["cap_EQ_rise"], static["cap_EQ_fall"])}, "arcs": arcs, "leakage": []}
-    return result, {"case": case, "points": points}
+    # Q rises in the plus runs and falls in the minus runs, QB the other way round
+    arcs = {}
+    for out, sides in (("Q", {"rise": "plus", "fall": "minus"}), ("QB", {"rise": "minus", "fall": "plus"})):
+        tables = dict(template="puf_2x2", slew_ns=plan.PUF_SLEW_NS, load_pf=plan.PUF_LOAD_PF,
+                      sense=bit.timing_sense, type=bit.timing_type)
+        for event in bit.events:
+            tables[f"cell_{event}"] = grid(sides[event], event, "delay")
+            tables[f"{event}_transition"] = grid(sides[event], event, "slew")
+        arcs[(bit.release, out)] = tables
+    caps = {pin: (static[f"cap_{pin}_rise"], static[f"cap_{pin}_fall"]) for pin in cell.inputs}
+    return {"caps": caps, "arcs": arcs, "leakage": []}, {"case": case, "points": points}
 
 
 # ---- Main -----------------------------------------------------------------------
@@ -201,24 +203,36 @@ def main() -> None:
     done = {}
     for (corner_name, cell_name, key, *_), result in zip(jobs, figures):
         done.setdefault((corner_name, cell_name), {})[key] = result
+    for corner in corner_list:
+        for cell in plan.CELLS:
+            sessions = done.get((corner.name, cell.name), {}).values()
+            if sessions:
+                print(f"toss.char: {cell.name} at {corner.name}, {len(sessions)} session{'s' * (len(sessions) > 1)}, "
+                      f"{sum(session.cpu_s for session in sessions):.1f} CPU-s")
 
     args.out.mkdir(parents=True, exist_ok=True)
-    summary = {}
+    stand_ins = [cell.name for cell in plan.CELLS if schematic(args.netlists / f"{cell.name}.spice")]
+    summaries = {name: {} for name in plan.PUF_CELLS}
     libraries = {}
     for corner in corner_list:
         results = {}
         for cell in plan.CELLS:
             cell_done = done.get((corner.name, cell.name), {})
-            if cell.name == plan.PUF_CELL:
-                results[cell.name], summary[corner.name] = puf_cell(cell, corner, cell_done)
+            if cell.name in plan.PUF_CELLS:
+                results[cell.name], summaries[cell.name][corner.name] = puf_cell(cell, corner, cell_done)
             else:
                 results[cell.name] = logic_cell(cell, corner, cell_done)
-        text = liberty.write(corner, results, areas, preamble(corner, summary[corner.name]))
+        own = {name: summary[corner.name] for name, summary in summaries.items()}
+        text = liberty.write(corner, results, areas, preamble(corner, own, stand_ins))
         path = args.out / f"{plan.LIBRARY}__{corner.name}.lib"
         path.write_text(text)
         libraries[corner.name] = results
         print(f"toss.char: wrote {path}")
-    (args.out / "puf_arcs.json").write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+
+    # one file a cell, so that puf_arcs.json keeps PUFCC_X1's figures alone as before
+    for name, summary in summaries.items():
+        path = args.out / plan.PUF_CELLS[name].arcs_json
+        path.write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
     for path in verilog.write_all(libraries[plan.SPECIFY_CORNER], args.verilog):
         print(f"toss.char: wrote {path}")
 
@@ -229,28 +243,83 @@ def window_ns(summary: dict) -> float:
                      if name.startswith("max_") and name.endswith("_delay"))
 
 
-def preamble(corner: Corner, summary: dict) -> list[str]:
-    sigma = plan.SIGMA_NA[corner.name]
-    residual = puf.residual_na(sigma)
-    offsets = puf.offsets_na(sigma)
+def schematic(netlist: Path) -> bool:
+    """A netlist that xschem wrote, standing in for an extraction."""
+    return netlist.is_file() and "** sch_path:" in netlist.read_text()
+
+
+def preamble(corner: Corner, summaries: dict[str, dict], stand_ins: list[str] = ()) -> list[str]:
+    """Header of one corner's Liberty file; summaries holds each PUF cell's summary at that corner."""
+    lines = [f"{plan.LIBRARY}__{corner.name}: generated by toss/char (python -m toss.char); do not edit.",
+             "Every figure is from ngspice runs on the netlists that signoff extract writes, at",
+             f"{corner.process}, {corner.vdd:g} V, {corner.temp:g} C, with the kit's combined models."]
+    if stand_ins:
+        lines += [f"The netlist of {' and '.join(stand_ins)} is the schematic's (xschem, without parasitics),",
+                  "which stands in until the layout is extracted."]
+    lines += ["", *_pufcc_lines(corner, summaries["PUFCC_X1"])]
+    lines += ["", *_pufsa_lines(corner, summaries["PUFSA_X1"])]
+    return lines
+
+
+def _runs_lines(corner: Corner, bit: plan.PufCell) -> list[str]:
+    """The common close of a PUF cell's paragraph: the extrapolation and what the tables hold."""
+    offsets = puf.offsets_na(bit.sigma_na[corner.name], bit)
     listed = ", ".join(f"{offset:.4g}" for offset in offsets[:-1]) + f" and {offsets[-1]:.4g}"
     tables = (f"the typical delay and transition, at a net offset of {plan.TYPICAL_SIGMAS:g} sigma"
               if corner.name == plan.TYPICAL_CORNER else
               "the maximum delay and its transition, at the residual offset")
-    return [f"{plan.LIBRARY}__{corner.name}: generated by toss/char (python -m toss.char); do not edit.",
-            "Every figure is from ngspice runs on the netlists that signoff extract writes, at",
-            f"{corner.process}, {corner.vdd:g} V, {corner.temp:g} C, with the kit's combined models.",
-            "",
-            f"{plan.PUF_CELL}: EQ falling to Q and QB, from EQ at 50 % to the output at 80 % (rise) or",
-            "20 % (fall). Transitions are the 65-80 % (35-20 %) time times four. QB carries the same",
-            "load as Q. Offset sigma of TILE_PUFCC at this corner (signoff run of 2026-12-20):",
-            f"{sigma:g} nA. Residual offset at which a {plan.BITS}-bit block holds an unresolved bit",
-            f"with probability {plan.PROBABILITY:g}: {residual:.4g} nA. Minimum evaluation window, the",
-            f"greatest delay at that offset over the table points and both outputs: {window_ns(summary):.3f} ns.",
-            "Delays at the residual offset are extrapolated on t = t0 + tau ln(1/offset) from runs",
+    return ["Delays at the residual offset are extrapolated on t = t0 + tau ln(1/offset) from runs",
             f"at the flip point plus and minus {listed} nA, and the flip point is",
             "corrected by those runs. Transitions at the residual offset are those of the",
             f"{min(offsets):.4g} nA runs. Tables: {tables}."]
+
+
+def _pufcc_lines(corner: Corner, summary: dict) -> list[str]:
+    bit = plan.PUFCC
+    sigma = bit.sigma_na[corner.name]
+    residual = puf.residual_na(sigma)
+    return [f"{bit.name}: EQ falling to Q and QB, from EQ at 50 % to the output at 80 % (rise) or",
+            "20 % (fall). Transitions are the 65-80 % (35-20 %) time times four. QB carries the same",
+            f"load as Q. Offset sigma of {bit.tile} at this corner ({bit.sigma_source}):",
+            f"{sigma:g} nA. Residual offset at which a {plan.BITS}-bit block holds an unresolved bit",
+            f"with probability {plan.PROBABILITY:g}: {residual:.4g} nA. Minimum evaluation window, the",
+            f"greatest delay at that offset over the table points and both outputs: {window_ns(summary):.3f} ns.",
+            *_runs_lines(corner, bit)]
+
+
+def _pufsa_lines(corner: Corner, summary: dict) -> list[str]:
+    # The window is named after the cell and not at the start of a sentence, so that readers of
+    # PUFCC_X1's "Minimum evaluation window" still find one.
+    bit = plan.PUFSA
+    sigma = bit.sigma_na[corner.name]
+    dip = winner_low_v(summary) / corner.vdd
+    crossed = [f"{100 * level:g} %" for level in sorted({plan.SLEW_LOW, plan.DELAY_MID, plan.SLEW_HIGH})
+               if dip < level]
+    below = (f", below the library's {' and '.join(crossed)} threshold{'s' if len(crossed) > 1 else ''}"
+             if crossed else "")
+    text = (f"{bit.name}: CLK rising to Q and QB, after a precharge with PRE_N low and PRE_N rising "
+            f"{plan.PRECHARGE_GAP_NS:g} ns before CLK. Only the losing output makes a transition, a "
+            f"fall from VPWR, so the arcs hold cell_fall and fall_transition alone. The winning output "
+            f"dips to {100 * dip:.1f} % of vdd before it returns (its least value in any run){below}. "
+            f"Each delay runs from CLK at 50 % to the output at 20 %, and each transition is the "
+            f"35-20 % time times four, as for PUFCC_X1. QB carries the same "
+            f"load as Q. Offset sigma of {bit.tile} at this corner ({bit.sigma_source}): {sigma:g} nA. "
+            f"Residual offset at which a {plan.BITS}-bit block holds an unresolved bit with probability "
+            f"{plan.PROBABILITY:g}: {puf.residual_na(sigma):.4g} nA. The minimum evaluation window of "
+            f"{bit.name}, the greatest delay at that offset over the table points and both outputs: "
+            f"{window_ns(summary):.3f} ns.")
+    # a number keeps its unit on its line
+    for unit in UNITS:
+        text = text.replace(f" {unit}", f"\0{unit}")
+    return [line.replace("\0", " ") for line in textwrap.wrap(text, 96)] + _runs_lines(corner, bit)
+
+
+UNITS = ("%", "ns", "nA")
+
+
+def winner_low_v(summary: dict) -> float:
+    """Least voltage of the winning output over every run of every table point."""
+    return min(figures["winner_low_v"] for figures in summary["points"].values())
 
 
 if __name__ == "__main__":

@@ -109,11 +109,15 @@ def _cell(cell: plan.Cell, result: dict, area: float, corner: Corner) -> list[st
               f"{pad3}voltage_name : VPWR;", f"{pad2}}}",
               f"{pad2}pg_pin (VGND) {{", f"{pad3}pg_type : primary_ground;",
               f"{pad3}voltage_name : VGND;", f"{pad2}}}"]
+    clocks = {pin for (pin, _), tables in result.get("arcs", {}).items()
+              if tables.get("type", "combinational").endswith("_edge")}
     for pin in cell.inputs:
         rise, fall = result["caps"][pin]
         lines += [f"{pad2}pin ({pin}) {{", f"{pad3}direction : input;",
-                  f"{pad3}related_power_pin : VPWR;", f"{pad3}related_ground_pin : VGND;",
-                  f"{pad3}capacitance : {(rise + fall) / 2 * 1e12:.6g};",
+                  f"{pad3}related_power_pin : VPWR;", f"{pad3}related_ground_pin : VGND;"]
+        if pin in clocks:
+            lines.append(f"{pad3}clock : true;")
+        lines += [f"{pad3}capacitance : {(rise + fall) / 2 * 1e12:.6g};",
                   f"{pad3}rise_capacitance : {rise * 1e12:.6g};",
                   f"{pad3}fall_capacitance : {fall * 1e12:.6g};",
                   f"{pad3}max_transition : {max(plan.SLEW_NS):g};"]
@@ -135,11 +139,14 @@ def _cell(cell: plan.Cell, result: dict, area: float, corner: Corner) -> list[st
             template = tables["template"]
             slews, loads = tables["slew_ns"], tables["load_pf"]
             lines.append(f"{pad3}max_capacitance : {max(loads):g};")
-            lines += [f"{pad3}timing () {{", f'{INDENT * 4}related_pin : "{pin}";',
-                      f"{INDENT * 4}timing_sense : {tables['sense']};",
-                      f"{INDENT * 4}timing_type : combinational;"]
+            lines += [f"{pad3}timing () {{", f'{INDENT * 4}related_pin : "{pin}";']
+            if tables.get("sense"):
+                lines.append(f"{INDENT * 4}timing_sense : {tables['sense']};")
+            lines.append(f"{INDENT * 4}timing_type : {tables.get('type', 'combinational')};")
+            # a precharged output only falls, so its arcs have no rise tables
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                lines += _table(kind, template, slews, loads, tables[kind], 4)
+                if kind in tables:
+                    lines += _table(kind, template, slews, loads, tables[kind], 4)
             lines.append(f"{pad3}}}")
             if "rise_power" in tables:
                 lines += [f"{pad3}internal_power () {{", f'{INDENT * 4}related_pin : "{pin}";']

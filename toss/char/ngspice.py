@@ -48,18 +48,27 @@ set numdgt=12
 """
 
 
-def run(deck: str, folder: Path, needs: list[str]) -> dict[str, float]:
+class Figures(dict):
+    """Figures of one run, with the CPU time of its ngspice process."""
+    cpu_s: float = 0.0
+
+
+def run(deck: str, folder: Path, needs: list[str]) -> Figures:
     """Runs one deck in folder and returns its `name = number` figures, each name in needs present."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise SimError(f"{folder}: ngspice exited {done.returncode}")
+
+    # the log goes straight to its file, and wait4 gives this process's own CPU time
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text()
+    if process.returncode != 0:
+        raise SimError(f"{folder}: ngspice exited {process.returncode}")
     for line in log.splitlines():
         if "error" in line.lower() or line.rstrip().endswith("failed!"):
             raise SimError(f"{folder}: {line.strip()}")
@@ -69,10 +78,12 @@ def run(deck: str, folder: Path, needs: list[str]) -> dict[str, float]:
     missing = [name for name in needs if name not in figures]
     if missing:
         raise SimError(f"{folder}: no figure {', '.join(missing)} in run.log")
-    return figures
+    result = Figures(figures)
+    result.cpu_s = usage.ru_utime + usage.ru_stime
+    return result
 
 
-def run_all(jobs: list[tuple[str, Path, list[str]]], workers: int) -> list[dict[str, float]]:
+def run_all(jobs: list[tuple[str, Path, list[str]]], workers: int) -> list[Figures]:
     """Runs (deck, folder, needs) jobs on `workers` one-thread processes, in order of the list."""
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         return list(pool.map(lambda job: run(*job), jobs))

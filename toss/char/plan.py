@@ -41,16 +41,16 @@ CELLS = [
     Cell("EVDRV_X2", inputs=["A"], outputs={"Y": "A"}, arcs=[("A", "Y")]),
     Cell("OBUF_X2", inputs=["A", "AB"], outputs={"Y": "A"}, arcs=[("A", "Y")]),
     Cell("PUFCC_X1", inputs=["EQ"], outputs={"Q": "", "QB": ""}),
+    Cell("PUFSA_X1", inputs=["PRE_N", "CLK"], outputs={"Q": "", "QB": ""}),
 ]
 
 # ---- PUF bit -------------------------------------------------------------------
 
-# PUFCC_X1's arcs: EQ falling to Q and QB. The typical delay is taken with a net offset of
+# PUF arcs run from the release edge to Q and QB. The typical delay is taken with a net offset of
 # TYPICAL_SIGMAS sigma; the maximum with the residual offset at which a 32-bit block holds an
 # unresolved bit with probability PROBABILITY, residual = P sqrt(2 pi) / (2 BITS) sigma for a
 # Gaussian offset. The Liberty file of the typical corner holds the typical delay, that of the slow
 # corner the maximum, which is the minimum evaluation window.
-PUF_CELL       = "PUFCC_X1"
 PUF_SLEW_NS    = [0.05, 0.25]
 PUF_LOAD_PF    = [0.001, 0.004]
 PROBABILITY    = 1e-6
@@ -81,6 +81,73 @@ FLIP_TIMES_NS = {"tt_025C_1v80": (0.1, 0.15), "ss_100C_1v60": (0.2, 0.3)}
 OFFSET_DIVISORS = (100, 300, 1000)
 RUN_NS          = {"tt_025C_1v80": 1.2, "ss_100C_1v60": 2.0}
 
+
+@dataclass(frozen=True)
+class PufCell:
+    name: str
+    tile: str
+    release: str                                  # input whose edge releases the bit
+    release_edge: str                             # "rise" or "fall"
+    events: tuple[str, ...]                       # output edges of the arcs
+    sigma_na: dict[str, float]
+    sigma_source: str
+    flip_start_na: tuple[float, float]
+    flip_times_ns: dict[str, tuple[tuple[float, float], ...]]   # windows, each from the last estimate
+    flip_step_na: float                           # second start of a later window, past the estimate
+    flip_from_mid: bool                           # flip times from the edge at 50 %, else from its end
+    offset_divisors: tuple[int, ...]
+    run_ns: dict[str, float]                      # each delay run, past the end of the release edge
+    timing_type: str
+    timing_sense: str
+    arcs_json: str
+
+
+PUFCC = PufCell("PUFCC_X1", "TILE_PUFCC", "EQ", "fall", ("rise", "fall"), SIGMA_NA,
+                "signoff run of 2026-12-20", FLIP_START_NA,
+                {corner: (times,) for corner, times in FLIP_TIMES_NS.items()}, 0.0, False, OFFSET_DIVISORS,
+                RUN_NS, "combinational", "non_unate", "puf_arcs.json")
+
+# ---- PUFSA_X1 ------------------------------------------------------------------
+
+# Offset sigma of PUFSA_X1 on TILE_PUFSA: 4000 nA at both corners stands in until the schematic
+# Monte Carlo of the tile gives the figures.
+SA_SIGMA_NA = {"tt_025C_1v80": 4000.0, "ss_100C_1v60": 4000.0}
+
+# Flip point: two secants of FLIP_RUNS runs each, the times taken from CLK at 50 % because the latch
+# starts to regenerate while the 0.25 ns edge is still rising. Both outputs fall from VPWR, so any
+# difference between Q and QB turns part of that fall into a split that does not grow, and the zero
+# of an early growth misses the flip point. On the schematic with 0.3 fF added to QB, the growth
+# from 50 to 100 ps missed it by 10 nA at tt and by 47 nA at ss. The first window is linear over the
+# start bracket (within 2.5 % to 100 nA from the flip point). The second starts from the first
+# estimate and SA_FLIP_STEP_NA past it, is linear within 2.5 % to 10 nA from the flip point, and
+# its zero lay within 0.002 nA of it (0.05 ns edge, 1 fF). With 0.1 fF added to QB (flip points of
+# 25 to 206 nA), the estimate came within 0.06 nA of the flip point that the delay runs find at
+# every table point. With 0.3 fF, two of the eight points stop the characteriser.
+SA_FLIP_START_NA = (100.0, -100.0)
+SA_FLIP_TIMES_NS = {"tt_025C_1v80": ((0.05, 0.1), (0.15, 0.2)),
+                    "ss_100C_1v60": ((0.1, 0.2), (0.3, 0.4))}
+SA_FLIP_STEP_NA  = 10.0
+
+# With the 0.25 ns edge, an offset of sigma / 1000 still resolves during the edge and bends the law
+# (tau 27.1 ps from 40 to 13 nA against 28.2 ps from 4 to 0.4 nA at tt on the schematic), so the
+# offsets are ten times smaller than PUFCC_X1's. The runs leave about 8 tau after the slowest
+# crossing at the smallest offset on the schematic, which the extracted cell's wiring will use.
+SA_OFFSET_DIVISORS = (1000, 3000, 10000)
+SA_RUN_NS          = {"tt_025C_1v80": 0.8, "ss_100C_1v60": 1.4}
+
+# OpenSTA takes CLK to Q as a clock-to-output arc only with an edge timing type; as a combinational
+# arc it carries the clock through the cell.
+PUFSA = PufCell("PUFSA_X1", "TILE_PUFSA", "CLK", "rise", ("fall",), SA_SIGMA_NA,
+                "a stand-in until the tile's schematic Monte Carlo is in", SA_FLIP_START_NA,
+                SA_FLIP_TIMES_NS, SA_FLIP_STEP_NA, True, SA_OFFSET_DIVISORS, SA_RUN_NS,
+                "rising_edge", "", "pufsa_arcs.json")
+
+PUF_CELLS = {bit.name: bit for bit in (PUFCC, PUFSA)}
+
+# PUFSA_X1's release: PRE_N rises (50 ps, 20-80 %) this long before CLK starts to rise.
+PRECHARGE_GAP_NS = 0.5
+PRE_N_SLEW_NS    = 0.05
+
 # Limits of the extrapolation. A bend of the law shows as the middle run's residual, and moves the
 # delay at the residual offset by 20 to 25 times as much, so the residual is held within 0.2 % of
 # tau. The plus and minus taus of one edge must agree within 0.5 %, because the layout is
@@ -90,10 +157,12 @@ FIT_TOLERANCE    = 0.002
 TAU_TOLERANCE    = 0.005
 FLIP_ERROR_LIMIT = 0.25
 
-# Q starts at the latch's trip point near vdd/2, so a 50 % crossing does not exist on the falling
-# output. PUF delays run from EQ at 50 % to the output at 80 % (rise) or 20 % (fall); transitions
+# PUFCC_X1's Q starts at the latch's trip point near vdd/2, so a 50 % crossing does not exist on
+# its falling output. PUFSA_X1's winning output dips to about half of vdd before it returns to VPWR
+# (48 % at tt and 51 % at ss on the schematic), through the 80 % threshold and at tt the 50 % one.
+# PUF delays run from the release at 50 % to the output at 80 % (rise) or 20 % (fall); transitions
 # are the time from 65 % to 80 % (35 % to 20 %) times four, the 20-80 % time of a straight ramp
-# with that slope.
+# with that slope. PUFSA_X1's winning output must stay above the 35 % threshold in every run.
 PUF_NEAR, PUF_FAR = 0.65, 0.8
 PUF_SPECIFY_SLEW_NS = 0.05
 PUF_SPECIFY_LOAD_PF = 0.001

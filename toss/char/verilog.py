@@ -9,6 +9,9 @@ from toss.char import plan
 
 RULE = "// " + "=" * 78
 
+# data source of a clocked output in its specify path
+RESPONSES = {"Q": "RESPONSE", "QB": "!RESPONSE"}
+
 BODIES = {
     "EVDRV_X2": ("Evaluate driver, non-inverting, X2", """module EVDRV_X2 (A, Y, VPWR, VGND);
   input  A;
@@ -48,6 +51,36 @@ BODIES = {
   not (QB, bit_r);
 {specify}endmodule
 """),
+    "PUFSA_X1": ("Sense-amplifier PUF bit, response fixed by RESPONSE", """module PUFSA_X1 (PRE_N, CLK, Q, QB, VPWR, VGND);
+  input  PRE_N;
+  input  CLK;
+  output Q;
+  output QB;
+  inout  VPWR;
+  inout  VGND;
+
+  parameter RESPONSE = 1'b0;
+
+  // state 0 precharged, 1 evaluated, x unknown; Q and QB are high while PRE_N and CLK are low
+  reg  state = 1'bx;
+  wire precharge = (PRE_N === 1'b0) && (CLK === 1'b0);
+
+  // precharge ends as PRE_N rises, or as CLK rises while PRE_N is still low
+  always @(negedge precharge)
+    state = (PRE_N === 1'b1) ? 1'b0 : 1'bx;
+
+  always @(PRE_N or CLK)
+    if (PRE_N !== 1'b1 && !precharge)
+      state = 1'bx;
+
+  always @(posedge CLK)
+    if (PRE_N === 1'b1)
+      state = (CLK === 1'b1) ? 1'b1 : 1'bx;
+
+  assign Q  = (precharge || state === 1'b0) ? 1'b1 : (state === 1'b1) ? RESPONSE  : 1'bx;
+  assign QB = (precharge || state === 1'b0) ? 1'b1 : (state === 1'b1) ? !RESPONSE : 1'bx;
+{specify}endmodule
+"""),
 }
 
 
@@ -55,17 +88,23 @@ def point(tables: dict, slew_ns: float, load_pf: float) -> tuple[float, float]:
     """(cell_rise, cell_fall) in ns at a grid point of the arc's tables."""
     i = tables["slew_ns"].index(slew_ns)
     j = tables["load_pf"].index(load_pf)
-    return tables["cell_rise"][i][j], tables["cell_fall"][i][j]
+    rise = tables["cell_rise"][i][j] if "cell_rise" in tables else None
+    return rise, tables["cell_fall"][i][j]
 
 
 def specify(results: dict, cell: str) -> str:
-    if cell == plan.PUF_CELL:
+    if cell in plan.PUF_CELLS:
         slew, load = plan.PUF_SPECIFY_SLEW_NS, plan.PUF_SPECIFY_LOAD_PF
     else:
         slew, load = plan.SPECIFY_SLEW_NS, plan.SPECIFY_LOAD_PF
     lines = [f"\n  // {plan.LIBRARY}__{plan.SPECIFY_CORNER}.lib at {slew} ns and {load} pF",
              "  specify"]
     for (pin, out), tables in results[cell]["arcs"].items():
+        if tables.get("type") == "rising_edge":
+            # the output can only fall after the edge, so its one delay serves every transition
+            fall = point(tables, slew, load)[1]
+            lines.append(f"    (posedge {pin} => ({out} : {RESPONSES[out]})) = {fall:.3f};")
+            continue
         rise, fall = point(tables, slew, load)
         lines.append(f"    ({pin} => {out}) = ({rise:.3f}, {fall:.3f});")
     lines.append("  endspecify")
