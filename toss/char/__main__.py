@@ -139,7 +139,7 @@ def logic_cell(cell: plan.Cell, corner: Corner, done: dict) -> dict:
 
 
 def puf_cell(cell: plan.Cell, corner: Corner, done: dict) -> tuple[dict, dict]:
-    """Caps and release-to-Q/QB tables: typical offset at the typical corner, residual at the others."""
+    """Caps and release-to-Q/QB tables: typical offset at the typical corner, residual elsewhere."""
     bit = plan.PUF_CELLS[cell.name]
     static = done[("caps",)]
     figures = done[("puf",)]
@@ -158,7 +158,8 @@ def puf_cell(cell: plan.Cell, corner: Corner, done: dict) -> tuple[dict, dict]:
 
     # Q rises in the plus runs and falls in the minus runs, QB the other way round
     arcs = {}
-    for out, sides in (("Q", {"rise": "plus", "fall": "minus"}), ("QB", {"rise": "minus", "fall": "plus"})):
+    for out, sides in (("Q", {"rise": "plus", "fall": "minus"}),
+                       ("QB", {"rise": "minus", "fall": "plus"})):
         tables = dict(template="puf_2x2", slew_ns=plan.PUF_SLEW_NS, load_pf=plan.PUF_LOAD_PF,
                       sense=bit.timing_sense, type=bit.timing_type)
         for event in bit.events:
@@ -205,10 +206,11 @@ def main() -> None:
         done.setdefault((corner_name, cell_name), {})[key] = result
     for corner in corner_list:
         for cell in plan.CELLS:
-            sessions = done.get((corner.name, cell.name), {}).values()
+            sessions = list(done.get((corner.name, cell.name), {}).values())
             if sessions:
-                print(f"toss.char: {cell.name} at {corner.name}, {len(sessions)} session{'s' * (len(sessions) > 1)}, "
-                      f"{sum(session.cpu_s for session in sessions):.1f} CPU-s")
+                cpu_cell = sum(session.cpu_s for session in sessions)
+                print(f"toss.char: {cell.name} at {corner.name}, {len(sessions)} ngspice "
+                      f"session{'s' * (len(sessions) > 1)}, {cpu_cell:.1f} CPU-s")
 
     args.out.mkdir(parents=True, exist_ok=True)
     stand_ins = [cell.name for cell in plan.CELLS if schematic(args.netlists / f"{cell.name}.spice")]

@@ -102,10 +102,12 @@ class PufCell:
     arcs_json: str
 
 
-PUFCC = PufCell("PUFCC_X1", "TILE_PUFCC", "EQ", "fall", ("rise", "fall"), SIGMA_NA,
-                "signoff run of 2026-12-20", FLIP_START_NA,
-                {corner: (times,) for corner, times in FLIP_TIMES_NS.items()}, 0.0, False, OFFSET_DIVISORS,
-                RUN_NS, "combinational", "non_unate", "puf_arcs.json")
+PUFCC = PufCell(name="PUFCC_X1", tile="TILE_PUFCC", release="EQ", release_edge="fall",
+                events=("rise", "fall"), sigma_na=SIGMA_NA, sigma_source="signoff run of 2026-12-20",
+                flip_start_na=FLIP_START_NA,
+                flip_times_ns={corner: (times,) for corner, times in FLIP_TIMES_NS.items()},
+                flip_step_na=0.0, flip_from_mid=False, offset_divisors=OFFSET_DIVISORS, run_ns=RUN_NS,
+                timing_type="combinational", timing_sense="non_unate", arcs_json="puf_arcs.json")
 
 # ---- PUFSA_X1 ------------------------------------------------------------------
 
@@ -137,10 +139,12 @@ SA_RUN_NS          = {"tt_025C_1v80": 0.8, "ss_100C_1v60": 1.4}
 
 # OpenSTA takes CLK to Q as a clock-to-output arc only with an edge timing type; as a combinational
 # arc it carries the clock through the cell.
-PUFSA = PufCell("PUFSA_X1", "TILE_PUFSA", "CLK", "rise", ("fall",), SA_SIGMA_NA,
-                "a stand-in until the tile's schematic Monte Carlo is in", SA_FLIP_START_NA,
-                SA_FLIP_TIMES_NS, SA_FLIP_STEP_NA, True, SA_OFFSET_DIVISORS, SA_RUN_NS,
-                "rising_edge", "", "pufsa_arcs.json")
+PUFSA = PufCell(name="PUFSA_X1", tile="TILE_PUFSA", release="CLK", release_edge="rise",
+                events=("fall",), sigma_na=SA_SIGMA_NA,
+                sigma_source="a stand-in until the tile's schematic Monte Carlo is in",
+                flip_start_na=SA_FLIP_START_NA, flip_times_ns=SA_FLIP_TIMES_NS,
+                flip_step_na=SA_FLIP_STEP_NA, flip_from_mid=True, offset_divisors=SA_OFFSET_DIVISORS,
+                run_ns=SA_RUN_NS, timing_type="rising_edge", timing_sense="", arcs_json="pufsa_arcs.json")
 
 PUF_CELLS = {bit.name: bit for bit in (PUFCC, PUFSA)}
 

@@ -26,6 +26,7 @@ can be read at the same points. The quantities are defined in the table below.
 TIE carries its constant functions and leakage, and TAPCAP its area and supplies only. The leakage
 and internal energy of PUFCC_X1 are not characterised, since its equalised state draws a static
 current (65.7 uA in the tile at tt_025C_1v80, row `pufcc_equalise_current`) that is no leakage.
+PUFSA_X1 carries none either, as signoff's liberty check asks for neither.
 
 ## 2. EVDRV_X2 and OBUF_X2 beside buf_2
 
@@ -149,7 +150,91 @@ EQ edge gives shorter delays from its 50 % point, because the switch releases th
 148.8 ps at ss_100C_1v60, so each factor of ten in P moves the window by tau ln 10, 160 ps and
 343 ps.
 
-## 4. Checks
+## 4. PUFSA_X1: clocked arcs and the minimum evaluation window
+
+PUFSA_X1 is characterised on the grid of PUFCC_X1 (CLK slews of 0.05 and 0.25 ns, 1 and 4 fF on
+each of Q and QB), with the same typical and residual offsets and the same extrapolation, and with
+its own release. Every run is a first power-up with PRE_N low, so that Q and QB are precharged to
+VPWR. PRE_N rises (50 ps) 0.5 ns before CLK starts to rise, and the injection from QB into Q flows
+from the start of the CLK edge. As the tail turns on, both outputs fall. The loser falls to 0 V and
+the winner returns to VPWR, so only the loser makes a transition, and each arc holds cell_fall and
+fall_transition alone. Q falls in the runs below the flip point and QB in those above it.
+
+The arcs are CLK rising to Q and to QB with `timing_type : rising_edge` and no timing_sense, and CLK
+is marked `clock : true`. OpenSTA reads them as clock-to-output arcs (`report_edges` gives "Reg Clk
+to Q, ^ -> v", 1.09 ns at ss_100C_1v60, 0.05 ns and 1 fF). Combinational arcs (negative_unate or
+non_unate) also pass OpenSTA and signoff's liberty check, but OpenSTA then takes Q as part of the
+clock network and, with non_unate, times a fall of Q from the fall of CLK as well.
+
+The winning output dips to about half of vdd before it returns, so the library's own thresholds
+cannot be used: the least value over all runs was 48.2 % of vdd at tt_025C_1v80 (below 50 % and
+80 %) and 51.2 % at ss_100C_1v60 (below 80 %). The thresholds of PUFCC_X1 are used instead: each
+delay runs from CLK at 50 % to the falling output at 20 %, and each transition is the 35 to 20 %
+time times four. The characteriser stops when the winner reaches 35 % of vdd in any run, and each
+corner's Liberty header states the dip.
+
+### 4.1 Flip point and delay runs
+
+Both outputs start at VPWR and fall together, so any difference between Q and QB turns part of the
+common fall into a split that does not grow, and the zero of an early growth of V(Q) - V(QB)
+misses the flip point. On the schematic with 0.3 fF added to QB, the growth from 50 to 100 ps after
+CLK at 50 % missed it by 10 nA at tt_025C_1v80 and 47 nA at ss_100C_1v60, against a 30-step
+bisection. The flip point is therefore estimated in two windows, each a secant of three runs, as
+the table below gives. The first window starts from +100 and -100 nA and is linear within 2.5 %
+to 100 nA from the flip point. The second starts from the first estimate and 10 nA past it, is
+linear within 2.5 % to 10 nA, and its zero lay within 0.002 nA of the bisection (0.05 ns, 1 fF).
+The times run from CLK at 50 %, because with the 0.25 ns edge the latch regenerates while CLK is
+still rising.
+
+| corner | first window (ps after CLK at 50 %) | second window (ps) | delay runs (ns after CLK at vdd) |
+|---|---|---|---|
+| tt_025C_1v80 | 50 to 100 | 150 to 200 | 0.8 |
+| ss_100C_1v60 | 100 to 200 | 300 to 400 | 1.4 |
+
+The delay runs are made at the flip point plus and minus sigma/1000, sigma/3000 and sigma/10000,
+ten times closer than those of PUFCC_X1. With the 0.25 ns edge at tt, offsets of sigma/100 to
+sigma/1000 still resolve during the edge and bend the law (tau 27.1 ps from 40 to 13 nA against
+28.2 ps from 4 to 0.4 nA). The limits of section 3.2 hold unchanged. With 0.1 fF added to QB
+(flip points of 25 to 206 nA) every table point passed them, the flip estimate within 0.06 nA.
+With 0.3 fF (flip points up to 583 nA), two of the eight points stopped the characteriser, one on
+a flip error of 0.22 nA and one on a middle residual of 1.6 % of tau. These were scratch runs of
+2026-12-20, not committed.
+
+### 4.2 Figures
+
+The sigma of TILE_PUFSA is not measured yet, so 4000 nA stands in at both corners
+(`plan.SA_SIGMA_NA`), which gives r = 1.567e-4 nA and delay runs at 4, 1.333 and 0.4 nA. The layout
+of PUFSA_X1 is not drawn yet either, so the committed Liberty and Verilog model come from its
+schematic netlist (`make build/netlist/PUFSA_X1.spice`), copied as PUFSA_X1.spice into a scratch
+folder beside the extracted netlists of the other cells, and from a scratch LEF that gives
+PUFSA_X1 the size of PUFCC_X1 (41.29 um2, a stand-in). The Liberty header says which netlist is a
+schematic one. The command was
+
+    python -m toss.char --jobs 2 --netlists build/stand_in/netlists --lef build/stand_in/lef
+
+on 61dc710, and it rewrote both Liberty files and the model to the byte. Its figures are given in
+the table below (Q at 0.05 ns and 1 fF, and extremes over the four table points and both sides).
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| flip point, largest (nA) | 3.1e-5 | 5.9e-4 |
+| tau (ps) | 28.2 to 36.7 | 57.6 to 75.7 |
+| middle residual, largest (% of tau) | 0.11 | 0.08 |
+| tau difference of the sides, largest (%) | 0.006 | 0.19 |
+| Q fall at 1 sigma, delay / transition (ps) | 84.1 / 61.9 | not run |
+| Q fall at r, delay / transition (ps) | 556.5 / 101.7 | 1087.7 / 163.5 |
+| minimum evaluation window (ns) | 0.719 | 1.414 |
+| least winning voltage (V) | 0.868 | 0.820 |
+| capacitance of PRE_N, rise / fall (fF) | 1.784 / 1.785 | 1.744 / 1.745 |
+| capacitance of CLK, rise / fall (fF) | 1.130 / 1.099 | 1.076 / 1.036 |
+
+The window is set by the 0.05 ns edge with 4 fF at both corners. The schematic is symmetric, so
+the flip points lie within 0.001 nA of zero. The plus and minus delays at r differ by up to 1.1 ps
+at ss_100C_1v60, a difference that moved from point to point in scratch runs with a 1 ps step or a
+tighter abstol, so it is taken as numerical. These figures are to be replaced by those of the
+extracted netlist and of the tile's sigma.
+
+## 5. Checks
 
 `signoff run signoff/toss.toml` of 2026-12-20 passed liberty (53 items), logic (19) and arcs (42) for
 EVDRV_X2, OBUF_X2, TIE and TAPCAP, and liberty for PUFCC_X1. Logic and arcs of PUFCC_X1 stand on the
@@ -171,20 +256,66 @@ characteriser held 2728.4 and 2674.6 ps at ss_100C_1v60 (with a sigma of 3443.7 
 | tt_025C_1v80 | 1 sigma | 304.0 / 253.2 | 304.0 / 253.2 | 2 % |
 
 Q's rise and fall differ by 2 % at ss_100C_1v60 and 17 % at tt_025C_1v80, so a swapped edge fails
-too. tests/test_liberty_views.py requires each Verilog specify delay to be its stated table point,
-and the internal energy of EVDRV_X2 and OBUF_X2 plus the load's C vdd^2 to lie within 5 % of the
-drive bench's energy (73.0 fJ at tt_025C_1v80). It also charges EQ of PUFCC_X1 through 20 kohm,
-where the 50 % time gives 8.56 fF (rise) and 9.34 fF (fall) against 9.15 fF and 9.29 fF in the
-Liberty file at tt_025C_1v80, within the 15 % allowed.
+too.
 
-## 5. Verilog models
+The arc of PUFSA_X1 is compared at ss_100C_1v60, at r, on Q (0.05 ns, 1 fF), by a deck of its own
+(tests/cases/pufsa_arc.sp) that finds the flip point on the sign of V(Q) - V(QB) read 6 ns after
+CLK, by a 36-step bisection from +-10000 nA. At r the injection moves Q by some nV in the first
+100 ps, far below ngspice's default vntol and abstol, and with them the outcome near the flip point
+follows rounding: the bisection ended at 2.2e-4 nA, and the run 1.6e-4 nA below it still saw QB
+fall. The deck therefore sets reltol 1e-5, vntol 1e-10 and abstol 1e-16, and then finds the flip
+point within 1.5e-7 nA of zero. The comparison in the table below is from the pytest run of
+2026-12-20 on the committed files, the schematic netlist copied to build/extracted for it. The
+delay and the transition differ sevenfold, and a table of the wrong edge is missing, so a factor
+of 2, a swapped table and a swapped edge fail. On the schematic Q and QB are mirror images, so a
+swapped output gives the same figures here, and tests/test_char.py holds the sides apart instead.
 
-The Verilog models of EVDRV_X2, OBUF_X2 and PUFCC_X1 are written by the same generator, with specify
-delays from the tt_025C_1v80 tables at a stated point: 0.0531 ns and 0.0126 pF for the buffers, and
-0.05 ns and 1 fF for PUFCC_X1, whose specify delays are therefore the typical ones (0.304 ns and
-0.253 ns). The model of PUFCC_X1 reads x on Q and QB while EQ is high.
+| corner | offset | Liberty Q fall, delay / transition (ps) | second simulation (ps) | allowed |
+|---|---|---|---|---|
+| ss_100C_1v60 | r, 1.567e-4 nA | 1087.69 / 163.50 | 1087.71 / 163.51 | 0.5 % |
 
-## 6. Run time
+tests/test_liberty_views.py requires each Verilog specify delay to be its stated table point, and
+the internal energy of EVDRV_X2 and OBUF_X2 plus the load's C vdd^2 to lie within 5 % of the drive
+bench's energy (73.0 fJ at tt_025C_1v80). It also charges each input of the PUF cells through 20
+kohm from a step, the other input low, and takes the charge of each edge over vdd. The results at
+tt_025C_1v80, from the same pytest run, are given in the table below, within the 5 % allowed. The
+50 % time of the same charge, which this test used before, is moved by 20 % either way by the
+Miller charge of PUFSA_X1's small gates.
+
+| pin | RC charge, rise / fall (fF) | Liberty, rise / fall (fF) |
+|---|---|---|
+| EQ of PUFCC_X1 | 9.15 / 9.32 | 9.15 / 9.29 |
+| PRE_N of PUFSA_X1 | 1.79 / 1.78 | 1.78 / 1.78 |
+| CLK of PUFSA_X1 | 1.15 / 1.13 | 1.13 / 1.10 |
+
+A scratch configuration that lists PUFSA_X1 beside the other cells (outside the repository, since
+its layout, LEF and bench are not in this branch) passed `signoff run ... --only liberty` with 58
+of 58 items on the committed files: OpenSTA and Yosys read them with no complaint, and the specify
+delays of PUFSA_X1 lie within its tables. A specify delay of 9.99 ns on the same path failed it.
+signoff/toss.toml itself fails liberty's `listed` item until PUFSA_X1 joins `library.cells`.
+
+## 6. Verilog models
+
+The Verilog models of EVDRV_X2, OBUF_X2, PUFCC_X1 and PUFSA_X1 are written by the same generator,
+with specify delays from the tt_025C_1v80 tables at a stated point: 0.0531 ns and 0.0126 pF for the
+buffers, and 0.05 ns and 1 fF for the PUF cells, whose specify delays are therefore the typical ones
+(0.304 ns and 0.253 ns for PUFCC_X1, 0.084 ns for PUFSA_X1). The model of PUFCC_X1 reads x on Q
+and QB while EQ is high.
+
+The model of PUFSA_X1 behaves as the table below gives, for each state of its inputs in turn.
+tests/test_verilog.py runs that sequence in Icarus with RESPONSE = 1 and 0. Its specify paths are
+edge-sensitive (`posedge CLK`) with one delay, the fall of the table, because CLK only ever makes
+an output fall.
+
+| PRE_N | CLK | Q | QB |
+|---|---|---|---|
+| 0 | 0 | 1 | 1 |
+| 1 | 0 (after precharge) | 1 | 1 |
+| 1 | rising | RESPONSE, held until the next precharge | !RESPONSE, held |
+| 0 | 1 | x | x |
+| 1 | after PRE_N was low while CLK was high, until CLK rises again | x | x |
+
+## 7. Run time
 
 The run times of the characteriser on eight cores, all on 2026-12-20, are given in the table below,
 beside those of the bisection characteriser of commit f6531ea. `python -m toss.char` prints the sum
@@ -207,7 +338,16 @@ an earlier form of the PUF decks (one session a table point, scratch runs of 202
 printed figure came out the same to all digits, and the eight sessions took 142 CPU-s with KLU and
 138 CPU-s without, so the decks keep the default solver.
 
-The tests of tests/test_puf_arcs.py take about 1.9 CPU-minutes. `.ci/run` rebuilds the Liberty
+`python -m toss.char` also prints the CPU time of each cell at each corner. PUFSA_X1 took 20.5 and
+21.4 CPU-s at tt_025C_1v80 and ss_100C_1v60 in the run of section 4.2, and 23.0 and 24.6 CPU-s in
+its repeat on 61dc710, when the machine was busier (PUFCC_X1's sessions took 29.8 and 29.4 CPU-s,
+then 36.5 and 38.3). Each PUFSA_X1 session runs six flip runs and six (tt: eight) delay runs a table
+point. On the schematic, PUFCC_X1's arc sessions took 10.4 and 12.2 CPU-s against 26.8 and 24.0
+on its extraction (scratch runs of 2026-12-20), so PUFSA_X1 extracted may take about 2.3 times its
+schematic figure, about 85 CPU-s at both corners together.
+
+The tests of tests/test_puf_arcs.py take about 1.9 CPU-minutes, and PUFSA_X1's comparison adds about
+17 CPU-s. `.ci/run` rebuilds the Liberty
 files and the routed block. Its runs on clean clones with an empty HOME, pinned to two cores
 (`taskset -c 0,1`), are given in the table below. Both ended SIGNOFF PASS (devices) and SIGNOFF
 OPEN (toss). The first two predate the extrapolating characteriser.
