@@ -418,11 +418,9 @@ def test_a_schematic_netlist_is_told_from_an_extraction(tmp_path):
 # ---- The PUFSA_X1 deck --------------------------------------------------------------
 
 def test_sa_deck_precharges_then_clocks():
-    netlist = ROOT / "build/netlist/PUFSA_X1.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing: make layout")
-    order = buffers.ports(netlist, "PUFSA_X1")
-    text = puf.arc_deck(CELLS["PUFSA_X1"], order, TT, netlist)
+    order = ["PRE_N", "CLK", "Q", "QB", "VPWR", "VGND"]
+    text = puf.arc_deck(CELLS["PUFSA_X1"], order, TT, Path("PUFSA_X1.spice"))
+    assert "Xdut p_pre_n p_clk p_q p_qb vpwr 0 PUFSA_X1" in text
     assert "VPRE_N p_pre_n 0 pwl(0 0 1.5n 0 1.58333n 1.8)" in text
     assert "VCLK p_clk 0 pwl(0 0 2.0n 0 2.08333n 1.8)" in text
     assert "alter @VCLK[pwl] = [ 0 0 2.0n 0 2.41667n 1.8 ]" in text
