@@ -94,9 +94,9 @@ def test_q_arcs_match_a_second_simulation(tmp_path, corner, sigmas, steps):
 SA_DECK    = ROOT / "tests/cases/pufsa_arc.sp"
 SA_NETLIST = ROOT / "build/extracted/PUFSA_X1.spice"
 
-# Offset sigma of TILE_PUFSA, the stand-in of 4000 nA that toss.char states until the tile's
-# schematic Monte Carlo is in.
-SA_SIGMA_NA = {"tt_025C_1v80": 4000.0, "ss_100C_1v60": 4000.0}
+# Offset sigma of TILE_PUFSA from the tile's schematic Monte Carlo (run sa-53aac1b), as toss.char
+# states it.
+SA_SIGMA_NA = {"tt_025C_1v80": 7847.0, "ss_100C_1v60": 4806.0}
 
 # The cell evaluates from CLK at 2 ns, after PRE_N has risen at 1.5 ns; Q's fall is timed from CLK
 # at 50 % to Q at 20 %, and its transition is the 35-20 % time times four.

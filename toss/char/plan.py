@@ -111,9 +111,9 @@ PUFCC = PufCell(name="PUFCC_X1", tile="TILE_PUFCC", release="EQ", release_edge="
 
 # ---- PUFSA_X1 ------------------------------------------------------------------
 
-# Offset sigma of PUFSA_X1 on TILE_PUFSA: 4000 nA at both corners stands in until the schematic
-# Monte Carlo of the tile gives the figures.
-SA_SIGMA_NA = {"tt_025C_1v80": 4000.0, "ss_100C_1v60": 4000.0}
+# Offset sigma of PUFSA_X1 on TILE_PUFSA from the tile's schematic, 30 samples (make probes-sa, run
+# sa-53aac1b), until the offset rows measure the extracted tile.
+SA_SIGMA_NA = {"tt_025C_1v80": 7847.0, "ss_100C_1v60": 4806.0}
 
 # Flip point: two secants of FLIP_RUNS runs each, the times taken from CLK at 50 % because the latch
 # starts to regenerate while the 0.25 ns edge is still rising. Both outputs fall from VPWR, so any
@@ -141,7 +141,7 @@ SA_RUN_NS          = {"tt_025C_1v80": 0.8, "ss_100C_1v60": 1.4}
 # arc it carries the clock through the cell.
 PUFSA = PufCell(name="PUFSA_X1", tile="TILE_PUFSA", release="CLK", release_edge="rise",
                 events=("fall",), sigma_na=SA_SIGMA_NA,
-                sigma_source="a stand-in until the tile's schematic Monte Carlo is in",
+                sigma_source="schematic Monte Carlo of 30 samples, run sa-53aac1b",
                 flip_start_na=SA_FLIP_START_NA, flip_times_ns=SA_FLIP_TIMES_NS,
                 flip_step_na=SA_FLIP_STEP_NA, flip_from_mid=True, offset_divisors=SA_OFFSET_DIVISORS,
                 run_ns=SA_RUN_NS, timing_type="rising_edge", timing_sense="", arcs_json="pufsa_arcs.json")
