@@ -56,8 +56,8 @@ layout: tools $(GDS) $(NETLISTS) $(LEFS)
 
 $(CELLS_DEVICES:%=build/gds/%.gds): $(COMMON) toss/cells/proofs.py
 build/gds/TAPCAP.gds build/gds/TIE.gds build/gds/EVDRV_X2.gds build/gds/OBUF_X2.gds: $(FRAME) toss/cells/support.py
-build/gds/PUFCC_X1.gds: $(FRAME) toss/cells/pufcc.py
-build/gds/TILE_PUFCC.gds: $(FRAME) toss/cells/support.py toss/cells/pufcc.py $(wildcard toss/tiles/*.py)
+build/gds/PUFCC_X1.gds: $(FRAME) toss/cells/latch.py toss/cells/pufcc.py
+build/gds/TILE_PUFCC.gds: $(FRAME) toss/cells/support.py toss/cells/latch.py toss/cells/pufcc.py $(wildcard toss/tiles/*.py)
 
 build/gds/%.gds: | $(VENV)/.installed
 	$(PY) -m toss.build $* $@
