@@ -116,3 +116,16 @@ def test_pair_units_that_do_not_split_about_the_centre(tmp_path):
     fails(edited(tmp_path, "pair", "units", "3"), "pair.units")
     fails(edited(tmp_path, "pair", "units", "1"), "pair.units")
     template.load(edited(tmp_path, "pair", "units", "4"))
+
+
+@pytest.mark.parametrize("key", ["precharge_fingers", "tail_fingers"])
+def test_pufsa_groups_of_an_odd_or_too_small_count(tmp_path, key):
+    fails(edited(tmp_path, "pufsa", key, "3"), f"pufsa.{key}")
+    fails(edited(tmp_path, "pufsa", key, "0"), f"pufsa.{key}")
+    template.load(edited(tmp_path, "pufsa", key, "4"))
+
+
+@pytest.mark.parametrize("key", ["precharge_width_um", "tail_width_um"])
+def test_pufsa_widths_just_below_the_kit_minimum(tmp_path, key):
+    fails(edited(tmp_path, "pufsa", key, "0.41"), f"pufsa.{key}")
+    template.load(edited(tmp_path, "pufsa", key, "0.42"))

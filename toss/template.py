@@ -91,6 +91,10 @@ SCHEMA = {
     "pair.units":                 "count",
     "pufcc.switch_fingers":       "count",
     "pufcc.switch_width_um":      "len",
+    "pufsa.precharge_fingers":    "count",
+    "pufsa.precharge_width_um":   "len",
+    "pufsa.tail_fingers":         "count",
+    "pufsa.tail_width_um":        "len",
     "slice.outputs":              "count",
     "slice.line_width_um":        "len",
     "slice.line_pitch_sites":     "count",
@@ -112,6 +116,8 @@ LIMITS_UM = {
     "drive.output_pfet_width_um": MIN_WIDTH_UM,
     "drive.tie_width_um":         MIN_WIDTH_UM,
     "pufcc.switch_width_um":      MIN_WIDTH_UM,
+    "pufsa.precharge_width_um":   MIN_WIDTH_UM,
+    "pufsa.tail_width_um":        MIN_WIDTH_UM,
 }
 
 # ---- Checked template --------------------------------------------------------
@@ -256,3 +262,8 @@ def _check_relations(values):
         raise TemplateError("pair.unit_fingers: must be even and at least 2, so that a unit is S-D-S")
     if v["pair.units"] < 2 or v["pair.units"] % 2:
         raise TemplateError("pair.units: must be even and at least 2, half of them on each side of the centre")
+
+    # PUFSA_X1's one-kind groups, each side ending in supply columns
+    for key in ("pufsa.precharge_fingers", "pufsa.tail_fingers"):
+        if v[key] < 2 or v[key] % 2:
+            raise TemplateError(f"{key}: must be even and at least 2, so that the group ends in supply columns")
