@@ -4,7 +4,7 @@
 # ==============================================================================
 
 CELLS_DEVICES := NM8_1X8 NM8_2X4 PM8_1X8 PM8_2X4 NPAIR_ABBA PPAIR_ABBA
-CELLS_TOSS    := TAPCAP TIE EVDRV_X2 OBUF_X2 PUFCC_X1
+CELLS_TOSS    := TAPCAP TIE EVDRV_X2 OBUF_X2 PUFCC_X1 PUFSA_X1
 TILES_TOSS    := TILE_PUFCC
 CELLS         := $(CELLS_DEVICES) $(CELLS_TOSS) $(TILES_TOSS)
 CONFIGS       := signoff/devices.toml signoff/toss.toml
@@ -57,6 +57,7 @@ layout: tools $(GDS) $(NETLISTS) $(LEFS)
 $(CELLS_DEVICES:%=build/gds/%.gds): $(COMMON) toss/cells/proofs.py
 build/gds/TAPCAP.gds build/gds/TIE.gds build/gds/EVDRV_X2.gds build/gds/OBUF_X2.gds: $(FRAME) toss/cells/support.py
 build/gds/PUFCC_X1.gds: $(FRAME) toss/cells/latch.py toss/cells/pufcc.py
+build/gds/PUFSA_X1.gds: $(FRAME) toss/cells/latch.py toss/cells/pufsa.py
 build/gds/TILE_PUFCC.gds: $(FRAME) toss/cells/support.py toss/cells/latch.py toss/cells/pufcc.py $(wildcard toss/tiles/*.py)
 
 build/gds/%.gds: | $(VENV)/.installed
