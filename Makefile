@@ -5,7 +5,7 @@
 
 CELLS_DEVICES := NM8_1X8 NM8_2X4 PM8_1X8 PM8_2X4 NPAIR_ABBA PPAIR_ABBA
 CELLS_TOSS    := TAPCAP TIE EVDRV_X2 OBUF_X2 PUFCC_X1 PUFSA_X1
-TILES_TOSS    := TILE_PUFCC
+TILES_TOSS    := TILE_PUFCC TILE_PUFSA
 CELLS         := $(CELLS_DEVICES) $(CELLS_TOSS) $(TILES_TOSS)
 CONFIGS       := signoff/devices.toml signoff/toss.toml
 
@@ -59,6 +59,7 @@ build/gds/TAPCAP.gds build/gds/TIE.gds build/gds/EVDRV_X2.gds build/gds/OBUF_X2.
 build/gds/PUFCC_X1.gds: $(FRAME) toss/cells/latch.py toss/cells/pufcc.py
 build/gds/PUFSA_X1.gds: $(FRAME) toss/cells/latch.py toss/cells/pufsa.py
 build/gds/TILE_PUFCC.gds: $(FRAME) toss/cells/support.py toss/cells/latch.py toss/cells/pufcc.py $(wildcard toss/tiles/*.py)
+build/gds/TILE_PUFSA.gds: $(FRAME) toss/cells/support.py toss/cells/latch.py toss/cells/pufsa.py $(wildcard toss/tiles/*.py)
 
 build/gds/%.gds: | $(VENV)/.installed
 	$(PY) -m toss.build $* $@

@@ -92,19 +92,18 @@ class Tile:
         self.rect(x - half - e1, y - half - e1, x + half + e1, y + half + e1, "met1")
 
 
-# ---- TILE_PUFCC --------------------------------------------------------------
+# ---- Bit tiles ---------------------------------------------------------------
 
 
-def tile_pufcc(t):
-    """TAPCAP, PUFCC_X1, OBUF_X2 mirrored so that its A faces the bit, TAPCAP; Q to A, QB to AB.
+def bit_tile(t, name, bit, controls):
+    """TAPCAP, the bit, OBUF_X2 mirrored so that its A faces the bit, TAPCAP; Q to A, QB to AB.
 
     The two taps are the end caps of the row, so a slice of tiles has no tap column inside it.
-    The bit's farthest n diffusion (its equalise switch) is then 11.99 um from a p-tap and its
-    farthest p diffusion 7.76 um from an n-tap, inside the 15 um of LU.2 and LU.3.
+    Each of the bit's `controls` gets a met2 column line over its pin, with a via to it.
     """
-    tile = Tile(t, "TILE_PUFCC")
+    tile = Tile(t, name)
     tile.add("TAPCAP")
-    tile.add("PUFCC_X1")
+    tile.add(bit)
     tile.add("OBUF_X2", mirrored=True)
     tile.add("TAPCAP")
     height = t.nm("site.height_um")
@@ -114,11 +113,11 @@ def tile_pufcc(t):
 
     # Q and QB run on along their own tracks to A and AB. The shorter wire runs on past its pin
     # to the other's length, so that both carry the same metal.
-    bit, bit_x, _ = tile.cells["PUFCC_X1"]
+    dsn, bit_x, _ = tile.cells[bit]
     half = mc // 2 + side
     wires = {}
     for net, pin in (("Q", "A"), ("QB", "AB")):
-        track = [p for p in bit.elements.values() if isinstance(p, Pin) and p.netname == net][0]
+        track = [p for p in dsn.elements.values() if isinstance(p, Pin) and p.netname == net][0]
         (tx0, ty0), (tx1, ty1) = np.sort(np.asarray(track.xy), axis=0)
         px, py = tile.pin_xy("OBUF_X2", pin)
         wires[net] = (bit_x + tx0, bit_x + tx1, ty0, ty1, px, py)
@@ -128,14 +127,15 @@ def tile_pufcc(t):
         tile.rect(px - half, py - mc // 2 - enc, px + half, y1 if y1 > py else y0, "met1")
         tile.label(net, tile.rect(x0, y0, x1, y1, "met1"))
 
-    # the slice's met2 column lines over the tile: EQ, and the outputs on every second site edge
+    # the slice's met2 column lines over the tile: the controls, and outputs on every second site edge
     lw = t.nm("slice.line_width_um")
     step = t.count("slice.line_pitch_sites") * t.nm("site.width_um")
-    eq_x, eq_y = tile.pin_xy("PUFCC_X1", "EQ")
+    pins = {net: tile.pin_xy(bit, net) for net in controls}
     y_x, y_y = tile.pin_xy("OBUF_X2", "Y")
-    eq = tile.rect(eq_x - lw // 2, 0, eq_x + lw // 2, height, "met2")
-    tile.via(eq_x, eq_y)
-    tile.label("EQ", eq)
+    for net, (x, y) in pins.items():
+        line = tile.rect(x - lw // 2, 0, x + lw // 2, height, "met2")
+        tile.via(x, y)
+        tile.label(net, line)
     for k in range(t.count("slice.outputs")):
         x = y_x + k * step
         line = tile.rect(x - lw // 2, 0, x + lw // 2, height, "met2")
@@ -151,6 +151,26 @@ def tile_pufcc(t):
     return tile.dsn
 
 
+def tile_pufcc(t):
+    """PUFCC_X1's tile.
+
+    The bit's farthest n diffusion (its equalise switch) is 11.99 um from a p-tap and its farthest
+    p diffusion 7.76 um from an n-tap, inside the 15 um of LU.2 and LU.3.
+    """
+    return bit_tile(t, "TILE_PUFCC", "PUFCC_X1", ["EQ"])
+
+
+def tile_pufsa(t):
+    """PUFSA_X1's tile.
+
+    The bit's farthest n diffusion (the last column of its second island) is 10.52 um from a
+    p-tap and its farthest p diffusion (Q's precharge group) 12.82 um from an n-tap, inside the
+    15 um of LU.2 and LU.3.
+    """
+    return bit_tile(t, "TILE_PUFSA", "PUFSA_X1", ["PRE_N", "CLK"])
+
+
 TILES = {
     "TILE_PUFCC": tile_pufcc,
+    "TILE_PUFSA": tile_pufsa,
 }
