@@ -173,8 +173,9 @@ class Tracks:
         cell = self.cell
         xs_bounds = [cell.x(b) for b in bounds]
         for (net, level), xs in self.points.items():
+            y0, y1 = self.span[level]
             for lo, hi in _split(sorted(xs), xs_bounds):
-                r = cell.rect(lo - self.half, self.span[level][0], hi + self.half, self.span[level][1], "met1")
+                r = cell.rect(lo - self.half, y0, hi + self.half, y1, "met1")
                 self.runs.setdefault(net, []).append((hi, r))
 
     def pins(self):

@@ -10,7 +10,7 @@ from toss.template import TemplateError
 
 
 def pufsa_x1(t):
-    """The clocked tail, latch A (drain Q, gate QB) and B (drain QB, gate Q) in two ABBA islands, the precharge.
+    """The clocked tail, latch A (drain Q, gate QB) and B (drain QB, gate Q) in ABBA islands, the precharge.
 
     The columns from the left: CLK's contact, the tail, a shield, the two islands one column apart
     (the first twist), PRE_N's contact, the precharge of Q, a column for the second twist, the
@@ -92,7 +92,7 @@ def _shield(cell, column):
 
 
 def _tail_track(cell, columns, devices):
-    """TAIL on met1 one space above the VGND rail, with an mcon on every source of the latch and drain of the tail."""
+    """TAIL on met1 one space above the VGND rail, an mcon on every latch source and tail drain."""
     t, mc = cell.t, cell.mc
     gap = t.nm("met1.spacing_um")
     low = (cell.rail_half + gap, cell.rail_half + gap + track_height(t))
