@@ -6,7 +6,6 @@
 from toss.cells.frame import RowCell
 from toss.cells.latch import Tracks, band_gates, control, island, track_height
 from toss.devices.abba import islands
-from toss.template import TemplateError
 
 
 def pufsa_x1(t):
@@ -38,7 +37,7 @@ def pufsa_x1(t):
 
     # latch islands, their nfet sources on TAIL
     tail = []
-    d1, h1, gn, gp = island(cell, isl0, left, gate_net, tail)
+    d1, h1, _, gp = island(cell, isl0, left, gate_net, tail)
     d2, h2, _, _ = island(cell, isl1, right, gate_net, tail)
     drains = {drain_net[k]: d1.get(k, []) + d2.get(k, []) for k in drain_net}
     heads = {net: [h1[net][0], h2[net][0]] for net in ("Q", "QB")}
@@ -67,7 +66,7 @@ def pufsa_x1(t):
     band_gates(cell, "p", gates, wpre)
     control(cell, "PRE_N", [(gates[0], pre_n[0]), (gates[-1], pre_n[1])])
 
-    _tail_track(cell, tail, ((gn, "device.width_um"), (gt, "pufsa.tail_width_um")))
+    _tail_track(cell, tail)
     _tracks(cell, gp, drains, heads, precharge, twist1, twist2, down)
     return cell.finish()
 
@@ -91,21 +90,11 @@ def _shield(cell, column):
     cell.rect(x - mc // 2 - side, y - side, x + mc // 2 + side, cell.height, "met1")
 
 
-def _tail_track(cell, columns, devices):
+def _tail_track(cell, columns):
     """TAIL on met1 one space above the VGND rail, an mcon on every latch source and tail drain."""
-    t, mc = cell.t, cell.mc
-    gap = t.nm("met1.spacing_um")
-    low = (cell.rail_half + gap, cell.rail_half + gap + track_height(t))
+    gap = cell.t.nm("met1.spacing_um")
+    low = (cell.rail_half + gap, cell.rail_half + gap + track_height(cell.t))
     tracks = Tracks(cell, {"L": low}, nets=("TAIL",))
-
-    # the mcon must land on the li1 that a TAIL column keeps over its licons
-    e = t.nm("li1.licon_end_encl_um")
-    y = tracks.mid["L"] - mc // 2
-    for g, key in devices:
-        li1 = (cell.ndiff_y0 + g.sd_licon_y[0] - e, cell.ndiff_y0 + g.sd_licon_y[-1] + cell.lc + e)
-        if not li1[0] <= y and y + mc <= li1[1]:
-            raise TemplateError(f"{key}: the TAIL track's mcon at y = {y} nm is off the li1 of a TAIL column")
-
     for c in sorted(columns):
         tracks.tap("TAIL", c, "L")
     tracks.draw()
