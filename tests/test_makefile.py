@@ -14,6 +14,8 @@ from tests.runner import run
 ROOT    = Path(__file__).resolve().parents[1]
 DEVICES = {"NM8_1X8", "NM8_2X4", "PM8_1X8", "PM8_2X4", "NPAIR_ABBA", "PPAIR_ABBA"}
 SUPPORT = {"TAPCAP", "TIE", "EVDRV_X2", "OBUF_X2"}
+TILES   = {"TILE_PUFCC", "TILE_PUFSA"}
+BITS    = {"PUFCC_X1", "PUFSA_X1"} | TILES
 
 
 def remade(changed: str) -> set[str]:
@@ -29,10 +31,12 @@ def test_the_tree_is_built():
 
 @pytest.mark.parametrize("changed, cells", [
     ("toss/cells/pufcc.py",       {"PUFCC_X1", "TILE_PUFCC"}),
+    ("toss/cells/pufsa.py",       {"PUFSA_X1", "TILE_PUFSA"}),
+    ("toss/cells/latch.py",       BITS),
     ("toss/cells/proofs.py",      DEVICES),
-    ("toss/cells/support.py",     SUPPORT | {"TILE_PUFCC"}),
-    ("toss/tiles/tile.py",        {"TILE_PUFCC"}),
-    ("toss/devices/placements.py", DEVICES | SUPPORT | {"PUFCC_X1", "TILE_PUFCC"}),
+    ("toss/cells/support.py",     SUPPORT | TILES),
+    ("toss/tiles/tile.py",        TILES),
+    ("toss/devices/placements.py", DEVICES | SUPPORT | BITS),
 ])
 def test_a_generator_change_remakes_only_the_cells_it_draws(changed, cells):
     assert remade(changed) == cells

@@ -36,6 +36,7 @@ KNOWN_MISSES = {
     ("tap", "EVDRV_X2"): ({"nsdm.2", "psdm.2"}, NECK),
     ("tap", "OBUF_X2"):  ({"nsdm.2", "psdm.2"}, NECK),
     ("tap", "PUFCC_X1"): ({"nsdm.2", "psdm.2"}, NECK),
+    ("tap", "PUFSA_X1"): ({"nsdm.2", "psdm.2"}, NECK),
     ("tap", "TIE"):      ({"nsdm.2", "psdm.2"}, NECK),
     ("tap", "TAPCAP"):   ({"nsdm.2", "psdm.2"}, NECK),
 }

@@ -201,3 +201,16 @@ def test_output_pfet_past_the_hvtp_gate_spacing_fails(tmp_path, cell):
 def test_output_pfet_at_the_hvtp_gate_spacing_builds(tmp_path, cell):
     t = template.load(edited(tmp_path, "drive", "output_pfet_width_um", "0.675"))
     assert_hvtp_clear(top(gds(tmp_path, cell, t)), cell)
+
+
+# ---- PUFSA_X1 ----------------------------------------------------------------
+
+
+def test_pufsa_has_its_thirty_gates(tmp_path):
+    t = top(gds(tmp_path, "PUFSA_X1"))
+    gates = gdstk.boolean(shapes(t, "poly"), shapes(t, "diff"), "and")
+    island = T.count("pair.unit_fingers") * T.count("pair.units") + 2  # d A A B B d
+    count = 2 * 2 * island + T.count("pufsa.tail_fingers") + 2 * T.count("pufsa.precharge_fingers")
+    assert len(gates) == count == 30
+    assert sorted(round(g.area(), 6) for g in gates) == [round(0.42 * 0.15, 6)] * count
+    assert len(gdstk.boolean(gates, shapes(t, "nwell"), "and")) == 12 + 4

@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_tile.py
-# TILE_PUFCC: end caps and the slice's met2 lines
+# Bit tiles: end caps and the slice's met2 lines
 # ==============================================================================
 
 import pytest
@@ -11,20 +11,28 @@ from tests.test_rowcells import box, width
 from toss.export.gds import export
 from toss.tiles import tile
 
-PITCH  = 0.46
-HEIGHT = 2.72
-LINES  = 1 + 8  # EQ and the slice's outputs
+PITCH   = 0.46
+HEIGHT  = 2.72
+OUTPUTS = 8
+
+# controls of each tile's bit, each on a met2 column line beside the slice's outputs
+CONTROLS = {
+    "TILE_PUFCC": ["EQ"],
+    "TILE_PUFSA": ["CLK", "PRE_N"],
+}
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    path = tmp_path_factory.mktemp("tile") / "TILE_PUFCC.gds"
-    return top(export(tile.tile_pufcc(T), path))
+@pytest.fixture(scope="module", params=sorted(CONTROLS))
+def built(request, tmp_path_factory):
+    name = request.param
+    path = tmp_path_factory.mktemp("tile") / f"{name}.gds"
+    return name, top(export(tile.TILES[name](T), path))
 
 
 def test_the_taps_are_the_end_caps(built):
-    w, cap = width(built), T.count("row.tapcap_sites") * PITCH
-    taps = [box(p) for p in shapes(built, "tap")]
+    _, cell = built
+    w, cap = width(cell), T.count("row.tapcap_sites") * PITCH
+    taps = [box(p) for p in shapes(cell, "tap")]
     assert len(taps) == 4
     assert sum(1 for x0, _, x1, _ in taps if x1 <= cap) == 2
     assert sum(1 for x0, _, x1, _ in taps if x0 >= w - cap) == 2
@@ -35,17 +43,24 @@ def met2_lines(cell):
 
 
 def test_met2_lines_on_site_edges_inside_the_tile(built):
-    w = width(built)
-    lines = met2_lines(built)
-    assert len(lines) == LINES
+    name, cell = built
+    w = width(cell)
+    lines = met2_lines(cell)
+    assert len(lines) == len(CONTROLS[name]) + OUTPUTS
     for x0, y0, x1, y1 in lines:
         centre = (x0 + x1) / 2
         assert centre / PITCH == pytest.approx(round(centre / PITCH)), (x0, x1)
         assert 0 <= x0 and x1 <= w and (y0, y1) == (0, HEIGHT), (x0, x1)
 
 
-def test_eq_and_y_labelled_on_their_lines(built):
-    found = labels(built, "met2")
-    assert sorted(found) == ["EQ", "Y"]
+def test_controls_and_y_labelled_on_their_lines(built):
+    name, cell = built
+    found = labels(cell, "met2")
+    assert sorted(found) == sorted(CONTROLS[name] + ["Y"])
     for net, (x, _) in found.items():
-        assert any(x0 < x < x1 for x0, _, x1, _ in met2_lines(built)), net
+        assert any(x0 < x < x1 for x0, _, x1, _ in met2_lines(cell)), net
+
+
+def test_ports_labelled_on_met1(built):
+    _, cell = built
+    assert sorted(labels(cell, "met1")) == ["Q", "QB", "VGND", "VPWR"]
