@@ -66,7 +66,8 @@ The sources are laid out as in the table below.
 | `toss/devices/` | 1xN and 2xN placements of one device, and the common-centroid ABBA placement of two |
 | `toss/cells/proofs.py` | the m=8 proofs NM8_1X8, NM8_2X4, PM8_1X8 and PM8_2X4, and the pairs NPAIR_ABBA and PPAIR_ABBA |
 | `toss/cells/frame.py`, `toss/cells/support.py` | the row frame and the support cells TAPCAP, TIE, EVDRV_X2 and OBUF_X2 |
-| `toss/cells/pufcc.py`, `toss/tiles/tile.py` | PUFCC_X1 and TILE_PUFCC; `toss/cells/rows.py` lists the row cells |
+| `toss/cells/latch.py` | what the bit cells share: latch islands, gates of one kind joined in the band, control pads and the Q and QB tracks |
+| `toss/cells/pufcc.py`, `toss/cells/pufsa.py`, `toss/tiles/tile.py` | PUFCC_X1 and PUFSA_X1 and their tiles TILE_PUFCC and TILE_PUFSA; `toss/cells/rows.py` lists the row cells |
 | `toss/views/lef.py` | the LEF writer; `lef/` holds its output |
 | `toss/char/` | the characteriser: ngspice decks over the table grids, the PUF arcs at stated offsets, the Liberty and Verilog writers; `lib/` holds its Liberty files, `verilog/` the Verilog models, of which those of TAPCAP, TIE and TILE_PUFCC are not generated |
 | `xschem/` | the schematics of every cell |
