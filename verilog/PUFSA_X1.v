@@ -39,7 +39,7 @@ module PUFSA_X1 (PRE_N, CLK, Q, QB, VPWR, VGND);
 
   // toss__tt_025C_1v80.lib at 0.05 ns and 0.001 pF
   specify
-    (posedge CLK => (Q : RESPONSE)) = 0.084;
-    (posedge CLK => (QB : !RESPONSE)) = 0.084;
+    (posedge CLK => (Q : RESPONSE)) = 0.138;
+    (posedge CLK => (QB : !RESPONSE)) = 0.138;
   endspecify
 endmodule

@@ -115,19 +115,19 @@ PUFCC = PufCell(name="PUFCC_X1", tile="TILE_PUFCC", release="EQ", release_edge="
 # sa-53aac1b), until the offset rows measure the extracted tile.
 SA_SIGMA_NA = {"tt_025C_1v80": 7847.0, "ss_100C_1v60": 4806.0}
 
-# Flip point: two secants of FLIP_RUNS runs each, the times taken from CLK at 50 % because the latch
-# starts to regenerate while the 0.25 ns edge is still rising. Both outputs fall from VPWR, so any
-# difference between Q and QB turns part of that fall into a split that does not grow, and the zero
-# of an early growth misses the flip point. On the schematic with 0.3 fF added to QB, the growth
-# from 50 to 100 ps missed it by 10 nA at tt and by 47 nA at ss. The first window is linear over the
-# start bracket (within 2.5 % to 100 nA from the flip point). The second starts from the first
-# estimate and SA_FLIP_STEP_NA past it, is linear within 2.5 % to 10 nA from the flip point, and
-# its zero lay within 0.002 nA of it (0.05 ns edge, 1 fF). With 0.1 fF added to QB (flip points of
-# 25 to 206 nA), the estimate came within 0.06 nA of the flip point that the delay runs find at
-# every table point. With 0.3 fF, two of the eight points stop the characteriser.
+# Flip point: three secants of FLIP_RUNS runs each, the times taken from CLK at 50 % because the
+# latch starts to regenerate while the 0.25 ns edge is still rising. Both outputs fall from VPWR, so
+# any difference between Q and QB turns part of that fall into a split that does not grow, and the
+# zero of an early growth misses the flip point. On the schematic with 0.3 fF added to QB, the
+# growth from 50 to 100 ps missed it by 10 nA at tt and by 47 nA at ss. The first window is linear
+# over the start bracket (within 2.5 % to 100 nA from the flip point), and each later one starts
+# from the estimate before it and SA_FLIP_STEP_NA past it. The extracted cell flips at 97 to 449 nA,
+# the more the faster CLK rises, and there two windows left the estimate up to 0.85 nA off, more
+# than a quarter of the smallest offset. The third, later window brought every point within
+# 0.08 nA of the flip point that the delay runs find (scratch run on cc8fdc7, not committed).
 SA_FLIP_START_NA = (100.0, -100.0)
-SA_FLIP_TIMES_NS = {"tt_025C_1v80": ((0.05, 0.1), (0.15, 0.2)),
-                    "ss_100C_1v60": ((0.1, 0.2), (0.3, 0.4))}
+SA_FLIP_TIMES_NS = {"tt_025C_1v80": ((0.05, 0.1), (0.15, 0.2), (0.25, 0.3)),
+                    "ss_100C_1v60": ((0.1, 0.2), (0.3, 0.4), (0.5, 0.6))}
 SA_FLIP_STEP_NA  = 10.0
 
 # With the 0.25 ns edge, an offset of sigma / 1000 still resolves during the edge and bends the law
