@@ -8,7 +8,7 @@ FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc 2>/dev/null || echo 2)
 PYTHON    ?= $(or $(PYTHON_EXE),python3)
 
-CELLS   := TAPCAP TIE EVDRV_X2 OBUF_X2 PUFCC_X1
+CELLS   := TAPCAP TIE EVDRV_X2 OBUF_X2 PUFCC_X1 PUFSA_X1
 GDS     := $(CELLS:%=$(PROJECT)/build/gds/%.gds)
 LEFS    := $(CELLS:%=$(PROJECT)/lef/%.lef)
 LIB     := $(PROJECT)/lib/toss__tt_025C_1v80.lib

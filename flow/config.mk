@@ -14,7 +14,7 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 
 # ---- Views of the library -----------------------------------------------------
 
-export TOSS_CELLS      = TAPCAP TIE EVDRV_X2 OBUF_X2 PUFCC_X1
+export TOSS_CELLS      = TAPCAP TIE EVDRV_X2 OBUF_X2 PUFCC_X1 PUFSA_X1
 export ADDITIONAL_LEFS = $(TOSS_CELLS:%=$(PROJECT_DIR)/lef/%.lef)
 export ADDITIONAL_GDS  = $(TOSS_CELLS:%=$(PROJECT_DIR)/build/gds/%.gds)
 export ADDITIONAL_LIBS = $(PROJECT_DIR)/lib/toss__tt_025C_1v80.lib

@@ -3,7 +3,7 @@
 # Place each bit beside its output buffer
 # ==============================================================================
 
-# Q and QB of PUFCC_X1 may carry 4 fF (max_capacitance), which the buffer's two inputs and a
+# Q and QB of a bit may carry 4 fF (max_capacitance), which the buffer's two inputs and a
 # few um of wire take up. The placer set buffers 15 um from their bits, and repair_design cannot
 # buffer a dont_touch load, so each bit and its OBUF_X2 are fixed side by side, in every second
 # row, in the first gap between taps that holds both.
@@ -17,7 +17,7 @@ proc by_y {a b} { expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]} }
 
 set pairs {}
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] ne "PUFCC_X1"} { continue }
+  if {[[$inst getMaster] getName] ni {PUFCC_X1 PUFSA_X1}} { continue }
   foreach load [[[$inst findITerm Q] getNet] getITerms] {
     if {[[[$load getInst] getMaster] getName] eq "OBUF_X2"} {
       lappend pairs [list $inst [$load getInst]]
