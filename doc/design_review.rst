@@ -36,8 +36,9 @@ The findings DR1 to DR16 of the first round are listed below with the fix that t
      - high
      - The force bench holds a gap with PRE_N high and CLK low and bounds ``hold_min_frac`` and
        ``gap_supply_ua``.
-     - Locked rows ``pufsa_hold`` and ``pufsa_gap_current``, fault ``pufsa_pre_clk_swap``. Open:
-       ``release2:PUFSA_X1``, ``release2:fault:pufsa_pre_clk_swap``.
+     - Fault ``pufsa_pre_clk_swap`` caught by ``spec:pufsa_gap_current`` (134.7 uA at
+       tt_025C_1v80, 86.3 uA at ss_100C_1v60) in ``signoff run signoff/toss.toml`` on ed330e6;
+       ``pufsa_hold`` and ``pufsa_gap_current`` pass on the healthy tile.
    * - DR2
      - A DC injection ramps the floating node of a PUFCC_X1 with its feedback cut past vdd/2, so both
        outcomes pass.
@@ -197,8 +198,8 @@ specification before it was locked (DR19 to DR24).
        sigma, injection only while the cell evaluates.
      - The locked rows and goals of PUFCC_X1 in ``signoff run signoff/toss.toml`` on d15fb9e:
        ratios 0.0099 at tt_025C_1v80 and 0.0019 at ss_100C_1v60, resolution 0.0039 and 0.0041
-       sigma; sigma at ss is 0.97 of sigma at tt. Open for PUFSA_X1: ``toss:spec:pufsa_*``,
-       ``release3:target``.
+       sigma; sigma at ss is 0.97 of sigma at tt. PUFSA_X1's force bench injects only from CLK rising.
+       Open for PUFSA_X1: ``toss:spec:pufsa_sigma_*``, ``toss:goals:pufsa_*``, ``release3:target``.
    * - DR22
      - The plan allowed 120 minutes of CI, where the specification allows 60.
      - high
@@ -253,6 +254,8 @@ one CI run, a probe of the search and kit cells abutted outside signoff.
        the 1 ns of evaluation.
      - Fault ``pufcc_equaliser_held`` (tests/faults/pufcc_equaliser_held.patch) caught by
        ``spec:pufcc_resolved_plus``; the resolve rows pass on the healthy tile at both corners.
+       PUFSA_X1's resolve rows pass at 189.7 and 241.4 ps (tt, ss) on ed330e6, and a held-back
+       PUFSA_X1 schematic gave no resolve figure (scratch runs).
    * - DR27
      - One CI run took 73 CPU-minutes with one bit cell of three: a stand-in fault reran the 30 tt
        samples twice, and each die's search took 14 runs.
@@ -366,8 +369,9 @@ each other, and the rails drop about 1 mV along a tile.
 
 The project's own runs found the following cases. The probe runs are reported in "Cases from the
 second review of the plan", the m=8 runs in "Release 1, part 1: the m=8 proofs", the ABBA runs in
-"Release 1, part 2: the ABBA pairs" and the PUFCC_X1 runs in "PUFCC_X1: the cell, its tile, the
-forced-outcome proof and the offset".
+"Release 1, part 2: the ABBA pairs", the PUFCC_X1 runs in "PUFCC_X1: the cell, its tile, the
+forced-outcome proof and the offset" and the PUFSA_X1 runs in "PUFSA_X1: the cell, its tile, the
+forced-outcome proof and its views".
 
 .. list-table::
    :header-rows: 1
@@ -511,3 +515,34 @@ forced-outcome proof and the offset".
        the proof generator.
      - ``make -n layout`` after touching toss/cells/pufcc.py lists PUFCC_X1 and TILE_PUFCC only; the
        faults of ``signoff run signoff/devices.toml``.
+   * - P18
+     - PUFSA_X1's winning output dips to 48 % of vdd (tt_025C_1v80) before it returns, through the
+       library's 50 % and 80 % thresholds, so a delay to 50 % could be the winner's.
+     - medium
+     - The arcs hold cell_fall alone, from CLK at 50 % to the falling output at 20 %; the
+       characteriser stops when a winner reaches 35 % of vdd, and the Liberty header states the dip.
+     - tests/test_char.py (a winner below 35 % fails); ``make lib``.
+   * - P19
+     - On PUFSA_X1's extraction the flip lies 97 to 448 nA from zero, the more the faster CLK rises,
+       and the two secant windows of the schematic left it up to 0.85 nA off, so the characteriser
+       refused the point (limit 0.196 nA at tt_025C_1v80).
+     - medium
+     - A third, later window; every point then came within 0.08 nA of the flip that the delay runs
+       find.
+     - ``make lib`` on 244a3b3; tests/test_char.py (a flip error past its limit fails).
+   * - P20
+     - PUFSA_X1's first routing, with one precharge group under Q's track and the latch's outer QB
+       gates beside CLK, flipped at 920 nA at tt_025C_1v80 on the extracted tile, mismatch off,
+       against a schematic sigma of 7847 nA.
+     - high
+     - Two precharge groups with the second twist between them, a VPWR shield between CLK and the
+       latch, and equal wiring of Q and QB on every layer; 315 nA at tt and 198 nA at ss remain
+       (scratch runs), likely from the tail's current in the VGND rail.
+     - tests/test_wiring.py; the offset rows, open in ``toss:spec:pufsa_sigma_*``.
+   * - P21
+     - Moving PUFCC_X1 onto the helpers that PUFSA_X1 shares left its three planted faults unable to
+       apply, which each fault check would have reported as an error.
+     - medium
+     - The patches rewritten against the shared helpers; each patched generator draws the same
+       layouts as before, shape for shape.
+     - tests/test_faults.py applies every planted fault to the sources as they stand.

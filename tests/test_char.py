@@ -285,7 +285,8 @@ def test_a_winner_that_dips_through_the_threshold_fails(share, fails):
     figures = sa_point(SS)
     figures["d2_minus_winner_low_v"] = share * SS.vdd
     if fails:
-        with pytest.raises(SystemExit, match="minus run at 0.4 nA dips to 0.5584 V, through the 35 %"):
+        smallest = min(puf.offsets_na(SA.sigma_na[SS.name], SA))
+        with pytest.raises(SystemExit, match=f"minus run at {smallest:.4g} nA dips to 0.5584 V, through the 35 %"):
             puf.extrapolate(figures, SS, "test", SA)
     else:
         assert puf.extrapolate(figures, SS, "test", SA)["winner_low_v"] == pytest.approx(share * SS.vdd)
@@ -314,7 +315,8 @@ def test_sa_a_flip_estimate_far_off_fails(share, fails):
             puf.extrapolate(figures, SS, "test", SA)
     else:
         result = puf.extrapolate(figures, SS, "test", SA)
-        assert result["flip_error_na"] == pytest.approx(share * 0.4, rel=0.05)
+        assert result["flip_error_na"] == pytest.approx(share * min(puf.offsets_na(SA.sigma_na[SS.name], SA)),
+                                                        rel=0.05)
 
 
 @pytest.mark.parametrize("taus, fails", [((1.006 * TAU, TAU), True), ((TAU, 1.006 * TAU), True),
@@ -405,7 +407,8 @@ def test_the_header_states_the_sa_window_once_under_its_own_name():
     found = re.findall(r"minimum evaluation window of PUFSA_X1\b.*?(\d+\.\d+) ns", header)
     assert found == [f"{1e9 * sa_exact(SS):.3f}"]
     assert "The netlist of PUFSA_X1 is the schematic's" in header
-    assert "at the flip point plus and minus 4, 1.333 and 0.4 nA" in header
+    offsets = puf.offsets_na(SA.sigma_na[SS.name], SA)
+    assert f"at the flip point plus and minus {offsets[0]:.4g}, {offsets[1]:.4g} and {offsets[2]:.4g} nA" in header
 
 
 def test_a_schematic_netlist_is_told_from_an_extraction(tmp_path):
@@ -424,8 +427,8 @@ def test_sa_deck_precharges_then_clocks():
     assert "VPRE_N p_pre_n 0 pwl(0 0 1.5n 0 1.58333n 1.8)" in text
     assert "VCLK p_clk 0 pwl(0 0 2.0n 0 2.08333n 1.8)" in text
     assert "alter @VCLK[pwl] = [ 0 0 2.0n 0 2.41667n 1.8 ]" in text
-    # two windows a point, the second from the first estimate
-    assert text.count("let flip_next = flip_na + 10") == 4
+    # three windows a point, each later one from the estimate before it
+    assert text.count("let flip_next = flip_na + 10") == 8
     assert "trig v(p_clk) val=0.9 rise=1 targ v(p_qb) val=0.36 fall=last" in text
     assert "meas tran winner_low min v(p_q) from=2n" in text
     assert "rise_delay" not in text

@@ -121,7 +121,7 @@ SA_SIGMA_NA = {"tt_025C_1v80": 7847.0, "ss_100C_1v60": 4806.0}
 # zero of an early growth misses the flip point. On the schematic with 0.3 fF added to QB, the
 # growth from 50 to 100 ps missed it by 10 nA at tt and by 47 nA at ss. The first window is linear
 # over the start bracket (within 2.5 % to 100 nA from the flip point), and each later one starts
-# from the estimate before it and SA_FLIP_STEP_NA past it. The extracted cell flips at 97 to 449 nA,
+# from the estimate before it and SA_FLIP_STEP_NA past it. The extracted cell flips at 97 to 448 nA,
 # the more the faster CLK rises, and there two windows left the estimate up to 0.85 nA off, more
 # than a quarter of the smallest offset. The third, later window brought every point within
 # 0.08 nA of the flip point that the delay runs find (scratch run on cc8fdc7, not committed).

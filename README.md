@@ -8,14 +8,15 @@ laygo2 on a sky130 technology written here, the schematics are xschem, the bench
 decks, and every cell is compared after extraction.
 
 Release 1, the matched-device generator with its m=8 proofs and ABBA pairs, is built and signed off.
-Of Release 2, the row frame, the support cells TAPCAP, TIE, EVDRV_X2 and OBUF_X2, and the first bit
-cell PUFCC_X1 with its tile TILE_PUFCC are drawn and signed off as far as they go: drc, abutment, lvs,
-pex, lef and original, their Liberty from the project's own ngspice runs (logic, liberty and arcs),
-the forced-outcome proof of PUFCC_X1, and a block that ORFS places and routes with every row cell
-(routed). Of Release 3, the offset bench measures PUFCC_X1's layout-induced offset against its
-sigma at tt and ss, and both goals hold. Everything else of Releases 2 and 3 is open in
-`signoff/pending`, which lists everything of the specification that is not met or not built. CI
-prints that list, and there is no release while it holds a row.
+Of Release 2, the row frame, the support cells TAPCAP, TIE, EVDRV_X2 and OBUF_X2, and the first two
+bit cells, PUFCC_X1 (cross-coupled) and PUFSA_X1 (sense amplifier), with their tiles TILE_PUFCC and
+TILE_PUFSA are drawn and signed off as far as they go: drc, abutment, lvs, pex, lef and original,
+their Liberty from the project's own ngspice runs (logic, liberty and arcs), the forced-outcome proof
+of each bit cell with its planted faults, and a block that ORFS places and routes with every row cell
+(routed). Of Release 3, the offset bench measures PUFCC_X1's layout-induced offset against its sigma
+at tt and ss, and both goals hold. Everything else of Releases 2 and 3 is open in `signoff/pending`,
+which lists everything of the specification that is not met or not built. CI prints that list, and
+there is no release while it holds a row.
 
 ## 2. Commands
 
@@ -95,6 +96,7 @@ The documents below are kept with the sources.
 | Release 1, part 2: the ABBA pairs | `reports/abba.md` |
 | Release 2, part 1: the row frame and the support cells | `reports/support.md` |
 | PUFCC_X1: the cell, its tile, the forced-outcome proof and the offset | `reports/pufcc.md` |
+| PUFSA_X1: the cell, its tile, the forced-outcome proof and its views | `reports/pufsa.md` |
 | Cases from the second review of the plan | `reports/review_cases.md` |
 | Release 2, part 3: Liberty of the row cells | `reports/liberty.md` |
 | The routed block | `reports/block.md` |

@@ -21,8 +21,8 @@ The ports are given in the table below.
 | sa_clk | input | rising while sa_pre_n is high resolves bit 4 |
 | resp[4:0] | output | the captured responses of bits 0 to 4 |
 
-`flow/constraint.sdc` sets an input delay of 2 ns on eq, sa_pre_n and sa_clk and an output delay
-of 2 ns on resp.
+`flow/constraint.sdc` declares sa_clk a clock in phase with clk, and sets an input delay of 2 ns on
+eq and sa_pre_n and an output delay of 2 ns on resp.
 
 ## 2. Flow
 
@@ -108,7 +108,7 @@ sites wide, and gave the same routed database with two and with eight threads.
 The stage times that ORFS logs add up to 35 s of the 75 s of wall time of the first run on
 ed330e6.
 
-`reports/block.png` is the GDS of the second run on ed330e6, and it is committed. The bits stand in
+`reports/block.png` is the GDS of the run with sa_clk a clock, and it is committed. The bits stand in
 the second, fourth, sixth, eighth and tenth rows from the bottom, with bit 4 the highest, each just
 right of its row's end cap with its OBUF_X2 abutted on its right. The three EVDRV_X2, the TIE and
 capture1 lie left of the taps in the other rows, and the other flops, the clock tree and the port
@@ -122,14 +122,22 @@ Liberty and ours, is given in the table below. It is not a sign-off.
 | figure | value |
 |---|---|
 | worst setup slack | 6.98 ns, capture1 to resp[1] |
-| worst hold slack | 2.38 ns, eq to capture2 |
+| worst hold slack | 2.38 ns, eq to capture2; with sa_clk a clock, 0.29 ns, bit4 to capture4 |
 | max slew, capacitance and fanout violations | none |
 | tightest max capacitance slack | 0.97 fF of 4 fF allowed, at QB of bit 4 |
 
-Bit 4 is not timed into its flop. The Liberty of PUFSA_X1 makes CLK a clock pin and launches Q and
-QB on its rising edge, and `flow/constraint.sdc` declares no clock at sa_clk. The flow therefore
-reports bit4/CLK as an unclocked register pin and capture4/D as an unconstrained endpoint, and the
-input delays on sa_pre_n and sa_clk reach no timing check.
+In that run bit 4 was not timed into its flop: the Liberty of PUFSA_X1 makes CLK a clock pin and
+launches Q and QB on its rising edge, and `flow/constraint.sdc` declared no clock at sa_clk, so the
+flow reported bit4/CLK as an unclocked register pin and capture4/D as an unconstrained endpoint. The
+constraints now declare sa_clk a clock of 10 ns in phase with clk. Run again with them (`make
+block` on eight cores, the commit after ed330e6), the flow times bit4 to capture4 with 9.59 ns of
+setup slack and 0.29 ns of hold slack, Q falling 0.15 ns after bit4/CLK at the Liberty's typical
+delay. Every other figure of this section and of section 3 came out the same, but for the fill,
+now 21, 22, 22 and 15 cells of fill_1, _2, _4 and _8. The typical arc is taken at 1 sigma of
+offset, and a bit nearer its balance takes up to the minimum evaluation window (2.373 ns at
+ss_100C_1v60), which the 10 ns between the rise of sa_clk and the next capture edge covers. STA
+does not see that window, so the block's user keeps it. PRE_N has no arc, and the input delay on
+sa_pre_n reaches no check.
 
 After global routing, repair_design reported six capacitance violations and inserted no buffer.
 A rerun of global routing on `4_cts.odb` with the platform's layer settings put them on Q and QB
