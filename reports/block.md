@@ -130,7 +130,7 @@ In that run bit 4 was not timed into its flop: the Liberty of PUFSA_X1 makes CLK
 launches Q and QB on its rising edge, and `flow/constraint.sdc` declared no clock at sa_clk, so the
 flow reported bit4/CLK as an unclocked register pin and capture4/D as an unconstrained endpoint. The
 constraints now declare sa_clk a clock of 10 ns in phase with clk. Run again with them (`make
-block` on eight cores, the commit after ed330e6), the flow times bit4 to capture4 with 9.59 ns of
+block` on eight cores, on ff4b49d), the flow times bit4 to capture4 with 9.59 ns of
 setup slack and 0.29 ns of hold slack, Q falling 0.15 ns after bit4/CLK at the Liberty's typical
 delay. Every other figure of this section and of section 3 came out the same, but for the fill,
 now 21, 22, 22 and 15 cells of fill_1, _2, _4 and _8. The typical arc is taken at 1 sigma of

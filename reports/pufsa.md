@@ -183,7 +183,9 @@ rising while PRE_N is high gives Q = RESPONSE and QB = !RESPONSE until the next 
 PRE_N low while CLK is high gives x. Its specify block holds the typical fall of the tt_025C_1v80
 table (0.138 ns). `verilog/TILE_PUFSA.v` places it with its taps and OBUF_X2.
 tests/test_pufsa_model.py runs both models in Icarus through the bench's sequence with RESPONSE = 1
-and 0 and compares Y with `y_plus_frac` and `y_minus_frac` of signoff's report.
+and 0 and compares Y with `y_plus_frac` and `y_minus_frac` of signoff's report. On the report of
+ed330e6 both cases pass at both corners: RESPONSE = 1 gives Y = 1 where the tile read 1.0 of vdd,
+and RESPONSE = 0 gives Y = 0 where it read 3.8e-7 and 3.7e-6 of vdd.
 
 ## 6. The routed block
 
