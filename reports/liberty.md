@@ -161,93 +161,124 @@ the winner returns to VPWR, so only the loser makes a transition, and each arc h
 fall_transition alone. Q falls in the runs below the flip point and QB in those above it.
 
 The arcs are CLK rising to Q and to QB with `timing_type : rising_edge` and no timing_sense, and CLK
-is marked `clock : true`. OpenSTA reads them as clock-to-output arcs (`report_edges` gives "Reg Clk
-to Q, ^ -> v", 1.09 ns at ss_100C_1v60, 0.05 ns and 1 fF). Combinational arcs (negative_unate or
-non_unate) also pass OpenSTA and signoff's liberty check, but OpenSTA then takes Q as part of the
-clock network and, with non_unate, times a fall of Q from the fall of CLK as well.
+is marked `clock : true`. OpenSTA reads them as clock-to-output arcs. On the committed files of
+244a3b3, `report_edges` gives "Reg Clk to Q, ^ -> v" and 2.05 ns at ss_100C_1v60 with a clock
+transition of 0.05 ns and 1 fF on each output (OpenSTA 3.1.0, a scratch script not committed).
+Combinational arcs (negative_unate or non_unate) also pass OpenSTA and signoff's liberty check, but
+OpenSTA then takes Q as part of the clock network and, with non_unate, times a fall of Q from the
+fall of CLK as well.
 
 The winning output dips to about half of vdd before it returns, so the library's own thresholds
-cannot be used: the least value over all runs was 48.2 % of vdd at tt_025C_1v80 (below 50 % and
-80 %) and 51.2 % at ss_100C_1v60 (below 80 %). The thresholds of PUFCC_X1 are used instead: each
-delay runs from CLK at 50 % to the falling output at 20 %, and each transition is the 35 to 20 %
-time times four. The characteriser stops when the winner reaches 35 % of vdd in any run, and each
-corner's Liberty header states the dip.
+cannot be used. In `make lib` on 244a3b3 its least value over all runs was 48.2 % of vdd at
+tt_025C_1v80 (below 50 % and 80 %) and 51.1 % at ss_100C_1v60 (below 80 %). The thresholds of
+PUFCC_X1 are used instead. Each delay runs from CLK at 50 % to the falling output at 20 %, and each
+transition is the 35 to 20 % time times four. The characteriser stops when the winner reaches 35 %
+of vdd in any run, and each corner's Liberty header states the dip.
 
-### 4.1 Flip point and delay runs
+### 4.1 Flip point
 
 Both outputs start at VPWR and fall together, so any difference between Q and QB turns part of the
 common fall into a split that does not grow, and the zero of an early growth of V(Q) - V(QB)
 misses the flip point. On the schematic with 0.3 fF added to QB, the growth from 50 to 100 ps after
-CLK at 50 % missed it by 10 nA at tt_025C_1v80 and 47 nA at ss_100C_1v60, against a 30-step
-bisection. The flip point is therefore estimated in two windows, each a secant of three runs, as
-the table below gives. The first window starts from +100 and -100 nA and is linear within 2.5 %
-to 100 nA from the flip point. The second starts from the first estimate and 10 nA past it, is
-linear within 2.5 % to 10 nA, and its zero lay within 0.002 nA of the bisection (0.05 ns, 1 fF).
-The times run from CLK at 50 %, because with the 0.25 ns edge the latch regenerates while CLK is
-still rising.
+CLK at 50 % missed it by 10 nA at tt_025C_1v80 and 47 nA at ss_100C_1v60 against a 30-step
+bisection (scratch runs of 2026-12-20, not committed). The flip point is therefore estimated in
+three secant windows, each of three runs. The first starts from +100 and -100 nA, and on the
+schematic it was linear within 2.5 % to 100 nA from the flip point (the same scratch runs). Each
+later window starts from the estimate before it and from 10 nA past it. The times run from CLK at
+50 %, because with the 0.25 ns edge the latch regenerates while CLK is still rising. The windows
+are given in the table below.
 
-| corner | first window (ps after CLK at 50 %) | second window (ps) | delay runs (ns after CLK at vdd) |
+| corner | first secant window (ps after CLK at 50 %) | second (ps) | third (ps) |
 |---|---|---|---|
-| tt_025C_1v80 | 50 to 100 | 150 to 200 | 0.8 |
-| ss_100C_1v60 | 100 to 200 | 300 to 400 | 1.4 |
+| tt_025C_1v80 | 50 to 100 | 150 to 200 | 250 to 300 |
+| ss_100C_1v60 | 100 to 200 | 300 to 400 | 500 to 600 |
+
+The extracted cell flips at 97 to 449 nA, and the faster CLK rises, the higher its flip point,
+which puts the start bracket well away from it. In scratch runs on cc8fdc7 (not committed), the
+first two windows alone left the estimate up to 0.85 nA off the flip point that the delay runs
+find, more than a quarter of the smallest offset, which stops the characteriser. The third, later
+window brought every table point within 0.08 nA. In `make lib` on 244a3b3 the delay runs found the
+estimate off by 0.005 to 0.076 nA at tt_025C_1v80 and by 0.002 to 0.018 nA at ss_100C_1v60,
+against limits of 0.196 and 0.120 nA.
+
+### 4.2 Delay runs
 
 The delay runs are made at the flip point plus and minus sigma/1000, sigma/3000 and sigma/10000,
-ten times closer than those of PUFCC_X1. With the 0.25 ns edge at tt, offsets of sigma/100 to
-sigma/1000 still resolve during the edge and bend the law (tau 27.1 ps from 40 to 13 nA against
-28.2 ps from 4 to 0.4 nA). The limits of section 3.2 hold unchanged. With 0.1 fF added to QB
-(flip points of 25 to 206 nA) every table point passed them, the flip estimate within 0.06 nA.
-With 0.3 fF (flip points up to 583 nA), two of the eight points stopped the characteriser, one on
-a flip error of 0.22 nA and one on a middle residual of 1.6 % of tau. These were scratch runs of
-2026-12-20, not committed.
+ten times closer than those of PUFCC_X1. With the sigmas of section 4.3 these are 7.847, 2.616 and
+0.7847 nA at tt_025C_1v80 and 4.806, 1.602 and 0.4806 nA at ss_100C_1v60. Larger offsets resolve
+during the CLK edge and bend the law. On the schematic with a stand-in sigma of 4000 nA, the 0.25 ns
+edge at tt gave a tau of 27.1 ps from 40 to 13 nA against 28.2 ps from 4 to 0.4 nA (scratch runs
+of 2026-12-20). The limits of section 3.2 hold unchanged.
 
-### 4.2 Figures
+Each run ends 0.8 ns (tt_025C_1v80) or 1.4 ns (ss_100C_1v60) after CLK has reached vdd. The
+extracted cell needs most of that time. At ss_100C_1v60 with the 0.05 ns edge and 4 fF, the loser
+of the sigma/10000 runs crossed 20 % only 55 ps (0.44 tau) before the run ended, and at tt_025C_1v80
+the same point kept 152 ps (2.5 tau), in `make lib` on 244a3b3. A run that has not resolved stops
+the characteriser with the reason, but a slower cell or a smaller sigma at ss will need a longer
+run.
 
-The sigma of TILE_PUFSA is not measured yet, so 4000 nA stands in at both corners
-(`plan.SA_SIGMA_NA`), which gives r = 1.567e-4 nA and delay runs at 4, 1.333 and 0.4 nA. The layout
-of PUFSA_X1 is not drawn yet either, so the committed Liberty and Verilog model come from its
-schematic netlist (`make build/netlist/PUFSA_X1.spice`), copied as PUFSA_X1.spice into a scratch
-folder beside the extracted netlists of the other cells, and from a scratch LEF that gives
-PUFSA_X1 the size of PUFCC_X1 (41.29 um2, a stand-in). The Liberty header says which netlist is a
-schematic one. The command was
+### 4.3 Figures
 
-    python -m toss.char --jobs 2 --netlists build/stand_in/netlists --lef build/stand_in/lef
-
-on 61dc710, and it rewrote both Liberty files and the model to the byte. Its figures are given in
-the table below (Q at 0.05 ns and 1 fF, and extremes over the four table points and both sides).
+The committed Liberty files and Verilog model of PUFSA_X1 come from `make lib` on 244a3b3, on the
+netlist that `signoff extract` writes from its layout and with its own LEF (47.55 um2). Sigma is
+that of the schematic Monte Carlo of TILE_PUFSA, 30 samples, 7847 nA at tt_025C_1v80 and 4806 nA at
+ss_100C_1v60 (`make probes-sa`, run sa-53aac1b, in "Cases from the second review of the plan",
+section 6). It stands until the offset rows measure the extracted tile. The rebuild on ed330e6 in
+this branch's worktree (`make layout`, `signoff extract` of the six row cells, then
+`python -m toss.char --jobs 2`) wrote both Liberty files, build/lib/pufsa_arcs.json and the
+Verilog models again to the byte. Its figures are given in the table below (Q at 0.05 ns and 1 fF,
+and ranges and extremes over the four table points and both sides). The tables of tt_025C_1v80
+hold the typical delay, so Q at r there is read from pufsa_arcs.json.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| flip point, largest (nA) | 3.1e-5 | 5.9e-4 |
-| tau (ps) | 28.2 to 36.7 | 57.6 to 75.7 |
-| middle residual, largest (% of tau) | 0.11 | 0.08 |
-| tau difference of the sides, largest (%) | 0.006 | 0.19 |
-| Q fall at 1 sigma, delay / transition (ps) | 84.1 / 61.9 | not run |
-| Q fall at r, delay / transition (ps) | 556.5 / 101.7 | 1087.7 / 163.5 |
-| minimum evaluation window (ns) | 0.719 | 1.414 |
-| least winning voltage (V) | 0.868 | 0.820 |
-| capacitance of PRE_N, rise / fall (fF) | 1.784 / 1.785 | 1.744 / 1.745 |
-| capacitance of CLK, rise / fall (fF) | 1.130 / 1.099 | 1.076 / 1.036 |
+| offset sigma (nA) | 7847 | 4806 |
+| residual offset r (nA) | 3.073e-4 | 1.882e-4 |
+| flip point (nA) | 117.4 to 448.3 | 97.5 to 287.8 |
+| flip error found by the delay runs (nA) | 0.005 to 0.076 | 0.002 to 0.018 |
+| tau (ps) | 51.7 to 60.2 | 108.2 to 126.2 |
+| middle residual, largest (% of tau) | 0.054 | 0.021 |
+| tau difference of the sides, largest (%) | 0.033 | 0.017 |
+| Q fall at 1 sigma, delay / transition (ps) | 137.8 / 103.7 | not run |
+| Q fall at r, delay / transition (ps) | 1000.2 / 191.0 | 2045.9 / 309.9 |
+| minimum evaluation window (ns) | 1.159 | 2.373 |
+| least winning voltage (V) | 0.867 | 0.818 |
+| capacitance of PRE_N, rise / fall (fF) | 2.888 / 2.889 | 2.849 / 2.850 |
+| capacitance of CLK, rise / fall (fF) | 1.645 / 1.611 | 1.569 / 1.526 |
 
-The window is set by the 0.05 ns edge with 4 fF at both corners. The schematic is symmetric, so
-the flip points lie within 0.001 nA of zero. The plus and minus delays at r differ by up to 1.1 ps
-at ss_100C_1v60, a difference that moved from point to point in scratch runs with a 1 ps step or a
-tighter abstol, so it is taken as numerical. These figures are to be replaced by those of the
-extracted netlist and of the tile's sigma.
+The flip point lies at 407 to 448 nA (tt) and 270 to 288 nA (ss) with the 0.05 ns edge, and at 117
+to 125 nA and 97 to 100 nA with the 0.25 ns edge. With no injection, Q therefore loses at every
+table point. The window is set by the 0.05 ns edge with 4 fF at both corners. The plus and minus
+delays at r of one table point differ by at most 0.5 ps at tt and 0.8 ps at ss.
+
+On the extraction tau is 1.6 to 1.9 times that of the schematic, which was 28.2 to 36.7 ps at
+tt_025C_1v80 and 57.6 to 75.7 ps at ss_100C_1v60 (the stand-in run on 61dc710, with a sigma of
+4000 nA at both corners). The delay at r is t0 + tau ln(1/r), so the window follows tau. It rose
+from 0.719 to 1.159 ns at tt and from 1.414 to 2.373 ns at ss, although the new sigmas raise r from
+1.567e-4 nA, which alone shortens the window by tau ln of the ratio (41 ps at tt, 23 ps at ss).
+Each factor of ten in P now moves the window by tau ln 10, 139 ps at tt and 291 ps at ss, against
+85 and 174 ps on the schematic. The typical delay rose from 84.1 to 137.8 ps.
 
 ## 5. Checks
 
-`signoff run signoff/toss.toml` of 2026-12-20 passed liberty (53 items), logic (19) and arcs (42) for
-EVDRV_X2, OBUF_X2, TIE and TAPCAP, and liberty for PUFCC_X1. Logic and arcs of PUFCC_X1 stand on the
-bench `force_pufcc_cell`, the forced-outcome proof on the bare cell (row `pufcc_cell_forced`, 1.0 of
-vdd at both corners), because signoff does not re-simulate a cell with no logic function. The run of
-2026-12-20 that measured the sigmas of section 3.3 read the Liberty files of the extrapolation with
-the earlier sigmas; the committed files are checked by the CI run named in "PUFCC_X1: the cell, its
-tile, the forced-outcome proof and the offset", section 9.
+`signoff run signoff/toss.toml` on ed330e6 passed liberty (60 items), logic (21) and arcs (42).
+Logic and arcs of PUFCC_X1 stand on the bench `force_pufcc_cell`, the forced-outcome proof on the
+bare cell (row `pufcc_cell_forced`, 1.0 of vdd at both corners), because signoff does not
+re-simulate a cell with no logic function. Those of PUFSA_X1 stand on its bench `force_pufsa_cell`
+in the same way, with the rows `pufsa_cell_forced` (1.0 of vdd at both corners) and
+`pufsa_cell_gap_current` (0.053 uA at tt_025C_1v80 and 0.063 uA at ss_100C_1v60). On the rebuild
+of section 4.3, `signoff run ... --only liberty,logic,arcs -j 2` passed the same 60, 21 and 42
+items, and `--only spec -j 2` gave the same figures for these three rows.
+
+The run of 2026-12-20 that measured the sigmas of section 3.3 read the Liberty files of the
+extrapolation with the earlier sigmas of PUFCC_X1. The committed files are checked by the CI run
+named in "PUFCC_X1: the cell, its tile, the forced-outcome proof and the offset", section 9.
 
 The PUF arcs are compared with a second simulation in tests/test_puf_arcs.py, a deck of its own that
 finds the flip point on V(Q) against vdd/2 by a 36-step bisection from +-10000 nA, computes the
 residual offset itself and runs the arc at r, not extrapolated. The comparison in the table below is
-from the pytest run on d15fb9e on the committed Liberty files. The Liberty files of the bisection
+from the pytest run on d15fb9e on the committed Liberty files, and the pytest run on ed330e6 after
+the rebuild of section 4.3 repeated every figure within 0.1 ps. The Liberty files of the bisection
 characteriser held 2728.4 and 2674.6 ps at ss_100C_1v60 (with a sigma of 3443.7 nA).
 
 | corner | offset | Liberty Q rise / fall (ps) | second simulation (ps) | allowed |
@@ -262,44 +293,44 @@ The arc of PUFSA_X1 is compared at ss_100C_1v60, at r, on Q (0.05 ns, 1 fF), by 
 (tests/cases/pufsa_arc.sp) that finds the flip point on the sign of V(Q) - V(QB) read 6 ns after
 CLK, by a 36-step bisection from +-10000 nA. At r the injection moves Q by some nV in the first
 100 ps, far below ngspice's default vntol and abstol, and with them the outcome near the flip point
-follows rounding: the bisection ended at 2.2e-4 nA, and the run 1.6e-4 nA below it still saw QB
-fall. The deck therefore sets reltol 1e-5, vntol 1e-10 and abstol 1e-16, and then finds the flip
-point within 1.5e-7 nA of zero. The comparison in the table below is from the pytest run of
-2026-12-20 on the committed files, the schematic netlist copied to build/extracted for it. The
-delay and the transition differ sevenfold, and a table of the wrong edge is missing, so a factor
-of 2, a swapped table and a swapped edge fail. On the schematic Q and QB are mirror images, so a
-swapped output gives the same figures here, and tests/test_char.py holds the sides apart instead.
+follows rounding. On the schematic (pytest run of 2026-12-20) the bisection then ended at
+2.2e-4 nA, and the run 1.6e-4 nA below it still saw QB fall. The deck therefore sets reltol 1e-5,
+vntol 1e-10 and abstol 1e-16. On the extraction it finds the flip point at 287.741 nA (the deck
+run alone with the test's values on ed330e6, a scratch run), against 287.779 nA in the
+characteriser, whose runs keep the default tolerances. Each deck runs the arc from its own flip
+point, so the difference does not enter the comparison. The comparison in the table below is from
+the pytest run on ed330e6 after the rebuild of section 4.3.
 
 | corner | offset | Liberty Q fall, delay / transition (ps) | second simulation (ps) | allowed |
 |---|---|---|---|---|
-| ss_100C_1v60 | r, 1.567e-4 nA | 1087.69 / 163.50 | 1087.71 / 163.51 | 0.5 % |
+| ss_100C_1v60 | r, 1.882e-4 nA | 2045.87 / 309.93 | 2046.12 / 309.92 | 0.5 % |
+
+The delay and the transition differ 6.6-fold, and a table of the wrong edge is missing, so a
+factor of 2, a swapped table and a swapped edge fail. The tables of Q and QB at this point differ by
+0.04 % (2045.9 and 2046.7 ps), so a swapped output still passes here, and tests/test_char.py holds
+the sides apart instead.
 
 tests/test_liberty_views.py requires each Verilog specify delay to be its stated table point, and
 the internal energy of EVDRV_X2 and OBUF_X2 plus the load's C vdd^2 to lie within 5 % of the drive
 bench's energy (73.0 fJ at tt_025C_1v80). It also charges each input of the PUF cells through 20
 kohm from a step, the other input low, and takes the charge of each edge over vdd. The results at
-tt_025C_1v80, from the same pytest run, are given in the table below, within the 5 % allowed. The
-50 % time of the same charge, which this test used before, is moved by 20 % either way by the
-Miller charge of PUFSA_X1's small gates.
+tt_025C_1v80, from the pytest run on ed330e6 after the rebuild of section 4.3, are given in the
+table below, within the 5 % allowed. PRE_N and CLK differ by 76 %, so a swapped pin fails. On the
+schematic (pytest run of 2026-12-20) the 50 % time of the same charge, which this test used before,
+was moved by 20 % either way by the Miller charge of PUFSA_X1's small gates.
 
 | pin | RC charge, rise / fall (fF) | Liberty, rise / fall (fF) |
 |---|---|---|
 | EQ of PUFCC_X1 | 9.15 / 9.32 | 9.15 / 9.29 |
-| PRE_N of PUFSA_X1 | 1.79 / 1.78 | 1.78 / 1.78 |
-| CLK of PUFSA_X1 | 1.15 / 1.13 | 1.13 / 1.10 |
-
-A scratch configuration that lists PUFSA_X1 beside the other cells (outside the repository, since
-its layout, LEF and bench are not in this branch) passed `signoff run ... --only liberty` with 58
-of 58 items on the committed files: OpenSTA and Yosys read them with no complaint, and the specify
-delays of PUFSA_X1 lie within its tables. A specify delay of 9.99 ns on the same path failed it.
-signoff/toss.toml itself fails liberty's `listed` item until PUFSA_X1 joins `library.cells`.
+| PRE_N of PUFSA_X1 | 2.90 / 2.88 | 2.89 / 2.89 |
+| CLK of PUFSA_X1 | 1.65 / 1.62 | 1.65 / 1.61 |
 
 ## 6. Verilog models
 
 The Verilog models of EVDRV_X2, OBUF_X2, PUFCC_X1 and PUFSA_X1 are written by the same generator,
 with specify delays from the tt_025C_1v80 tables at a stated point: 0.0531 ns and 0.0126 pF for the
 buffers, and 0.05 ns and 1 fF for the PUF cells, whose specify delays are therefore the typical ones
-(0.304 ns and 0.253 ns for PUFCC_X1, 0.084 ns for PUFSA_X1). The model of PUFCC_X1 reads x on Q
+(0.304 ns and 0.253 ns for PUFCC_X1, 0.138 ns for PUFSA_X1). The model of PUFCC_X1 reads x on Q
 and QB while EQ is high.
 
 The model of PUFSA_X1 behaves as the table below gives, for each state of its inputs in turn.
@@ -338,19 +369,23 @@ an earlier form of the PUF decks (one session a table point, scratch runs of 202
 printed figure came out the same to all digits, and the eight sessions took 142 CPU-s with KLU and
 138 CPU-s without, so the decks keep the default solver.
 
-`python -m toss.char` also prints the CPU time of each cell at each corner. PUFSA_X1 took 20.5 and
-21.4 CPU-s at tt_025C_1v80 and ss_100C_1v60 in the run of section 4.2, and 23.0 and 24.6 CPU-s in
-its repeat on 61dc710, when the machine was busier (PUFCC_X1's sessions took 29.8 and 29.4 CPU-s,
-then 36.5 and 38.3). Each PUFSA_X1 session runs six flip runs and six (tt: eight) delay runs a table
-point. On the schematic, PUFCC_X1's arc sessions took 10.4 and 12.2 CPU-s against 26.8 and 24.0
-on its extraction (scratch runs of 2026-12-20), so PUFSA_X1 extracted may take about 2.3 times its
-schematic figure, about 85 CPU-s at both corners together.
+`python -m toss.char` also prints the CPU time of each cell at each corner. On its extraction,
+PUFSA_X1's sessions took 38.1 CPU-s at tt_025C_1v80 and 34.2 CPU-s at ss_100C_1v60 in `make lib`
+on 244a3b3 (eight cores). On its schematic they had taken 20.5 and 21.4 CPU-s in the stand-in run
+of 2026-12-20, and 23.0 and 24.6 CPU-s in its repeat on 61dc710, when the machine was busier
+(PUFCC_X1's sessions took 29.8 and 29.4 CPU-s, then 36.5 and 38.3). The extraction therefore costs
+about 1.7 times the schematic. The arc session of PUFSA_X1 runs nine flip runs, three in each
+window, and six (tt: eight) delay runs a table point. The rebuild of section 4.3 with two jobs
+(`python -m toss.char --jobs 2` on ed330e6, the machine shared with other work) took 166 s of wall
+time and 330 CPU-s of ngspice, of which PUFSA_X1 took 34.2 and 30.5 CPU-s and PUFCC_X1 30.0 and
+27.9 CPU-s.
 
-The tests of tests/test_puf_arcs.py take about 1.9 CPU-minutes, and PUFSA_X1's comparison adds about
-17 CPU-s. `.ci/run` rebuilds the Liberty
-files and the routed block. Its runs on clean clones with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), are given in the table below. Both ended SIGNOFF PASS (devices) and SIGNOFF
-OPEN (toss). The first two predate the extrapolating characteriser.
+In the pytest run on ed330e6 after that rebuild, the three tests of tests/test_puf_arcs.py took
+1.7 CPU-minutes, and PUFSA_X1's comparison alone took 43 CPU-s in a run of its own.
+
+`.ci/run` rebuilds the Liberty files and the routed block. Its runs on clean clones with an empty
+HOME, pinned to two cores (`taskset -c 0,1`), are given in the table below. Both ended SIGNOFF
+PASS (devices) and SIGNOFF OPEN (toss). The first two predate the extrapolating characteriser.
 
 | commit | wall (s) | CPU (min, user + system) | signoff/devices.toml (s) | signoff/toss.toml (s) |
 |---|---|---|---|---|
