@@ -298,7 +298,7 @@ def test_a_winner_that_dips_through_the_threshold_fails(share, fails):
 def test_sa_a_missing_figure_fails(name, what):
     figures = sa_point(SS)
     del figures[name]
-    with pytest.raises(SystemExit, match=f"has no {what}, it had not resolved 1.4 ns after CLK rose"):
+    with pytest.raises(SystemExit, match=f"has no {what}, it had not resolved {SA.run_ns[SS.name]:g} ns after CLK rose"):
         puf.extrapolate(figures, SS, "test", SA)
 
 

@@ -124,10 +124,10 @@ print c_rise c_fall
 
 # signoff does not re-simulate the PUF cells' pins, since a bench stands in for their arcs. The pin
 # is charged through a resistor from a step rather than by a ramp, the other input held low as in
-# the characteriser, and the charge of each edge over vdd is its capacitance. At tt (pytest run of
-# 2026-12-20, PUFSA_X1 on its schematic netlist) the two ways gave 9.15 and 9.32 fF against 9.15
-# and 9.29 fF in Liberty for EQ, 1.79 and 1.78 fF against 1.78 and 1.78 fF for PRE_N, and 1.15 and
-# 1.13 fF against 1.13 and 1.10 fF for CLK. Rise and fall differ by 2 to 3 %, which 5 % does not
+# the characteriser, and the charge of each edge over vdd is its capacitance. At tt (pytest run on
+# ed330e6, the extracted netlists) the two ways gave 9.15 and 9.32 fF against 9.15 and 9.29 fF in
+# Liberty for EQ, 2.90 and 2.88 fF against 2.89 and 2.89 fF for PRE_N, and 1.65 and 1.62 fF against
+# 1.65 and 1.61 fF for CLK. Rise and fall differ by up to 3 %, which 5 % does not
 # resolve, but PRE_N and CLK are told apart. The 50 % time of the RC charge is no measure here: the
 # gates' Miller charge moves it by 20 % either way on PUFSA_X1.
 @pytest.mark.parametrize("cell, pin, nets", [

@@ -130,9 +130,9 @@ def sa_second_simulation(tmp_path: Path, corner: str, offset_na: float, steps: i
 
 
 def test_pufsa_q_fall_matches_a_second_simulation(tmp_path):
-    # Q falls in the runs below the flip point. Q and QB are mirror images, so this comparison cannot
-    # tell one output's table from the other's; test_char holds the sides apart. A swapped edge has
-    # no cell_fall table, and the delay and the transition differ sevenfold.
+    # Q falls in the runs below the flip point. Q's and QB's tables differ by 0.04 % on the
+    # extraction, so this comparison cannot tell one from the other; test_char holds the sides apart.
+    # A swapped edge has no cell_fall table, and the delay and the transition differ sixfold.
     corner = "ss_100C_1v60"
     offset_na = PROBABILITY * math.sqrt(2 * math.pi) / 64 * SA_SIGMA_NA[corner]
     table = {kind: liberty_point(corner, "Q", kind, "PUFSA_X1") for kind in ("cell_fall", "fall_transition")}

@@ -132,10 +132,11 @@ SA_FLIP_STEP_NA  = 10.0
 
 # With the 0.25 ns edge, an offset of sigma / 1000 still resolves during the edge and bends the law
 # (tau 27.1 ps from 40 to 13 nA against 28.2 ps from 4 to 0.4 nA at tt on the schematic), so the
-# offsets are ten times smaller than PUFCC_X1's. The runs leave about 8 tau after the slowest
-# crossing at the smallest offset on the schematic, which the extracted cell's wiring will use.
+# offsets are ten times smaller than PUFCC_X1's. On the extracted cell the slowest crossing at the
+# smallest offset came 0.65 ns (tt) and 1.35 ns (ss) after CLK reached vdd (make lib on 244a3b3),
+# so the runs leave about 9 tau after it at both corners.
 SA_OFFSET_DIVISORS = (1000, 3000, 10000)
-SA_RUN_NS          = {"tt_025C_1v80": 0.8, "ss_100C_1v60": 1.4}
+SA_RUN_NS          = {"tt_025C_1v80": 1.2, "ss_100C_1v60": 2.4}
 
 # OpenSTA takes CLK to Q as a clock-to-output arc only with an edge timing type; as a combinational
 # arc it carries the clock through the cell.

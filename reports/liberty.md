@@ -210,12 +210,13 @@ during the CLK edge and bend the law. On the schematic with a stand-in sigma of 
 edge at tt gave a tau of 27.1 ps from 40 to 13 nA against 28.2 ps from 4 to 0.4 nA (scratch runs
 of 2026-12-20). The limits of section 3.2 hold unchanged.
 
-Each run ends 0.8 ns (tt_025C_1v80) or 1.4 ns (ss_100C_1v60) after CLK has reached vdd. The
-extracted cell needs most of that time. At ss_100C_1v60 with the 0.05 ns edge and 4 fF, the loser
-of the sigma/10000 runs crossed 20 % only 55 ps (0.44 tau) before the run ended, and at tt_025C_1v80
-the same point kept 152 ps (2.5 tau), in `make lib` on 244a3b3. A run that has not resolved stops
-the characteriser with the reason, but a slower cell or a smaller sigma at ss will need a longer
-run.
+Each run ended 0.8 ns (tt_025C_1v80) or 1.4 ns (ss_100C_1v60) after CLK had reached vdd in `make
+lib` on 244a3b3, and the extracted cell needed most of that time. At ss_100C_1v60 with the 0.05 ns
+edge and 4 fF, the loser of the sigma/10000 runs crossed 20 % only 55 ps (0.44 tau) before the run
+ended, and at tt_025C_1v80 the same point kept 152 ps (2.5 tau). The runs now end 1.2 and 2.4 ns
+after CLK reaches vdd, about 9 tau past that crossing at both corners. The Liberty files and the
+model came out the same to the byte (`make lib` on the commit after 2d018a5), since a crossing
+does not move when the run goes on past it.
 
 ### 4.3 Figures
 
@@ -374,7 +375,8 @@ PUFSA_X1's sessions took 38.1 CPU-s at tt_025C_1v80 and 34.2 CPU-s at ss_100C_1v
 on 244a3b3 (eight cores). On its schematic they had taken 20.5 and 21.4 CPU-s in the stand-in run
 of 2026-12-20, and 23.0 and 24.6 CPU-s in its repeat on 61dc710, when the machine was busier
 (PUFCC_X1's sessions took 29.8 and 29.4 CPU-s, then 36.5 and 38.3). The extraction therefore costs
-about 1.7 times the schematic. The arc session of PUFSA_X1 runs nine flip runs, three in each
+about 1.7 times the schematic. With the longer delay runs of section 4.2 they took 50.5 and 45.4
+CPU-s (`make lib` on eight cores, the commit after 2d018a5). The arc session of PUFSA_X1 runs nine flip runs, three in each
 window, and six (tt: eight) delay runs a table point. The rebuild of section 4.3 with two jobs
 (`python -m toss.char --jobs 2` on ed330e6, the machine shared with other work) took 166 s of wall
 time and 330 CPU-s of ngspice, of which PUFSA_X1 took 34.2 and 30.5 CPU-s and PUFCC_X1 30.0 and
