@@ -376,8 +376,8 @@ on 244a3b3 (eight cores). On its schematic they had taken 20.5 and 21.4 CPU-s in
 of 2026-12-20, and 23.0 and 24.6 CPU-s in its repeat on 61dc710, when the machine was busier
 (PUFCC_X1's sessions took 29.8 and 29.4 CPU-s, then 36.5 and 38.3). The extraction therefore costs
 about 1.7 times the schematic. With the longer delay runs of section 4.2 they took 50.5 and 45.4
-CPU-s (`make lib` on eight cores, on 5257653). The arc session of PUFSA_X1 runs nine flip runs, three in each
-window, and six (tt: eight) delay runs a table point. The rebuild of section 4.3 with two jobs
+CPU-s (`make lib` on eight cores, on 5257653). The arc session of PUFSA_X1 runs nine flip runs,
+three in each window, and six (tt: eight) delay runs a table point. The rebuild of section 4.3 with two jobs
 (`python -m toss.char --jobs 2` on ed330e6, the machine shared with other work) took 166 s of wall
 time and 330 CPU-s of ngspice, of which PUFSA_X1 took 34.2 and 30.5 CPU-s and PUFCC_X1 30.0 and
 27.9 CPU-s.
