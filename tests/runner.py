@@ -34,6 +34,22 @@ def sim_figures(root: Path, config: str, bench: str, corner: str, out: Path) -> 
     return parse_figures(signoff_summary(done.stdout, bench, corner))
 
 
+def icarus_states(folder: Path, bench: str, models: list[Path], names: list[str]) -> dict[str, dict[str, str]]:
+    """Run a Verilog bench in Icarus; each named line "NAME a=1 b=0" it prints, as {NAME: {a: 1, ...}}."""
+    (folder / "tb.v").write_text(bench)
+    done = run(["iverilog", "-g2012", "-gspecify", "-o", "tb.vvp", "tb.v", *map(str, models)], folder, 60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = run(["vvp", "tb.vvp"], folder, 60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    states = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if words and words[0] in names:
+            states[words[0]] = dict(w.split("=") for w in words[1:])
+    assert set(states) == set(names), done.stdout
+    return states
+
+
 def load_script(path: Path):
     """A project script that is not in a package, as a module."""
     spec = importlib.util.spec_from_file_location(path.stem, path)

@@ -48,20 +48,13 @@ def liberty_point(corner: str, pin: str, table: str, cell_name: str = "PUFCC_X1"
     return float(values.split(",")[0])
 
 
-def second_simulation(tmp_path: Path, corner: str, offset_na: float, steps: int) -> dict[str, float]:
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing: run `make lib` first")
-    process, temp, vdd = CORNERS[corner]
-    ramp_ns = SLEW_NS / 0.6
-    read_ns = 9.0
-    deck = DECK.read_text()
-    for name, value in {"lib": Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice",
-                        "process": process, "temp": temp, "vdd": vdd, "netlist": NETLIST,
-                        "t_fall": 3 + ramp_ns, "load_ff": LOAD_FF, "offset_na": offset_na,
-                        "steps": steps, "t_read": read_ns, "t_read_stop": read_ns + 0.05,
-                        "half": vdd / 2, "high": 0.8 * vdd, "low": 0.2 * vdd}.items():
-        deck = deck.replace("{" + name + "}", str(value))
-    (tmp_path / "arc.sp").write_text(deck)
+def arc_figures(tmp_path: Path, deck: Path, values: dict, needs: set[str]) -> dict[str, float]:
+    """The "arc: NAME = VALUE" lines of one ngspice run of a deck, its {names} filled in."""
+    text = deck.read_text()
+    values = {"lib": Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice", **values}
+    for name, value in values.items():
+        text = text.replace("{" + name + "}", str(value))
+    (tmp_path / "arc.sp").write_text(text)
     done = run(["ngspice", "-b", "arc.sp"], tmp_path, 900)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     figures = {}
@@ -69,7 +62,21 @@ def second_simulation(tmp_path: Path, corner: str, offset_na: float, steps: int)
         if line.startswith("arc: "):
             name, value = line[5:].split("=")
             figures[name.strip()] = float(value)
-    assert {"q_rise_ns", "q_fall_ns"} <= set(figures), done.stdout[-2000:]
+    assert needs <= set(figures), done.stdout[-2000:]
+    return figures
+
+
+def second_simulation(tmp_path: Path, corner: str, offset_na: float, steps: int) -> dict[str, float]:
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing: run `make lib` first")
+    process, temp, vdd = CORNERS[corner]
+    ramp_ns = SLEW_NS / 0.6
+    read_ns = 9.0
+    figures = arc_figures(tmp_path, DECK, {
+        "netlist": NETLIST, "process": process, "temp": temp, "vdd": vdd, "t_fall": 3 + ramp_ns,
+        "load_ff": LOAD_FF, "offset_na": offset_na, "steps": steps, "t_read": read_ns,
+        "t_read_stop": read_ns + 0.05, "half": vdd / 2, "high": 0.8 * vdd, "low": 0.2 * vdd},
+        {"q_rise_ns", "q_fall_ns"})
     return {"rise": figures["q_rise_ns"] * 1e9, "fall": figures["q_fall_ns"] * 1e9}
 
 
@@ -108,22 +115,11 @@ def sa_second_simulation(tmp_path: Path, corner: str, offset_na: float, steps: i
         pytest.fail(f"{SA_NETLIST} is missing: run `make lib` first")
     process, temp, vdd = CORNERS[corner]
     read_ns = 8.0
-    deck = SA_DECK.read_text()
-    for name, value in {"lib": Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice",
-                        "process": process, "temp": temp, "vdd": vdd, "netlist": SA_NETLIST,
-                        "t_clk_high": 2 + SLEW_NS / 0.6, "load_ff": LOAD_FF, "offset_na": offset_na,
-                        "steps": steps, "t_read": read_ns, "t_read_stop": read_ns + 0.05,
-                        "half": vdd / 2, "near": 0.35 * vdd, "low": 0.2 * vdd}.items():
-        deck = deck.replace("{" + name + "}", str(value))
-    (tmp_path / "arc.sp").write_text(deck)
-    done = run(["ngspice", "-b", "arc.sp"], tmp_path, 900)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    figures = {}
-    for line in done.stdout.splitlines():
-        if line.startswith("arc: "):
-            name, value = line[5:].split("=")
-            figures[name.strip()] = float(value)
-    assert {"q_fall_ns", "q_slew_ns", "qb_low_v", "qb_end_v"} <= set(figures), done.stdout[-2000:]
+    figures = arc_figures(tmp_path, SA_DECK, {
+        "netlist": SA_NETLIST, "process": process, "temp": temp, "vdd": vdd,
+        "t_clk_high": 2 + SLEW_NS / 0.6, "load_ff": LOAD_FF, "offset_na": offset_na, "steps": steps,
+        "t_read": read_ns, "t_read_stop": read_ns + 0.05, "half": vdd / 2, "near": 0.35 * vdd,
+        "low": 0.2 * vdd}, {"q_fall_ns", "q_slew_ns", "qb_low_v", "qb_end_v"})
     # QB wins: it dips but never reaches the 35 % threshold, and it is back at VPWR at the read
     assert figures["qb_low_v"] > 0.35 * vdd and figures["qb_end_v"] > 0.9 * vdd, figures
     return {"cell_fall": figures["q_fall_ns"] * 1e9, "fall_transition": figures["q_slew_ns"] * 1e9}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from tests.runner import run
+from tests.runner import icarus_states
 
 ROOT   = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "build/signoff/toss/report.json"
@@ -46,20 +46,8 @@ def outcomes(text: str) -> dict[int, str]:
 
 
 def model(response: int, folder: Path) -> dict[str, dict[str, str]]:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tb.v").write_text(BENCH.replace("@RESPONSE@", str(response)))
-    sources = [str(ROOT / "verilog" / f"{m}.v") for m in MODELS]
-    done = run(["iverilog", "-g2012", "-gspecify", "-o", "tb.vvp", "tb.v", *sources], folder, 60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    done = run(["vvp", "tb.vvp"], folder, 60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    states = {}
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if words and words[0] in ("equalised", "released"):
-            states[words[0]] = dict(w.split("=") for w in words[1:])
-    assert set(states) == {"equalised", "released"}, done.stdout
-    return states
+    return icarus_states(folder, BENCH.replace("@RESPONSE@", str(response)),
+                         [ROOT / "verilog" / f"{m}.v" for m in MODELS], ["equalised", "released"])
 
 
 @pytest.mark.after_signoff

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from tests.runner import run
+from tests.runner import icarus_states
 
 ROOT    = Path(__file__).resolve().parents[1]
 REPORT  = ROOT / "build/signoff/toss/report.json"
@@ -98,20 +98,9 @@ def outcomes(text: str) -> dict[int, set[str]]:
 def model(response: int, steps: list[tuple[float, str]], folder: Path) -> dict[str, dict[str, str]]:
     folder.mkdir(parents=True, exist_ok=True)
     lines = "\n".join(f"    #{delay} {statement}" for delay, statement in steps)
-    (folder / "tb.v").write_text(BENCH.replace("@RESPONSE@", str(response)).replace("@STEPS@", lines))
-    sources = [str(ROOT / "verilog" / f"{m}.v") for m in MODELS]
-    done = run(["iverilog", "-g2012", "-gspecify", "-o", "tb.vvp", "tb.v", *sources], folder, 60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    done = run(["vvp", "tb.vvp"], folder, 60)
-    assert done.returncode == 0, done.stdout + done.stderr
     names = [s.split('"')[1].split()[0] for _, s in steps if s.startswith("$display")]
-    states = {}
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if words and words[0] in names:
-            states[words[0]] = dict(w.split("=") for w in words[1:])
-    assert set(states) == set(names), done.stdout
-    return states
+    return icarus_states(folder, BENCH.replace("@RESPONSE@", str(response)).replace("@STEPS@", lines),
+                         [ROOT / "verilog" / f"{m}.v" for m in MODELS], names)
 
 
 # ---- Model against the extracted tile ------------------------------------------
