@@ -199,8 +199,9 @@ The offset rows of PUFSA_X1 (systematic offset and sigma on the extracted tile a
 resolution, their goals, bound rows and finger-drop fault) are the next step and stay in
 signoff/pending. Three things seen here bear on them.
 
-- The bare cell's characterisation flips at 117 to 448 nA at tt_025C_1v80 and 97 to 288 nA at
-  ss_100C_1v60 (an offset of the same size, favouring 0), the more the faster CLK rises. A scratch
+- The bare cell's characterisation (`make lib` on 244a3b3) flips at 117 to 448 nA at tt_025C_1v80
+  and 97 to 288 nA at ss_100C_1v60 (an offset of the same size, favouring 0), the more the faster
+  CLK rises. A scratch
   bisection on the extracted tile (mismatch off, not committed) flipped at 315 nA at tt and 198 nA
   at ss. Both are below 0.1 of the schematic sigma but above the 100 nA of the stretch rows. On an
   earlier form of the layout, equal coupling of Q and QB to every net still left about 350 nA, and
@@ -210,5 +211,7 @@ signoff/pending. Three things seen here bear on them.
   Carlo V(Q) - V(QB) was 18.5 mV after 5 ns and 24.1 mV after 10 ns with no injection, and a 10 ns
   gap moved that die's flip by 0.055 sigma at both corners (scratch runs). DR21's test of two gap
   lengths will see this.
-- The extracted cell regenerates about half as fast as its schematic (tau 52 to 60 ps against 28 to
-  37 ps at tt_025C_1v80), because of the 17 fF of wiring that the equal routing of Q and QB costs.
+- The extracted cell regenerates about half as fast as its schematic (tau 52 to 60 ps in `make lib`
+  on 244a3b3 against 28 to 37 ps in the schematic stand-in run on 61dc710, at tt_025C_1v80), which
+  the 17 fF of wiring that the equal routing of Q and QB costs would explain; no run has split the
+  wiring's share from the devices'.
