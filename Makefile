@@ -73,6 +73,10 @@ build/lef/%.lef: build/gds/%.gds toss/views/lef.py toss/cells/rows.py
 $(EXTRACTED) &: $(GDS) $(NETLISTS)
 	signoff extract signoff/toss.toml $(CELLS_TOSS)
 
+# TILE_PUFSA for tests/test_pufsa_hold.py; its logs go apart, so that a report of signoff run stays.
+build/extracted/TILE_PUFSA.spice: build/gds/TILE_PUFSA.gds build/netlist/TILE_PUFSA.spice
+	signoff extract signoff/toss.toml TILE_PUFSA --out build/extract/TILE_PUFSA
+
 lib: $(LIBS)
 $(LIBS) &: $(EXTRACTED) $(wildcard toss/char/*.py) signoff/toss.limits.toml $(CELLS_TOSS:%=lef/%.lef) | $(VENV)/.installed
 	$(PY) -m toss.char --jobs $$(nproc)
@@ -108,7 +112,7 @@ signoff: layout lib block
 	  echo "toss: signoff run $$c took $$(( $$(date +%s) - start )) s wall"; \
 	  [ $$rc -eq 0 ] || exit 1; done
 
-pytest: layout lib
+pytest: layout lib build/extracted/TILE_PUFSA.spice
 	$(PY) -m pytest -q -m "not after_signoff"
 
 # Tests that read the report of signoff run.
