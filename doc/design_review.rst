@@ -546,3 +546,9 @@ forced-outcome proof and its views".
      - The patches rewritten against the shared helpers; each patched generator draws the same
        layouts as before, shape for shape.
      - tests/test_faults.py applies every planted fault to the sources as they stand.
+   * - P22
+     - At ff, 125 C and 1.98 V, PUFSA_X1 with CLK low loses its outcome 358.6 ns after CLK falls;
+       its Verilog model kept it until precharge.
+     - medium
+     - The model reads x 100 ns after CLK falls.
+     - tests/test_pufsa_hold.py; tests/test_verilog.py.

@@ -10,6 +10,7 @@ import pytest
 
 from tests.runner import run
 from tests.test_pufsa_model import model
+from toss.char import plan
 from toss.spicefig import parse_figures
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -20,14 +21,16 @@ KIT   = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LIB   = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # ff at 125 C loses the outcome first: at 1.98 V (vdd + 10 %), then 1.8 V, then 1.62 V. tt and ss
-# at 125 C, and every process at -40 C, still read the bit after 1 us.
+# at 125 C and ff at -40 C still read the bit after 1 us.
 CORNERS = {"ff_125C_1v80": ("ff", 125, 1.8), "ff_125C_1v98": ("ff", 125, 1.98)}
 WORST   = "ff_125C_1v98"
 
+# reads on either side of the model's hold time, and a second CLK rise just inside it
+HOLD_NS  = plan.SA_HOLD_NS
 RESPONSE = 0
 LOW_NS   = 1000
-READS_NS = (10, 50, 99, 101, 200, 300, 400, 500, 700, 1000)
-AGAIN_NS = 99
+READS_NS = (10, 50, HOLD_NS - 1, HOLD_NS + 1, 200, 300, 400, 500, 700, LOW_NS)
+AGAIN_NS = HOLD_NS - 1
 
 # Y within a tenth of vdd of a rail reads as that bit; between the two it reads neither.
 MARGIN = 0.1
@@ -140,7 +143,6 @@ def test_tile_loses_the_outcome_with_clk_low(runs, corner):
     assert tile[LOW_NS] == str(1 - RESPONSE), tile
 
 
-@pytest.mark.xfail(strict=True, reason="the model holds the outcome until the next precharge")
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_model_shows_no_outcome_that_the_tile_has_lost(runs, tmp_path, corner):
     tile = tile_reads(runs(corner), READS_NS)
@@ -149,7 +151,7 @@ def test_model_shows_no_outcome_that_the_tile_has_lost(runs, tmp_path, corner):
 
 def test_tile_rereads_after_clk_low_at_the_worst_corner(runs, tmp_path):
     figures = runs(WORST)
-    held = tile_reads(figures, tuple(ns for ns in READS_NS if ns <= AGAIN_NS))
+    held = tile_reads(figures, tuple(ns for ns in READS_NS if ns <= HOLD_NS))
     assert set(held.values()) == {str(RESPONSE)}, held
     assert read_bit(figures["y_again"]) == str(RESPONSE), figures
     assert model_reads((AGAIN_NS + 3,), tmp_path, AGAIN_NS) == {AGAIN_NS + 3: str(RESPONSE)}

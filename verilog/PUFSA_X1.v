@@ -22,6 +22,13 @@ module PUFSA_X1 (PRE_N, CLK, Q, QB, VPWR, VGND);
   reg  state = 1'bx;
   wire precharge = (PRE_N === 1'b0) && (CLK === 1'b0);
 
+  // An outcome lasts HOLD_NS once CLK is low with PRE_N high, because the tail is off and leakage
+  // lifts the losing node. idle_long rises HOLD_NS after idle and falls with it.
+  localparam HOLD_NS = 100;
+  wire idle = (PRE_N === 1'b1) && (CLK === 1'b0);
+  wire idle_long;
+  assign #(HOLD_NS, 0) idle_long = idle;
+
   // precharge ends as PRE_N rises, or as CLK rises while PRE_N is still low
   always @(negedge precharge)
     state = (PRE_N === 1'b1) ? 1'b0 : 1'bx;
@@ -30,9 +37,14 @@ module PUFSA_X1 (PRE_N, CLK, Q, QB, VPWR, VGND);
     if (PRE_N !== 1'b1 && !precharge)
       state = 1'bx;
 
+  // evaluation from a precharged pair or a held outcome
   always @(posedge CLK)
     if (PRE_N === 1'b1)
-      state = (CLK === 1'b1) ? 1'b1 : 1'bx;
+      state = (CLK === 1'b1 && state !== 1'bx) ? 1'b1 : 1'bx;
+
+  always @(posedge idle_long)
+    if (state === 1'b1)
+      state = 1'bx;
 
   assign Q  = (precharge || state === 1'b0) ? 1'b1 : (state === 1'b1) ? RESPONSE  : 1'bx;
   assign QB = (precharge || state === 1'b0) ? 1'b1 : (state === 1'b1) ? !RESPONSE : 1'bx;

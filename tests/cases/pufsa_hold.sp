@@ -52,6 +52,8 @@ Bforce q qb I = {i_force} * v(shape) * max(v(clk), 0) / {vdd}
 
 * With the trapezoidal rule and 1 ns steps, the driven CLK settles 20 mV below VGND for hundreds
 * of ns and the loss comes 80 ns early at ff_125C_1v62; Gear agrees with 0.1 ns trapezoidal steps.
+* Gear's long steps can also hold an unforced latch at its balance point, so every evaluation here
+* starts from the 24 uA split or from a held outcome.
 .option method=gear
 
 .control

@@ -147,6 +147,11 @@ PUFSA = PufCell(name="PUFSA_X1", tile="TILE_PUFSA", release="CLK", release_edge=
                 flip_step_na=SA_FLIP_STEP_NA, flip_from_mid=True, offset_divisors=SA_OFFSET_DIVISORS,
                 run_ns=SA_RUN_NS, timing_type="rising_edge", timing_sense="", arcs_json="pufsa_arcs.json")
 
+# How long an evaluated outcome of PUFSA_X1 lasts with CLK low and PRE_N high. The tail is off and
+# leakage lifts the losing node, fastest at ff, 125 C and 1.98 V, where the extracted tile loses Y
+# 358.6 ns after CLK falls (tests/test_pufsa_hold.py).
+SA_HOLD_NS = 100
+
 PUF_CELLS = {bit.name: bit for bit in (PUFCC, PUFSA)}
 
 # PUFSA_X1's release: PRE_N rises (50 ps, 20-80 %) this long before CLK starts to rise.

@@ -334,18 +334,23 @@ buffers, and 0.05 ns and 1 fF for the PUF cells, whose specify delays are theref
 (0.304 ns and 0.253 ns for PUFCC_X1, 0.138 ns for PUFSA_X1). The model of PUFCC_X1 reads x on Q
 and QB while EQ is high.
 
-The model of PUFSA_X1 behaves as the table below gives, for each state of its inputs in turn.
-tests/test_verilog.py runs that sequence in Icarus with RESPONSE = 1 and 0. Its specify paths are
-edge-sensitive (`posedge CLK`) with one delay, the fall of the table, because CLK only ever makes
-an output fall.
+The model of PUFSA_X1 behaves as the table below gives, for each state of its inputs in turn. The
+100 ns is the hold time of "PUFSA_X1: the cell, its tile, the forced-outcome proof and its views"
+(section 1), the model's localparam HOLD_NS, and an x stays until the next precharge.
+tests/test_verilog.py runs those states in Icarus with RESPONSE = 1 and 0, with CLK low for 0.5 ns
+less and more than the hold time. Its specify paths are edge-sensitive (`posedge CLK`) with one
+delay, the fall of the table, because CLK only ever makes an output fall.
 
 | PRE_N | CLK | Q | QB |
 |---|---|---|---|
 | 0 | 0 | 1 | 1 |
 | 1 | 0 (after precharge) | 1 | 1 |
-| 1 | rising | RESPONSE, held until the next precharge | !RESPONSE, held |
+| 1 | rising, after precharge or within 100 ns of falling | RESPONSE | !RESPONSE |
+| 1 | 1, or 0 for at most 100 ns | RESPONSE, held | !RESPONSE, held |
+| 1 | 0 for more than 100 ns after an evaluation | x | x |
 | 0 | 1 | x | x |
-| 1 | after PRE_N was low while CLK was high, until CLK rises again | x | x |
+| 1 | after PRE_N was low while CLK was high | x | x |
+| 1 | rising from x | x | x |
 
 ## 7. Run time
 

@@ -9,12 +9,17 @@ cross-coupled pair turns the difference of their currents into a full split: the
 and the winner returns to VPWR. The outcome holds while CLK stays high, and the next precharge clears
 it. Precharge and tail are never on together in normal use, so the cell draws no static current.
 
+Once CLK falls with PRE_N high, the tail is off and the losing node floats, so leakage lifts it. The
+outcome is held for 100 ns with CLK low, the hold time. Within it the outcome can be read, or CLK can
+rise again, which evaluates the held pair once more without a precharge. After it a precharge is
+needed. A precharged pair is not affected, because both nodes float at VPWR.
+
 The ports are given in the table below.
 
 | port | direction | function |
 |---|---|---|
 | PRE_N | input | low: precharge Q and QB to VPWR |
-| CLK | input | rising: evaluate; high: hold the outcome |
+| CLK | input | rising: evaluate; high: hold the outcome; low: hold it for the hold time |
 | Q, QB | output | the bit and its complement, to OBUF_X2 |
 | VPWR, VGND | supply | rails of the row |
 
@@ -136,6 +141,30 @@ CLK left Q and QB at 1.122 V and 0.537 V at the end of evaluation at tt_025C_1v8
 fail such a cell (scratch runs of the bench's development with `signoff sim --schematic`, not
 committed).
 
+The hold time of section 1 rests on `tests/cases/pufsa_hold.sp`, run on the tile's extraction with
+wire resistance. PRE_N and CLK each come through a kit buf_2 and an EVDRV_X2, as in the routed
+block, and Y drives the D pin of a kit sdfrtp_1. The sequence is that of `force_pufsa` with 24 uA
+from Q into QB, scaled by V(CLK) / vdd so that nothing flows while CLK is low. CLK falls 3 ns after
+it rose and stays low for 1 us. Of tt, ss and ff at -40, 25 and 125 C and at 1.62, 1.8 and 1.98 V,
+only ff at 125 C loses the outcome within the microsecond, and tt at 125 C lifts the losing node to
+0.32 vdd. The figures at ff and 125 C are given in the table below (scratch runs of the deck of
+b67fdfa, not committed).
+
+| figure | 1.62 V | 1.8 V | 1.98 V |
+|---|---|---|---|
+| Y past vdd/2, after CLK falls (ns) | 384.5 | 369.6 | 358.6 |
+| losing node 99 ns after CLK falls (of vdd) | 0.155 | 0.161 | 0.162 |
+| Y after a second CLK rise 99 ns after the fall (of vdd) | 9.8e-5 | 1.1e-4 | 1.2e-4 |
+
+Over 12 dies with mismatch at ff, 125 C and 1.98 V (the kit's ff_mm section, seeds 1 to 12, scratch
+runs of the same deck, not committed), Y was lost 275 to 465 ns after CLK fell, so the hold time
+leaves a factor of 2.75 to the earliest. The 1.8 V and 1.98 V points run in CI in
+`tests/test_pufsa_hold.py` beside the Verilog model on the same sequence. A model that shows a bit
+at a read where Y is not within 0.1 vdd of that bit's rail fails, and at 1.98 V the tile must read
+the bit up to the hold time and again after the second rise. With CLK held low after the precharge
+instead, Q and QB stay within 0.1 % of VPWR for 1 us at ff, 125 C and 1.98 V (scratch run, not
+committed).
+
 ## 4. The planted fault
 
 `tests/faults/pufsa_pre_clk_swap.patch` swaps PRE_N and CLK on the devices of PUFSA_X1 in the
@@ -178,10 +207,12 @@ The published minimum evaluation window of PUFSA_X1 is 2.373 ns, against PUFCC_X
 tests/test_puf_arcs.py compares the Q fall at the residual offset at ss_100C_1v60 with a second
 simulation; its result is given in "Release 2, part 3: Liberty of the row cells", section 5.
 
-`verilog/PUFSA_X1.v` is generated with the Liberty: PRE_N low and CLK low give Q = QB = 1, CLK
-rising while PRE_N is high gives Q = RESPONSE and QB = !RESPONSE until the next precharge, and
-PRE_N low while CLK is high gives x. Its specify block holds the typical fall of the tt_025C_1v80
-table (0.138 ns). `verilog/TILE_PUFSA.v` places it with its taps and OBUF_X2.
+`verilog/PUFSA_X1.v` is generated with the Liberty: PRE_N low and CLK low give Q = QB = 1, and CLK
+rising while PRE_N is high gives Q = RESPONSE and QB = !RESPONSE. The outcome is kept while CLK is
+high and for the hold time (localparam HOLD_NS) once CLK has fallen, and a CLK rise within it
+evaluates again. Q and QB read x after the hold time, after PRE_N low while CLK is high, and after a
+CLK rise from either, until the next precharge. Its specify block holds the typical fall of the
+tt_025C_1v80 table (0.138 ns). `verilog/TILE_PUFSA.v` places it with its taps and OBUF_X2.
 tests/test_pufsa_model.py runs both models in Icarus through the bench's sequence with RESPONSE = 1
 and 0 and compares Y with `y_plus_frac` and `y_minus_frac` of signoff's report. On the report of
 ed330e6 both cases pass at both corners: RESPONSE = 1 gives Y = 1 where the tile read 1.0 of vdd,
