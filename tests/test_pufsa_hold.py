@@ -51,7 +51,10 @@ def simulate(corner: str, folder: Path) -> dict[str, float]:
     for netlist in (TILE, EVDRV):
         if not netlist.is_file():
             pytest.fail(f"{netlist} is missing: run `make lib build/extracted/TILE_PUFSA.spice` first")
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
+    pdk_root = Path(os.environ.get("PDK_ROOT", ""))
+    for kit_file in (LIB, KIT):
+        if not os.environ.get("PDK_ROOT") or not (pdk_root / kit_file).is_file():
+            pytest.fail(f"PDK_ROOT does not hold {kit_file}")
     process, temp, vdd = CORNERS[corner]
     values = {"lib": pdk_root / LIB, "kit": pdk_root / KIT, "process": process, "temp": temp,
               "vdd": vdd, "tile": TILE, "evdrv": EVDRV, "t_low": LOW_NS, "t_again": AGAIN_NS,
@@ -191,8 +194,9 @@ def test_misreads_refuse_unmatched_or_garbled_reads(tile, model_y):
         misreads(tile, model_y)
 
 
+# the last: a read that the deck could not take, printed as -10 V
 @pytest.mark.parametrize("text", ["", "hold: y_10 = 0.0\n", "hold: y_10 = 0.0\nhold: y_50 = low\n",
-                                  "y_10 = 0.0\ny_50 = 0.0\n"])
+                                  "y_10 = 0.0\ny_50 = 0.0\n", "hold: y_10 = 0.0\nhold: y_50 = -5.05051\n"])
 def test_tile_reads_refuse_a_missing_or_garbled_run(text):
     with pytest.raises(ValueError):
         tile_reads(tile_figures(text), (10, 50))

@@ -66,8 +66,11 @@ let supply = v(vpwr)[length(v(vpwr)) - 1]
 let half = supply / 2
 set s_supply = "$&supply"
 echo "hold: supply_v = $&supply"
+* A read that finds nothing prints -10 V, past the rails, so that no earlier value stands in.
 foreach read {reads}
   let t_read = t_fall + $read * 1e-9
+  let y_at = -10
+  let q_at = -10
   meas tran y_at find v(y) at=$&t_read
   meas tran q_at find v(q) at=$&t_read
   let y_frac = y_at / supply
@@ -85,6 +88,8 @@ end
 * ---- CLK rising again, without a precharge ------------------------------------
 alter Vagain dc = 1
 tran 5p $&t_stop2 0 1n uic
+let y_again = -10
+let q_again = -10
 meas tran y_again find v(y) at=$&t_check
 meas tran q_again find v(q) at=$&t_check
 let y_frac = y_again / $s_supply
