@@ -11,6 +11,7 @@ import pytest
 from tests.runner import run
 from tests.test_pufsa_model import model
 from toss.char import plan
+from toss.char.ngspice import SPICEINIT
 from toss.spicefig import parse_figures
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -35,8 +36,10 @@ AGAIN_NS = HOLD_NS - 1
 # Y within a tenth of vdd of a rail reads as that bit; between the two it reads neither.
 MARGIN = 0.1
 
-# the deck's inputs: PRE_N rises at 2 ns, CLK at 7.05 ns and falls at 10.05 ns, each over 50 ps
-T_PRE_NS, T_CLK_NS, T_FALL_NS, EDGE_NS = 2.0, 7.05, 10.05, 0.05
+# the deck's inputs: PRE_N rises, CLK rises after the gap and falls after HIGH_NS
+T_PRE_NS, EDGE_NS, GAP_NS, HIGH_NS = 2.0, 0.05, 5.0, 3.0
+T_CLK_NS  = T_PRE_NS + EDGE_NS + GAP_NS
+T_FALL_NS = T_CLK_NS + HIGH_NS
 
 
 # ---- Tile -----------------------------------------------------------------------
@@ -57,15 +60,22 @@ def simulate(corner: str, folder: Path) -> dict[str, float]:
             pytest.fail(f"PDK_ROOT does not hold {kit_file}")
     process, temp, vdd = CORNERS[corner]
     values = {"lib": pdk_root / LIB, "kit": pdk_root / KIT, "process": process, "temp": temp,
-              "vdd": vdd, "tile": TILE, "evdrv": EVDRV, "t_low": LOW_NS, "t_again": AGAIN_NS,
+              "vdd": vdd, "tile": TILE, "evdrv": EVDRV, "pre_ns": T_PRE_NS, "edge_ns": EDGE_NS,
+              "gap_ns": GAP_NS, "high_ns": HIGH_NS, "low_ns": LOW_NS, "again_ns": AGAIN_NS,
               "reads": " ".join(map(str, READS_NS))}
     text = DECK.read_text()
     for name, value in values.items():
         text = text.replace("{" + name + "}", str(value))
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "hold.sp").write_text(text)
     done = run(["ngspice", "-b", "hold.sp"], folder, 900)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    # The kit's model checks are off, as in toss.char. A failed measure prints -10 V, which
+    # read_bit refuses; any other complaint fails here.
+    complaints = [line for line in (done.stdout + done.stderr).splitlines()
+                  if "warning" in line.lower() or ("error" in line.lower() and "measure" not in line)]
+    assert not complaints, complaints
     return tile_figures(done.stdout)
 
 
@@ -156,6 +166,9 @@ def test_tile_rereads_after_clk_low_at_the_worst_corner(runs, tmp_path):
     figures = runs(WORST)
     held = tile_reads(figures, tuple(ns for ns in READS_NS if ns <= HOLD_NS))
     assert set(held.values()) == {str(RESPONSE)}, held
+    # CLK is high again, and the losing node, 0.16 vdd at the hold time, is pulled back down
+    assert figures["clk_again"] > 1 - MARGIN, figures
+    assert figures["q_again"] < MARGIN, figures
     assert read_bit(figures["y_again"]) == str(RESPONSE), figures
     assert model_reads((AGAIN_NS + 3,), tmp_path, AGAIN_NS) == {AGAIN_NS + 3: str(RESPONSE)}
 

@@ -5,7 +5,7 @@
 * ==============================================================================
 
 * Filled in by tests/test_pufsa_hold.py: {lib}, {process}, {temp}, {vdd}, {tile}, {evdrv}, {kit},
-* {t_low}, {t_again} and {reads}. PRE_N and CLK come through a kit buf_2 and an EVDRV_X2 each, as
+* the times {pre_ns}, {edge_ns}, {gap_ns}, {high_ns}, {low_ns} and {again_ns}, and {reads}. PRE_N and CLK come through a kit buf_2 and an EVDRV_X2 each, as
 * in the routed block, and Y drives the D pin of a kit sdfrtp_1. The injection forces RESPONSE 0.
 .lib {lib} {process}
 .temp {temp}
@@ -15,15 +15,15 @@
 .include {kit}
 
 .param t_power = 1n
-.param t_pre   = 2n
-.param t_edge  = 50p
-.param t_gap   = 5n
+.param t_pre   = {pre_ns}n
+.param t_edge  = {edge_ns}n
+.param t_gap   = {gap_ns}n
 .param t_clk   = {t_pre + t_edge + t_gap}
 .param t_eval  = 1n
-.param t_high  = 3n
+.param t_high  = {high_ns}n
 .param t_fall  = {t_clk + t_high}
-.param t_stop  = {t_fall + {t_low}n}
-.param t_again = {t_fall + {t_again}n}
+.param t_stop  = {t_fall + {low_ns}n}
+.param t_again = {t_fall + {again_ns}n}
 .param t_check = {t_again + t_high}
 .param t_stop2 = {t_check + 0.1n}
 .param i_force = 24u
@@ -90,11 +90,15 @@ alter Vagain dc = 1
 tran 5p $&t_stop2 0 1n uic
 let y_again = -10
 let q_again = -10
+let clk_again = -10
 meas tran y_again find v(y) at=$&t_check
 meas tran q_again find v(q) at=$&t_check
+meas tran clk_again find v(clk) at=$&t_check
 let y_frac = y_again / $s_supply
 let q_frac = q_again / $s_supply
+let clk_frac = clk_again / $s_supply
 echo "hold: y_again = $&y_frac"
 echo "hold: q_again = $&q_frac"
+echo "hold: clk_again = $&clk_frac"
 .endc
 .end
