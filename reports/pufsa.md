@@ -144,26 +144,26 @@ committed).
 The hold time of section 1 rests on `tests/cases/pufsa_hold.sp`, run on the tile's extraction with
 wire resistance. PRE_N and CLK each come through a kit buf_2 and an EVDRV_X2, as in the routed
 block, and Y drives the D pin of a kit sdfrtp_1. The sequence is that of `force_pufsa` with 24 uA
-from Q into QB, scaled by V(CLK) / vdd so that nothing flows while CLK is low. CLK falls 3 ns after
-it rose and stays low for 1 us. Of tt, ss and ff at -40, 25 and 125 C and at 1.62, 1.8 and 1.98 V,
-only ff at 125 C loses the outcome within the microsecond, and tt at 125 C lifts the losing node to
-0.32 vdd. The figures at ff and 125 C are given in the table below (scratch runs of the deck of
-b67fdfa, not committed).
+from Q into QB, scaled by V(CLK) / vdd and floored at zero so that nothing flows while CLK is low.
+CLK falls 3 ns after it rose and stays low for 1 us. Of tt, ss and ff at -40, 25 and 125 C and at
+1.62, 1.8 and 1.98 V, only ff at 125 C loses the outcome within the microsecond, and tt at 125 C
+lifts the losing node to 0.32 vdd (scratch runs of the deck of b67fdfa, not committed). The figures
+at ff and 125 C are given in the table below (scratch runs of the deck of 029c24f, not committed).
 
 | figure | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|
-| Y past vdd/2, after CLK falls (ns) | 384.5 | 369.6 | 358.6 |
+| Y past vdd/2, after CLK falls (ns) | 384.5 | 369.5 | 358.6 |
 | losing node 99 ns after CLK falls (of vdd) | 0.155 | 0.161 | 0.162 |
-| Y after a second CLK rise 99 ns after the fall (of vdd) | 9.8e-5 | 1.1e-4 | 1.2e-4 |
+| Y after a second CLK rise 99 ns after the fall (of vdd) | 9.9e-5 | 1.1e-4 | 1.2e-4 |
 
 Over 12 dies with mismatch at ff, 125 C and 1.98 V (the kit's ff_mm section, seeds 1 to 12, scratch
-runs of the same deck, not committed), Y was lost 275 to 465 ns after CLK fell, so the hold time
-leaves a factor of 2.75 to the earliest. The 1.8 V and 1.98 V points run in CI in
+runs of the deck of b67fdfa, not committed), Y was lost 275 to 465 ns after CLK fell, so the hold
+time leaves a factor of 2.75 to the earliest. The 1.8 V and 1.98 V points run in CI in
 `tests/test_pufsa_hold.py` beside the Verilog model on the same sequence. A model that shows a bit
-at a read where Y is not within 0.1 vdd of that bit's rail fails, and at 1.98 V the tile must read
-the bit up to the hold time and again after the second rise. With CLK held low after the precharge
-instead, Q and QB stay within 0.1 % of VPWR for 1 us at ff, 125 C and 1.98 V (scratch run, not
-committed).
+at a read where Y is not within 0.1 vdd of that bit's rail fails. At 1.98 V the tile must also read
+the bit up to the hold time, and after the second rise CLK must be high and the losing node back
+below 0.1 vdd. With CLK held low after the precharge instead, Q and QB stay within 0.1 % of VPWR for
+1 us at ff, 125 C and 1.98 V (scratch run, not committed).
 
 ## 4. The planted fault
 
