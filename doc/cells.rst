@@ -33,7 +33,8 @@ therefore sized on the slow corner.
 The maximum delay of each evaluation arc (EQ fall, CLK rise, EX fall to a bit output) is
 characterised at a residual offset small enough for a stated probability P that a 32-bit block holds
 an unresolved bit. For a Gaussian offset the residual is P x sqrt(2 pi) / 64 x sigma. Each corner's
-delay at that residual is extrapolated as t0 + tau x ln(1/offset) from runs at resolved offsets on both
-sides of the flip, every corner's Liberty states its own window with P and sigma (case 2), and the
-slowest is published as the minimum evaluation window. One point is checked against a direct search at
-the residual. The arc at a few sigma of injection stays as the typical delay.
+delay at that residual is extrapolated as t0 + tau x ln(1/offset) from runs at resolved offsets on
+both sides of the flip, every corner's Liberty states its own window with P and sigma (case 2), and
+the slowest is published as the minimum evaluation window of the characterised corners. One point is
+checked against a direct search at the residual. The arc at a few sigma of injection stays as the
+typical delay.

@@ -552,3 +552,9 @@ forced-outcome proof and its views".
      - medium
      - The model reads x 100 ns after CLK falls.
      - tests/test_pufsa_hold.py; tests/test_verilog.py.
+   * - P23
+     - The evaluation windows were published with no corner, and PUFCC_X1's equalise hold with no
+       condition; the windows fail at ss and -40 C, the hold at fs.
+     - medium
+     - Each claim narrowed to where it holds.
+     - None; documents only.

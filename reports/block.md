@@ -129,15 +129,15 @@ Liberty and ours, is given in the table below. It is not a sign-off.
 In that run bit 4 was not timed into its flop: the Liberty of PUFSA_X1 makes CLK a clock pin and
 launches Q and QB on its rising edge, and `flow/constraint.sdc` declared no clock at sa_clk, so the
 flow reported bit4/CLK as an unclocked register pin and capture4/D as an unconstrained endpoint. The
-constraints now declare sa_clk a clock of 10 ns in phase with clk. Run again with them (`make
-block` on eight cores, on ff4b49d), the flow times bit4 to capture4 with 9.59 ns of
-setup slack and 0.29 ns of hold slack, Q falling 0.15 ns after bit4/CLK at the Liberty's typical
-delay. Every other figure of this section and of section 3 came out the same, but for the fill,
-now 21, 22, 22 and 15 cells of fill_1, _2, _4 and _8. The typical arc is taken at 1 sigma of
-offset, and a bit nearer its balance takes up to the minimum evaluation window (2.373 ns at
-ss_100C_1v60), which the 10 ns between the rise of sa_clk and the next capture edge covers. STA
-does not see that window, so the block's user keeps it. PRE_N has no arc, and the input delay on
-sa_pre_n reaches no check.
+constraints now declare sa_clk a clock of 10 ns in phase with clk. Run again with them (`make block`
+on eight cores, on ff4b49d), the flow times bit4 to capture4 with 9.59 ns of setup slack and 0.29 ns
+of hold slack, Q falling 0.15 ns after bit4/CLK at the Liberty's typical delay. Every other figure
+of this section and of section 3 came out the same, but for the fill, now 21, 22, 22 and 15 cells of
+fill_1, _2, _4 and _8. The typical arc is taken at 1 sigma of offset, and a bit nearer its balance
+takes up to the minimum evaluation window (2.373 ns at ss_100C_1v60), which the 10 ns between the
+rise of sa_clk and the next capture edge covers at the characterised corners, but not at ss, -40 C
+and 1.6 V. STA does not see that window, so the block's user keeps it. PRE_N has no arc, and the
+input delay on sa_pre_n reaches no check.
 
 After global routing, repair_design reported six capacitance violations and inserted no buffer.
 A rerun of global routing on `4_cts.odb` with the platform's layer settings put them on Q and QB

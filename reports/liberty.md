@@ -66,8 +66,10 @@ The typical delay (the tables of tt_025C_1v80) is taken at one sigma from the fl
 injection at which the bit flips. The maximum delay (the tables of ss_100C_1v60) is taken at the
 residual offset r = P sqrt(2 pi) / 64 sigma, at which a 32-bit block holds an unresolved bit with
 probability P. The greatest delay at r over the table points and both outputs is the minimum
-evaluation window, and it is stated in the header of each corner's Liberty file. Sigma is the offset
-sigma of TILE_PUFCC at each corner from the signoff run of 2026-12-20.
+evaluation window, and it is stated in the header of each corner's Liberty file. It holds at
+tt_025C_1v80 and ss_100C_1v60 alone. At ss and -40 C both PUF cells fail the published windows, at
+1.8 V and further at 1.6 V, and no window is characterised there. Sigma is the offset sigma of
+TILE_PUFCC at each corner from the signoff run of 2026-12-20.
 
 ### 3.1 Flip point
 

@@ -5,8 +5,9 @@
 PUFCC_X1 is a pair of cross-coupled inverters A (input QB, output Q) and B (input Q, output QB) with
 an nfet switch between Q and QB, whose gate is EQ. While EQ is high the switch holds Q and QB
 together at the inverters' trip point; when EQ falls the pair resolves to the state its mismatch
-favours. The cell is a row cell of 33 sites (15.18 x 2.72 um, 41.29 um2) on the frame of the support
-cells, and its devices are given in the table below.
+favours. At the skewed fs corner the switch does not hold the pair: it latches while EQ is high, and
+the response is then set by the layout, not by the die. The cell is a row cell of 33 sites (15.18 x
+2.72 um, 41.29 um2) on the frame of the support cells, and its devices are given in the table below.
 
 | device | type | fingers x W / L (um) | placement |
 |---|---|---|---|

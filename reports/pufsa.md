@@ -203,9 +203,10 @@ output).
 | capacitance of PRE_N (fF) | 2.89 | 2.85 |
 | capacitance of CLK (fF) | 1.63 | 1.55 |
 
-The published minimum evaluation window of PUFSA_X1 is 2.373 ns, against PUFCC_X1's 3.098 ns.
-tests/test_puf_arcs.py compares the Q fall at the residual offset at ss_100C_1v60 with a second
-simulation; its result is given in "Release 2, part 3: Liberty of the row cells", section 5.
+The published minimum evaluation window of PUFSA_X1 is 2.373 ns, against PUFCC_X1's 3.098 ns. Both
+hold at the characterised corners and fail at ss and -40 C. tests/test_puf_arcs.py compares the Q
+fall at the residual offset at ss_100C_1v60 with a second simulation; its result is given in
+"Release 2, part 3: Liberty of the row cells", section 5.
 
 `verilog/PUFSA_X1.v` is generated with the Liberty: PRE_N low and CLK low give Q = QB = 1, and CLK
 rising while PRE_N is high gives Q = RESPONSE and QB = !RESPONSE. The outcome is kept while CLK is
