@@ -5,8 +5,9 @@
 * ==============================================================================
 
 * Filled in by tests/test_pufsa_hold.py: {lib}, {process}, {temp}, {vdd}, {tile}, {evdrv}, {kit},
-* the times {pre_ns}, {edge_ns}, {gap_ns}, {high_ns}, {low_ns} and {again_ns}, and {reads}. PRE_N and CLK come through a kit buf_2 and an EVDRV_X2 each, as
-* in the routed block, and Y drives the D pin of a kit sdfrtp_1. The injection forces RESPONSE 0.
+* the times {pre_ns}, {edge_ns}, {gap_ns}, {high_ns}, {low_ns} and {again_ns}, and {reads}.
+* PRE_N and CLK come through a kit buf_2 and an EVDRV_X2 each, as in the routed block, and Y
+* drives the D pin of a kit sdfrtp_1. The injection forces RESPONSE 0.
 .lib {lib} {process}
 .temp {temp}
 .param vdd={vdd}
